@@ -1,0 +1,45 @@
+* comparator: offset and decision time of dsm_comparator
+
+* supplies, 8 MHz clock evaluating while high
+VSUP VDD 0 {vdd}
+VGND VSS 0 0
+VCLK CLK 0 PULSE(0 {vdd} 0 0.5n 0.5n 59.5n 125n)
+
+* differential input around VDD/2: a ramp of 0.5 mV a cycle, then a square
+* wave of plus and minus 1 mV around the offset found on the ramp
+.param mode=0 center=0
+VCM CM 0 {vdd/2}
+VRAMP RAMP 0 PWL(0 -0.024 12u 0.024)
+VSQUARE SQUARE 0 PULSE(0.001 -0.001 92.5n 0.1n 0.1n 124.9n 250n)
+BINP INP 0 V = v(CM) + 0.5 * ((1 - {mode}) * v(RAMP) + {mode} * ({center} + v(SQUARE)))
+BINN INN 0 V = v(CM) - 0.5 * ((1 - {mode}) * v(RAMP) + {mode} * ({center} + v(SQUARE)))
+COP OUTP 0 10f
+CON OUTN 0 10f
+
+XDUT VDD VSS INP INN CLK OUTP OUTN dsm_comparator
+
+.control
+set num_threads=1
+
+* offset from the ramp
+tran 0.5n 12u
+meas tran t_flip when v(outp)={vdd/2} rise=1 td=250n
+let edge = floor(t_flip / 125n) * 125n
+let offset_mv = 1000 * (-0.024 + 0.048 * edge / 12u - 0.0005 / 2)
+print offset_mv
+
+* decision time for 1 mV beyond the offset, alternating sign each cycle
+let center_v = offset_mv / 1000
+alterparam mode=1
+alterparam center=$&center_v
+reset
+tran 0.1n 1.5u
+meas tran t_rise when v(outp)={vdd/2} rise=3
+meas tran t_fall when v(outp)={vdd/2} fall=3
+let delay_rise = t_rise - floor(t_rise / 125n) * 125n - 0.25n
+let delay_fall = t_fall - floor(t_fall / 125n) * 125n - 0.25n
+let delay_ns = 1e9 * ((delay_rise gt delay_fall) * delay_rise + (delay_rise le delay_fall) * delay_fall)
+print delay_ns
+echo "cycles = 108"
+rusage time
+.endc

@@ -1,0 +1,146 @@
+Design review findings
+======================
+
+The modulator is a fully differential second-order 1-bit switched-capacitor
+delta-sigma modulator on SKY130 at 1.2 V, planned in "arrtune architecture".
+"Design review of the plan" worked cases through that plan before design
+started and found ten cases in which the design would fail a row or its budget,
+or a sign-off figure would mislead. Each was fixed in the plan. The table gives,
+for each finding, the case that failed, its severity, the fix and the part of
+the project that covers it. Where that part is not built yet, the table names it
+so that you know which part has to close the finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The trim coupling capacitor ended on the summing node, so the p1 reset
+       of the attenuator node pulled back through Cf1 all the charge that p2
+       had delivered. An ideal cell showed no drift over nine periods, so the
+       trim had no reach and both offset rows failed.
+     - high
+     - The far plate of the coupling capacitor is switched like the top plate
+       of Cs1, to VCMI in p1e and to the summing node in p2e ("arrtune
+       architecture", Trim and calibration).
+     - The trim step measured by the calibration testbench at tt, and a unit
+       case with ideal elements that shows a nonzero step per period. Neither
+       is built yet.
+   * - DR2
+     - OTA1 was sized for a 0.11 V output step into 1 pF, but it must move
+       0.45 pC per side (0.5 pF times 0.9 V) through Cf1. With an 18 uA tail
+       it slewed for 50 ns and still had 23 % error at 55 ns.
+     - high
+     - Cs1 is halved to 0.25 pF, within the kT/C budget. OTA1 is sized from
+       the charge, its load and the switch resistance together, for about
+       30 uA of tail current ("arrtune architecture", OTAs).
+     - ``arrtune size`` sizes dsm_ota1 from the charge to be moved in the
+       52 ns window with the switch resistance, at the slowest of the nine
+       process and temperature points, and writes its checks to
+       build/size/dsm.tcl. The settling row on the extracted dsm_frontend at
+       the largest step, not built yet, will cover the drawn circuit.
+   * - DR3
+     - At 40 % clock duty the integration window shrank to about 45 ns, and at
+       ss, 125 C the gm/ID of the input pair fell from 19.6 to 15.3. An OTA1
+       sized at 50 % duty from cold tables kept 1.8 % error, and the tables
+       had no ss, 125 C point.
+     - high
+     - The clock duty is specified as 45 to 55 %, and every settling budget
+       uses the 52 ns window. The tables cover tt, ss and ff at -40, 27 and
+       125 C ("arrtune architecture", Clocking and Sizing).
+     - ``arrtune tables`` generates the gm/ID tables at all nine points, and
+       ``arrtune size`` sizes dsm_ota1 in the 52 ns window at the slowest of
+       them. The settling row at 45 % duty at -40, 27 and 125 C at every
+       corner, on the extracted dsm_frontend, is not built yet.
+   * - DR4
+     - A divider of four diode-connected pfet_01v8_lvt devices for VCM and
+       VCMI drew 2 uA at tt but 136 uA at ff, 125 C. At ss, -40 C it drew
+       2.4 nA, and VCM took 230 us to settle.
+     - high
+     - VCM and VCMI come from a switched-capacitor ladder with no static
+       current, and a startup row is added ("arrtune architecture", First
+       integrator).
+     - The supply_current row at ff, 125 C and the startup row at every
+       corner, both on dsm_top with its reference ladder and benches, not
+       built yet.
+   * - DR5
+     - The CI budget came to 66 minutes before counting that a fault reruns
+       its whole row. At 0.52 s per cycle, as measured on 278 lvt devices, one
+       modulator record of 4224 cycles would take about 35 minutes and the
+       whole run about 97 minutes on 8 cores.
+     - high
+     - The cost per cycle has targets of 0.10 s for dsm_top and 0.02 s for the
+       front-end loop, so that CI ends within 60 minutes on 2 cores under a
+       ceiling of 200 CPU minutes. Records stay at 4096 points and 4 counts
+       per calibration sample, and faults are counted at full cost. A missed
+       target changes the plan, never the record length ("arrtune
+       architecture", Budgets).
+     - The CPU time and cycle count printed by every testbench, and the step
+       times printed by the CI script. The modulator and front-end testbenches
+       and the CI script are not built yet.
+   * - DR6
+     - Leakage was not budgeted at ff, 125 C, where the supply row is also
+       checked, and an off pfet_01v8_lvt at L = 0.35 um leaks 0.41 uA per um
+       of width there.
+     - medium
+     - Logic and driver PMOS devices use L of at least 0.5 um (59 nA per um),
+       and the supply budget is made at ff, 125 C ("arrtune architecture",
+       Sizing).
+     - The supply_current row at ff, 125 C on dsm_top, not built yet.
+   * - DR7
+     - With the SC CMFB inside the OTA cell, the CMFB gate saw only capacitors
+       in a static testbench. ngspice reported a singular matrix and left the
+       gate at an arbitrary 0.556 V, so the gain rows would have been read at
+       an arbitrary bias.
+     - medium
+     - The OTA cells have a CMFB pin, the SC CMFB sits in the integrator
+       cells, and the AC testbench closes the common-mode loop with a
+       testbench element. The AC gain is compared once with a transient in
+       which the SC CMFB is clocked ("arrtune architecture", OTAs).
+     - The ota1_ac testbench closes the loop with an ideal source, and the
+       ota1_gain row is signed off at tt, ss and ff at -40, 27 and 125 C. The
+       transient ota1_cmfb_tran clocks a classic SC CMFB at tt, 27 C, which
+       sets the CMFB gate within 0.02 mV of the ideal loop. Its open-loop gain
+       reads 7.4 dB lower because the switched capacitors load the outputs in
+       that testbench ("OTA cell dsm_ota1", Clocked CMFB against the AC
+       testbench). ota2_ac is not built yet.
+   * - DR8
+     - A static .noise run integrated to 31.25 kHz misses kT/C, which is
+       aliased wideband noise, and the folding of OTA thermal noise, about
+       8.8 times in power. The testbench read 41 uV instead of 50 uV, so the
+       noisy transient was too quiet.
+     - medium
+     - The noise testbench integrates the total noise of each static phase for
+       the white variance per sample and adds the in-band 1/f part. The white
+       part is checked once against 4kT/Cs1 ("arrtune architecture", Netlists
+       and benches).
+     - The input_noise row on dsm_frontend and a hand-calculation test, not
+       built yet.
+   * - DR9
+     - Switches sized for 8 time constants on their own left 13.8 kOhm in
+       series with Cs1. With OTA1 the slowest time constant was 9.1 ns and
+       settling reached only 0.66 % (1.4 % with slewing), which a testbench
+       with ideal switches would have passed.
+     - medium
+     - One settling budget covers the switches and OTA1, and the settling row
+       is measured on the extracted front end with its drawn switches
+       ("arrtune architecture", OTAs).
+     - ``arrtune size`` includes the switch resistance in the sizing of
+       dsm_ota1. The settling row on the extracted dsm_frontend with its drawn
+       switches is not built yet.
+   * - DR10
+     - A trim reach of the mean plus 3.5 sigma failed offset_untrimmed in 18 %
+       of draws of sign-off's 40 samples, and in 28 % with a 0.3 sigma mean
+       shift from layout.
+     - medium
+     - The reach is the magnitude of the mean plus 4.5 sigma from at least 200
+       samples, which fails in under 1 % of draws. The step is the reach over
+       15, about 0.8 mV ("arrtune architecture", Trim and calibration).
+     - The offset_untrimmed row, and a ``make mc`` run with a fresh seed at
+       each review. The trim sizing, the calibration testbench and
+       ``make mc`` are not built yet.

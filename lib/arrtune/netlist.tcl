@@ -1,0 +1,94 @@
+# Netlist writer
+
+namespace eval arrtune::netlist {
+    variable templates templates
+    variable output build/netlist
+    variable cells {dsm_ota1 dsm_comparator}
+    variable benches benches
+}
+
+# Read a sizing file into a dict
+proc arrtune::netlist::read_sizing {path} {
+    if {![file readable $path]} {
+        error "netlist: sizing file $path is missing; run arrtune size first"
+    }
+    set reader [interp create -safe]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[catch {$reader eval $text} message]} {
+        interp delete $reader
+        error "netlist: sizing file $path does not read: $message"
+    }
+    set values [$reader eval {array get sizing}]
+    interp delete $reader
+    return [dict create {*}$values]
+}
+
+# Sizing key of a placeholder; bench templates name the cell in the placeholder
+proc arrtune::netlist::key {cell name} {
+    if {$cell eq ""} {
+        return $name
+    }
+    return $cell.$name
+}
+
+# Fill one template from the sizing values of its cell
+proc arrtune::netlist::fill {template cell values} {
+    set channel [open $template r]
+    set text [read $channel]
+    close $channel
+
+    # Check the placeholders
+    set names [lsort -unique [regexp -all -inline {@[A-Za-z0-9_.]+@} $text]]
+    set missing {}
+    foreach placeholder $names {
+        set key [key $cell [string trim $placeholder @]]
+        if {![dict exists $values $key]} {
+            lappend missing [string trim $placeholder @]
+        }
+    }
+    if {[llength $missing] > 0} {
+        error "netlist: $template: no value for [join $missing {, }] in the sizing of $cell"
+    }
+    set map {}
+    foreach placeholder $names {
+        lappend map $placeholder [dict get $values [key $cell [string trim $placeholder @]]]
+    }
+    set filled [string map $map $text]
+    if {[regexp {@[^@\s]*@?} $filled leftover]} {
+        error "netlist: $template: placeholder $leftover is left unfilled"
+    }
+    if {[regexp -line {^\s*[Xx]\S*\s.*\mm\s*=} $filled line]} {
+        error "netlist: $template: an instance carries m=: $line"
+    }
+    return $filled
+}
+
+# Write the netlists of every cell
+proc arrtune::netlist::run {{sizing build/size/dsm.tcl}} {
+    variable templates
+    variable output
+    variable cells
+    variable benches
+    set values [read_sizing $sizing]
+    file mkdir $output
+    foreach cell $cells {
+        set text [fill [file join $templates $cell.spice.in] $cell $values]
+        set path [file join $output $cell.spice]
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+        arrtune::say "netlist: wrote $path"
+    }
+
+    # Fill the bench templates
+    foreach template [lsort [glob -nocomplain -directory $benches *.sp.in]] {
+        set path [file join build benches [file rootname [file tail $template]]]
+        file mkdir [file dirname $path]
+        set channel [open $path w]
+        puts -nonewline $channel [fill $template "" $values]
+        close $channel
+        arrtune::say "netlist: wrote $path"
+    }
+}

@@ -1,0 +1,7 @@
+# arrtune package index
+package ifneeded arrtune 0.1 [list apply {{dir} {
+    foreach file {arrtune gmid size comparator netlist check} {
+        source [file join $dir $file.tcl]
+    }
+    package provide arrtune 0.1
+}} $dir]

@@ -1,0 +1,50 @@
+# arrtune
+
+arrtune is a Tcl tool that sizes, lays out and signs off a fully differential second-order 1-bit switched-capacitor delta-sigma modulator on SKY130 (sky130A) at 1.2 V. The modulator digitises the rail and the current-sense node of a minimum-power-point tracker, so its trimmed offset is its most important figure. Every transistor is an nfet_01v8_lvt or a pfet_01v8_lvt with L of at least 0.35 um, and every capacitor is a cap_mim_m3_1.
+
+The tool generates gm/ID tables with ngspice, sizes each block by code from those tables, fills hand-written SPICE templates with the sizes, and draws the layout with Magic Tcl. The result is judged by `signoff`.
+
+## Commands
+
+On a fresh machine of the project's kind you run two commands from the repository root:
+
+| Command | What it does |
+|---|---|
+| `make` | Builds the gm/ID tables, the sizing, the netlists and the layouts from source into build/. |
+| `make check` | Runs `signoff run signoff/dsm.toml` whole, then the project's tests. Its last line is `N passed, N failed`. |
+
+`.ci/run` installs what is missing, calls `make check` and prints signoff/pending.
+
+The steps can also be run one at a time:
+
+| Command | Output |
+|---|---|
+| `bin/arrtune tables` | build/tables/*.tab for both lvt devices at tt, ss and ff and at -40, 27 and 125 C |
+| `bin/arrtune size` | build/size/dsm.tcl, the sizes and the predicted figures at the nine process and temperature points |
+| `bin/arrtune netlist` | build/netlist/*.spice, filled from templates/*.spice.in |
+| `make layout` | build/layout/*.gds from layout/*.tcl |
+
+The number of parallel ngspice runs follows `nproc`, or ARRTUNE_JOBS when you set it. Each run uses one thread and its own folder.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the machine (read `signoff help`). Its configuration is signoff/dsm.toml, which includes the specification signoff/dsm.limits.toml, an unchanged copy of the locked file. Only a last line of SIGNOFF PASS means that the design is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, where each row that is not built or not met yet stands with its reason.
+
+While you work on a bench, `signoff sim signoff/dsm.toml ota1_ac --schematic --corner tt` runs one bench on the schematic netlist.
+
+## Tools
+
+arrtune uses tclsh 8.6 with tcltest, ngspice, Magic, netgen and KLayout with the sky130A PDK under PDK_ROOT, and GNU make. The EDA tools and the PDK come with the machine. `.ci/run` installs the Debian packages that it finds missing.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| bin/ | the command line `arrtune` |
+| lib/arrtune/ | the Tcl package: gmid, size, netlist |
+| templates/ | hand-written SPICE templates of the cells |
+| benches/ | ngspice decks of the benches |
+| layout/ | Magic Tcl layout generators |
+| signoff/ | the sign-off configuration, the specification and the pending list |
+| tests/ | tcltest files, tests/cases for the project's own inputs, tests/fixtures for files from elsewhere, tests/faults for planted faults |
+| doc/ | the OTA notes and the design review table |
