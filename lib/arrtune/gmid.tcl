@@ -166,7 +166,7 @@ proc arrtune::gmid::read_table {path} {
         if {[string match #* $line] || [string trim $line] eq ""} {
             continue
         }
-        if {[llength $line] != [llength $columns] || [catch {
+        if {![string is list $line] || [llength $line] != [llength $columns] || [catch {
             foreach value $line { expr {double($value)} }
         }]} {
             close $input

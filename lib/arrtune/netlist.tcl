@@ -39,14 +39,28 @@ proc arrtune::netlist::fill {template cell values} {
     set text [read $channel]
     close $channel
 
-    # Check the placeholders
+    # Check the placeholders against the parameters that the sizing declares
     set names [lsort -unique [regexp -all -inline {@[A-Za-z0-9_.]+@} $text]]
     set missing {}
+    set unknown {}
     foreach placeholder $names {
-        set key [key $cell [string trim $placeholder @]]
-        if {![dict exists $values $key]} {
-            lappend missing [string trim $placeholder @]
+        set name [string trim $placeholder @]
+        set owner $cell
+        set parameter $name
+        if {$cell eq ""} {
+            if {![regexp {^([^.]+)\.(.+)$} $name -> owner parameter]} {
+                lappend unknown $placeholder
+                continue
+            }
         }
+        if {![dict exists $values $owner.parameters] || $parameter ni [dict get $values $owner.parameters]} {
+            lappend unknown $placeholder
+        } elseif {![dict exists $values [key $cell $name]]} {
+            lappend missing $name
+        }
+    }
+    if {[llength $unknown] > 0} {
+        error "netlist: $template: unknown placeholder [join $unknown {, }], which the sizing does not declare"
     }
     if {[llength $missing] > 0} {
         error "netlist: $template: no value for [join $missing {, }] in the sizing of $cell"
@@ -59,8 +73,11 @@ proc arrtune::netlist::fill {template cell values} {
     if {[regexp {@[^@\s]*@?} $filled leftover]} {
         error "netlist: $template: placeholder $leftover is left unfilled"
     }
-    if {[regexp -line {^\s*[Xx]\S*\s.*\mm\s*=} $filled line]} {
-        error "netlist: $template: an instance carries m=: $line"
+    regsub -all {\n\+} $filled " " joined
+    foreach line [split $joined \n] {
+        if {[regexp -nocase {^\s*x\S*\s.*\mm\s*=} $line]} {
+            error "netlist: $template: an instance carries m=: [string trim $line]"
+        }
     }
     return $filled
 }

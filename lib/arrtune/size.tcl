@@ -16,7 +16,8 @@ namespace eval arrtune::size {
         a1 0.125
         a2 0.25
         b2 0.0625
-        load1 0.7e-12
+        cmfb_load 0.26e-12
+        wiring_load 0.15e-12
         plate_step 0.9
         switch_ohms 1500.0
         window 52e-9
@@ -354,6 +355,7 @@ proc arrtune::size::evaluate {sizes corner temperature vdd} {
         tau_ns [expr {$tau * 1e9}] \
         settle_pct $error_pct \
         noise_uv [expr {$noise * 1e6}] \
+        c_in_ff [expr {$c_in * 1e15}] \
         fold_v $fold pnode_v $pnode tail_v $tail_node \
         out_low_v [expr {$fold + $vdsat(ncas)}] out_high_v [expr {$pnode - $vdsat(pcas)}] \
         margin_v [dict get $margins [least $margins]] margin_of [least $margins]]
@@ -507,6 +509,8 @@ proc arrtune::size::capacitors {} {
         [format %.1f [dict get $values ktc_uv]] uV of kT/C in band at 125 C"
     dict set plan cs1 [dict get $values cs1_f]
     dict set plan cf1 [dict get $values cf1_f]
+    dict set values load1_f [expr {[dict get $values cs2_f] + $cmfb_load + $wiring_load}]
+    dict set plan load1 [dict get $values load1_f]
     return $values
 }
 
@@ -526,6 +530,11 @@ proc arrtune::size::entries {cell sizes results slow} {
         lappend lines [list set sizing($cell.$key) $value]
     }
     lappend lines [list set sizing($cell.slowest) $slow]
+    set parameters {}
+    foreach line $lines {
+        lappend parameters [string range [lindex [split [lindex $line 1] (] 1] [string length $cell.] end-1]
+    }
+    lappend lines [list set sizing($cell.parameters) $parameters]
     dict for {name figures} $results {
         dict for {figure value} $figures {
             if {[string is double -strict $value]} {

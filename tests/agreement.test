@@ -1,0 +1,63 @@
+# Predicted against simulated OTA figures
+
+source [file join [file dirname [info script]] setup.tcl]
+
+# Limit of agreement
+test agreement-1.1 {a prediction 14 % above the simulation agrees} -body {
+    arrtune::check::agrees 114.0 100.0
+} -result 1
+
+test agreement-1.2 {a prediction 16 % above the simulation does not agree} -body {
+    arrtune::check::agrees 116.0 100.0
+} -result 0
+
+test agreement-1.3 {a prediction 14 % below the simulation agrees} -body {
+    arrtune::check::agrees 86.0 100.0
+} -result 1
+
+test agreement-1.4 {a prediction 16 % below the simulation does not agree} -body {
+    arrtune::check::agrees 84.0 100.0
+} -result 0
+
+test agreement-1.5 {the share is taken of the simulated value, not the predicted one} -body {
+    list [arrtune::check::agrees 100.0 86.0] [arrtune::check::agrees 100.0 87.5]
+} -result {0 1}
+
+test agreement-1.6 {a garbled figure fails} -body {
+    arrtune::check::agrees 1.0e x
+} -returnCodes error -match glob -result {check: '*' is not a number}
+
+test agreement-1.7 {a zero simulated value fails} -body {
+    arrtune::check::agrees 1.0 0.0
+} -returnCodes error -result {check: the simulated value is zero}
+
+# Reading of an ngspice log
+test agreement-2.1 {figures are read from name = number lines} -body {
+    arrtune::check::figures "dc_gain_db          =  5.890206e+01 at= 1e1\ngm_us = 197.1" {dc_gain_db gm_us}
+} -result {dc_gain_db 5.890206e+01 gm_us 197.1}
+
+test agreement-2.2 {a missing figure fails} -body {
+    arrtune::check::figures "gm_us = 197.1" {dc_gain_db gm_us}
+} -returnCodes error -result {check: the simulation printed no value of dc_gain_db}
+
+test agreement-2.3 {a garbled figure fails} -body {
+    arrtune::check::figures "dc_gain_db = failed\ngm_us = 197.1" {dc_gain_db gm_us}
+} -returnCodes error -result {check: the simulation printed no value of dc_gain_db}
+
+# Sizing against ngspice on the schematic netlist
+set sizing [arrtune::netlist::read_sizing build/size/dsm.tcl]
+set slowest [dict get $sizing dsm_ota1.slowest]
+foreach {point corner temperature vdd} [list tt_27 tt 27 1.2 $slowest {*}[dict get $arrtune::size::points $slowest]] {
+    set simulated($point) [arrtune::check::simulate_ota1 [makeDirectory agreement_$point] $corner $temperature $vdd]
+    foreach {figure key} {gm_us gm_us gain_db dc_gain_db} {
+        set predicted [dict get $sizing dsm_ota1.check.$point.$figure]
+        set measured [dict get $simulated($point) $key]
+        puts [format "agreement: %-7s %-8s predicted %8.2f, ngspice %8.2f, %5.1f %%" $point $figure \
+            $predicted $measured [expr {100.0 * [arrtune::check::relative $predicted $measured]}]]
+        test agreement-3.$point.$figure "predicted $figure agrees with ngspice at $point" -body {
+            arrtune::check::agrees $predicted $measured
+        } -result 1
+    }
+}
+
+finish

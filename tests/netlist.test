@@ -1,0 +1,82 @@
+# Netlist writer
+
+source [file join [file dirname [info script]] setup.tcl]
+
+set sizing [file join $cases cell.sizing.tcl]
+set template [file join $cases cell.spice.in]
+
+# Sizing files
+test netlist-1.1 {read_sizing reads every value of the sizing file} -body {
+    set values [arrtune::netlist::read_sizing $sizing]
+    lsort -stride 2 $values
+} -result {other_cell.W_IN 9 other_cell.parameters {W_IN L_IN NF_IN W_LOAD} test_cell.L_IN 0.5 test_cell.NF_IN 2 test_cell.W_IN 4.5 test_cell.W_LOAD 1.25 test_cell.parameters {W_IN L_IN NF_IN W_LOAD tail_ua} test_cell.tail_ua 20.0}
+
+test netlist-1.2 {a missing sizing file fails naming the file} -body {
+    arrtune::netlist::read_sizing [file join $cases absent.sizing.tcl]
+} -returnCodes error -match glob -result "*sizing file [file join $cases absent.sizing.tcl] is missing*"
+
+test netlist-1.3 {a garbled sizing file fails naming the file} -body {
+    arrtune::netlist::read_sizing [file join $cases garbled.sizing.tcl]
+} -returnCodes error -match glob -result "*sizing file [file join $cases garbled.sizing.tcl] does not read*"
+
+test netlist-1.4 {a sizing file that runs a command fails} -body {
+    arrtune::netlist::read_sizing [file join $cases command.sizing.tcl]
+} -returnCodes error -match glob -result {*command.sizing.tcl does not read*}
+
+# Filling
+set values [arrtune::netlist::read_sizing $sizing]
+
+test netlist-2.1 {a good fill replaces every placeholder} -body {
+    arrtune::netlist::fill $template test_cell $values
+} -result {* test_cell, a small template for tests/netlist.test
+
+.subckt test_cell VDD VSS INP OUT
+XM1 OUT INP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4.5 L=0.5 nf=2
+XM2 OUT OUT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.25 L=0.5 nf=1
+.ends test_cell
+}
+
+test netlist-2.2 {a missing value fails naming the placeholder and the cell} -body {
+    arrtune::netlist::fill $template test_cell [dict remove $values test_cell.NF_IN]
+} -returnCodes error -match glob -result {*no value for NF_IN in the sizing of test_cell}
+
+test netlist-2.3 {a value of another cell does not fill the placeholder} -body {
+    arrtune::netlist::fill $template other_cell $values
+} -returnCodes error -match glob -result {*no value for L_IN, NF_IN, W_LOAD in the sizing of other_cell}
+
+test netlist-2.4 {a placeholder without its closing @ is caught} -body {
+    arrtune::netlist::fill [file join $cases unclosed.spice.in] test_cell $values
+} -returnCodes error -match glob -result {*placeholder @W_IN is left unfilled}
+
+test netlist-2.5 {an unknown placeholder fails naming the placeholder} -body {
+    arrtune::netlist::fill [file join $cases unknown.spice.in] test_cell $values
+} -returnCodes error -match glob -result {*unknown placeholder @W_INPUT@, which the sizing does not declare}
+
+test netlist-2.9 {a cell whose sizing declares no parameters fails} -body {
+    arrtune::netlist::fill $template test_cell [dict remove $values test_cell.parameters]
+} -returnCodes error -match glob -result {*unknown placeholder *, which the sizing does not declare}
+
+test netlist-2.10 {a continued instance line with m= is refused} -setup {
+    set continued [makeFile "* continued instance\nXM1 OUT INP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=@W_IN@\n+ L=@L_IN@ m=2\n" continued.spice.in]
+} -body {
+    arrtune::netlist::fill $continued test_cell $values
+} -returnCodes error -match glob -result {*an instance carries m=*}
+
+test netlist-2.6 {an instance with m= is refused} -body {
+    arrtune::netlist::fill [file join $cases multiplier.spice.in] test_cell $values
+} -returnCodes error -match glob -result {*an instance carries m=*}
+
+test netlist-2.7 {an instance with M= is refused} -body {
+    arrtune::netlist::fill [file join $cases multiplier_upper.spice.in] test_cell $values
+} -returnCodes error -match glob -result {*an instance carries m=*}
+
+test netlist-2.8 {a bench template names the cell in its placeholders} -body {
+    arrtune::netlist::fill [file join $cases bench.sp.in] "" $values
+} -result {* test bench that names the cell in its placeholders
+vin inp 0 dc 0.6
+xdut vdd 0 inp out test_cell
+.param w_in=4.5 tail_ua=20.0
+.end
+}
+
+finish
