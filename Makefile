@@ -2,9 +2,10 @@
 
 TCLSH ?= tclsh
 MAGIC ?= magic
+PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tables size netlist layout test signoff check clean
+.PHONY: all tables size netlist model layout test signoff check clean
 
 all: layout
 
@@ -14,13 +15,16 @@ build/tables/.done: lib/arrtune/gmid.tcl
 	touch $@
 
 size: build/size/dsm.tcl
-build/size/dsm.tcl: build/tables/.done lib/arrtune/size.tcl
+build/size/dsm.tcl: build/tables/.done lib/arrtune/size.tcl lib/arrtune/comparator.tcl
 	bin/arrtune size
 
 netlist: build/netlist/.done
-build/netlist/.done: build/size/dsm.tcl lib/arrtune/netlist.tcl $(wildcard templates/*.spice.in)
+build/netlist/.done: build/size/dsm.tcl lib/arrtune/netlist.tcl $(wildcard templates/*.spice.in benches/*.sp.in)
 	bin/arrtune netlist
 	touch $@
+
+model: build/size/dsm.tcl
+	bin/arrtune model slowest
 
 layout: build/layout/dsm_ota1.gds
 build/layout/dsm_ota1.gds: build/netlist/.done $(wildcard layout/*.tcl)
@@ -34,6 +38,7 @@ signoff: all
 	signoff run signoff/dsm.toml
 
 check: all
+	$(PYTHON_EXE) rules/guard_ring.py build/layout/dsm_ota1.gds --top dsm_ota1
 	signoff run signoff/dsm.toml
 	$(TCLSH) tests/all.tcl
 

@@ -18,6 +18,10 @@ CON OUTN 0 10f
 
 XDUT VDD VSS INP INN CLK OUTP OUTN dsm_comparator
 
+* A decision on a fraction of a millivolt needs node voltages far tighter than
+* the default tolerance of 1 mV on a 1 V node.
+.option reltol=1e-5 vntol=1e-8
+
 .control
 set num_threads=1
 

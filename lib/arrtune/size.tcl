@@ -518,7 +518,10 @@ proc arrtune::size::capacitors {} {
 proc arrtune::size::entries {cell sizes results slow} {
     set lines {}
     dict for {key value} $sizes {
-        if {[string is upper -strict [string index $key 0]]} {
+        if {[string match W_* $key]} {
+            set fingers [expr {[dict exists $sizes NF_[string range $key 2 end]] ? [dict get $sizes NF_[string range $key 2 end]] : 1}]
+            set value [format %.6g [expr {$fingers * round(100.0 * $value / $fingers) / 100.0}]]
+        } elseif {[string is upper -strict [string index $key 0]]} {
             set value [format %.4g $value]
         } elseif {$key in {l_current l_cascode}} {
             continue

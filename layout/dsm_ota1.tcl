@@ -1,0 +1,55 @@
+# dsm_ota1 layout
+
+set here [file dirname [file normalize [info script]]]
+if {[info script] eq ""} { set here [file normalize layout] }
+source [file join $here lib.tcl]
+
+# Read the netlist
+set root [file dirname $here]
+set folder [file join $root build layout]
+set devices [arr::read_netlist [file join $root build netlist dsm_ota1.spice]]
+arr::say "read [dict size $devices] devices"
+
+proc device {name} {
+    global devices
+    return [dict get $devices $name]
+}
+
+# Gather the bias devices, whatever stacks the sizing chose
+set core {XM1 XM2 XMT XMS1 XMS2 XMC1 XMC2 XMPC1 XMPC2 XML1 XML2}
+set nmos_bias {}
+set pmos_bias {}
+dict for {name device} $devices {
+    if {$name in $core} { continue }
+    if {[string match *pfet* [dict get $device model]]} {
+        lappend pmos_bias {*}[arr::whole $device]
+    } else {
+        lappend nmos_bias {*}[arr::whole $device]
+    }
+}
+
+# Define the groups bottom to top
+set groups [list \
+    [list nmos_bias n VSS [list arr::fold_list $nmos_bias]] \
+    [list sources n VSS [list arr::fold_mirror \
+        [list [device XMS1] [device XMC1]] [list [device XMS2] [device XMC2]]]] \
+    [list cascodes p VDD [list arr::fold_mirror [list [device XMPC1]] [list [device XMPC2]]]] \
+    [list loads p VDD [list arr::fold_mirror [list [device XML1]] [list [device XML2]]]] \
+    [list tail p VDD [list arr::fold_whole [device XMT]]] \
+    [list pmos_bias p VDD [list arr::fold_list $pmos_bias]] \
+    [list inputs p VDD [list arr::fold_pair [device XM1] [device XM2] VDD]]]
+
+# Draw and route the smallest floorplan
+arr::start $folder
+arr::say "drawing devices"
+set targets {}
+for {set width 15} {$width <= 200} {incr width 5} {
+    lappend targets $width
+}
+set rows [arr::choose $groups $targets $folder]
+arr::build dsm_ota1 $rows {VDD VSS INP INN OUTP OUTN CMFB IBIAS} $folder
+
+# Write the stream
+gds write [file join $folder dsm_ota1.gds]
+arr::say "wrote [file join $folder dsm_ota1.gds]"
+quit -noprompt

@@ -1,0 +1,847 @@
+# Analog row placement and routing
+
+# Lengths are in Magic internal units of 5 nm unless a name ends in _um.
+namespace eval arr {
+    variable per_um 200
+    variable strip_gap 84
+    variable ring_side 114
+    variable ring_gate 102
+    variable ring_far 96
+    variable track_pitch 140
+    variable track_width 66
+    variable track_space 150
+    variable segment_min 76
+    variable trunk_pitch 140
+    variable trunk_width 60
+    variable vertical_width 52
+    variable row_gap_same 120
+    variable row_gap_mixed 240
+    variable well_margin 54
+    variable cells {}
+}
+
+proc arr::to_um {value} {
+    variable per_um
+    return [format %.3f [expr {double($value) / $per_um}]]
+}
+
+proc arr::even {value} {
+    return [expr {$value - ($value % 2)}]
+}
+
+proc arr::say {text} {
+    puts stdout "arrtune: $text"
+    flush stdout
+}
+
+# Netlist
+
+# Read the X lines of a SPICE subcircuit as name -> {d g s b model w l nf}.
+proc arr::read_netlist {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text " " text
+
+    set devices [dict create]
+    foreach line [split $text "\n"] {
+        set line [string trim $line]
+        if {![string match -nocase {x*} $line]} { continue }
+        set words [regexp -all -inline {\S+} $line]
+        set name [lindex $words 0]
+        set device [dict create name $name \
+            d [lindex $words 1] g [lindex $words 2] \
+            s [lindex $words 3] b [lindex $words 4] \
+            model [lindex $words 5] nf 1]
+        foreach word [lrange $words 6 end] {
+            if {[regexp {^([A-Za-z]+)=(.+)$} $word -> key value]} {
+                dict set device [string tolower $key] [arr::spice_value $value]
+            }
+        }
+        foreach key {w l} {
+            if {![dict exists $device $key]} {
+                error "arrtune: $name has no $key"
+            }
+        }
+        dict set device nf [expr {int(round([dict get $device nf]))}]
+        dict set devices $name $device
+    }
+    return $devices
+}
+
+proc arr::spice_value {text} {
+    set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {[regexp -nocase {^([-+0-9.eE]+)(meg|[tgkmunpf])?} $text -> number suffix]} {
+        if {$suffix eq ""} { return [expr {double($number)}] }
+        return [expr {$number * [dict get $scale [string tolower $suffix]]}]
+    }
+    error "arrtune: bad value $text"
+}
+
+# Device cells
+
+proc arr::finger_width {device} {
+    set width [expr {[dict get $device w] / [dict get $device nf]}]
+    return [expr {round($width * 100.0) / 100.0}]
+}
+
+proc arr::cell_name {model width length fingers} {
+    set kind [expr {[string match *pfet* $model] ? "p" : "n"}]
+    regsub {^sky130_fd_pr__[np]fet_01v8_?} $model "" flavour
+    if {$flavour eq ""} { set flavour "svt" }
+    set width [string map {. p} [format %.2f $width]]
+    set length [string map {. p} [format %.2f $length]]
+    return "arr_${kind}${flavour}_w${width}_l${length}_nf${fingers}"
+}
+
+# Draw one multi-finger device with the kit generator, gates contacted on top.
+proc arr::device_cell {model width length fingers folder} {
+    variable cells
+    set name [arr::cell_name $model $width $length $fingers]
+    if {[dict exists $cells $name]} { return $name }
+
+    # The generator always draws at the origin, so each device gets a cell of its own.
+    load $name
+    cellname filepath $name [file normalize $folder]
+    box values 0 0 0 0
+    set params [dict merge [sky130::${model}_defaults] [dict create \
+        w $width l $length nf $fingers m 1 guard 0 topc 1 botc 0 \
+        diffcov 100 polycov 100 viasrc 100 viadrn 100 viagate 100 \
+        full_metal 1]]
+    sky130::${model}_draw $params
+    save
+
+    dict set cells $name [arr::measure_cell [file join $folder $name.mag] $fingers]
+    return $name
+}
+
+# Read the strips and gate contacts back from the saved cell.
+proc arr::measure_cell {path fingers} {
+    set handle [open $path r]
+    set layer ""
+    set strips {}
+    set gate_lo {}
+    set gate_hi {}
+    set diff_lo {}
+    set diff_hi {}
+    set poly_y {}
+    # Magic writes lambda units unless the header scales them down.
+    set scale 2
+    while {[gets $handle line] >= 0} {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
+            set scale [expr {2 * $numerator / $denominator}]
+            continue
+        }
+        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            continue
+        }
+        foreach name {x1 y1 x2 y2} {
+            set $name [expr {[set $name] * $scale}]
+        }
+        switch -- $layer {
+            ndiffc - pdiffc {
+                lappend strips [expr {($x1 + $x2) / 2}]
+                lappend diff_lo $y1
+                lappend diff_hi $y2
+            }
+            polycont {
+                lappend gate_lo $x1
+                lappend gate_hi $x2
+                lappend poly_y [expr {($y1 + $y2) / 2}]
+            }
+        }
+    }
+    close $handle
+
+    set strips [lsort -integer -unique $strips]
+    if {[llength $strips] != $fingers + 1} {
+        error "arrtune: $path has [llength $strips] strips for $fingers fingers"
+    }
+    # Contacts sit 0.06 um inside the diffusion and the strip metal.
+    return [dict create strips $strips \
+        diff_lo [expr {[tcl::mathfunc::min {*}$diff_lo] - 12}] \
+        diff_hi [expr {[tcl::mathfunc::max {*}$diff_hi] + 12}] \
+        gate_y [lindex $poly_y 0] \
+        gate_left [expr {[tcl::mathfunc::min {*}$gate_lo] - 12}] \
+        gate_right [expr {[tcl::mathfunc::max {*}$gate_hi] + 12}]]
+}
+
+# Units and groups
+
+# A unit is one generator cell: some or all fingers of a device.
+proc arr::unit {device fingers {nets {}} {flip 0}} {
+    if {$nets eq ""} {
+        set nets [dict create d [dict get $device d] g [dict get $device g] \
+            s [dict get $device s]]
+    }
+    return [dict create name [dict get $device name] model [dict get $device model] \
+        w [arr::finger_width $device] l [dict get $device l] nf $fingers nets $nets \
+        flip $flip]
+}
+
+# Tie gate, source and drain to the rail so that LVS drops the dummy.
+proc arr::dummy {device rail} {
+    set unit [arr::unit $device 1 [dict create d $rail g $rail s $rail]]
+    dict set unit name "[dict get $device name]_dummy"
+    return $unit
+}
+
+proc arr::whole {device {flip 0}} {
+    return [list [arr::unit $device [dict get $device nf] {} $flip]]
+}
+
+# Place devices left to right, then their partners mirrored, as A B | B' A'.
+proc arr::mirror {lefts rights} {
+    set units {}
+    foreach device $lefts {
+        lappend units {*}[arr::whole $device]
+    }
+    foreach device [lreverse $rights] {
+        lappend units {*}[arr::whole $device 1]
+    }
+    return $units
+}
+
+# Split a pair as A B B A in halves, with a dummy at each end.
+proc arr::interdigitate {first second rail {fingers ""}} {
+    if {$fingers eq ""} {
+        set fingers [dict get $first nf]
+        if {$fingers != [dict get $second nf]} {
+            error "arrtune: [dict get $first name] and [dict get $second name] differ in nf"
+        }
+    }
+    set outer [expr {($fingers + 1) / 2}]
+    set inner [expr {$fingers / 2}]
+    set units [list [arr::dummy $first $rail] \
+        [arr::unit $first $outer] [arr::unit $second $outer]]
+    if {$inner > 0} {
+        lappend units [arr::unit $second $inner] [arr::unit $first $inner]
+    }
+    lappend units [arr::dummy $first $rail]
+    return $units
+}
+
+# Folding over rows
+
+# Split a finger count into parts, keeping parts even where the count allows.
+proc arr::divide {count parts} {
+    set step [expr {$count % 2 == 0 && $count >= 2 * $parts ? 2 : 1}]
+    set chunks [expr {$count / $step}]
+    set result {}
+    for {set index 0} {$index < $parts} {incr index} {
+        set share [expr {$chunks / $parts + ($index < $chunks % $parts ? 1 : 0)}]
+        lappend result [expr {$share * $step}]
+    }
+    return $result
+}
+
+proc arr::max_parts {devices} {
+    return [tcl::mathfunc::min {*}[lmap device $devices {dict get $device nf}]]
+}
+
+# Estimate a row's width in internal units before drawing it.
+proc arr::estimate_width {units} {
+    variable per_um
+    variable strip_gap
+    variable ring_side
+    set width [expr {2 * $ring_side}]
+    foreach unit $units {
+        set pitch [expr {[dict get $unit l] + 0.29}]
+        set width [expr {$width + round([dict get $unit nf] * $pitch * $per_um) + 2 * $strip_gap}]
+    }
+    return $width
+}
+
+proc arr::fold_whole {device parts} {
+    set parts [expr {min($parts, [dict get $device nf])}]
+    return [lmap fingers [arr::divide [dict get $device nf] $parts] {
+        list [arr::unit $device $fingers]
+    }]
+}
+
+# Fold mirrored devices so that every row holds A B | B' A'.
+proc arr::fold_mirror {lefts rights parts} {
+    set parts [expr {min($parts, [arr::max_parts [concat $lefts $rights]])}]
+    set rows [lrepeat $parts {}]
+    foreach side {left right} devices [list $lefts [lreverse $rights]] {
+        foreach device $devices {
+            set index 0
+            foreach fingers [arr::divide [dict get $device nf] $parts] {
+                set row [lindex $rows $index]
+                lappend row [arr::unit $device $fingers {} [expr {$side eq "right"}]]
+                lset rows $index $row
+                incr index
+            }
+        }
+    }
+    return $rows
+}
+
+proc arr::fold_pair {first second rail parts} {
+    set parts [expr {min($parts, [arr::max_parts [list $first $second]])}]
+    return [lmap fingers [arr::divide [dict get $first nf] $parts] {
+        arr::interdigitate $first $second $rail $fingers
+    }]
+}
+
+# Deal whole units to rows, widest first, each to the narrowest row.
+proc arr::fold_list {units parts} {
+    set parts [expr {max(1, min($parts, [llength $units]))}]
+    set rows [lrepeat $parts {}]
+    set widths [lrepeat $parts 0]
+    set order [lsort -integer -decreasing -index 1 \
+        [lmap unit $units {list $unit [arr::estimate_width [list $unit]]}]]
+    foreach item $order {
+        lassign $item unit width
+        set index [lsearch -exact $widths [tcl::mathfunc::min {*}$widths]]
+        lset rows $index [concat [lindex $rows $index] [list $unit]]
+        lset widths $index [expr {[lindex $widths $index] + $width}]
+    }
+    return $rows
+}
+
+# Turn groups {name kind rail fold} into rows, where fold is a command prefix
+# that takes a number of rows and returns unit lists; counts gives each group's rows.
+proc arr::floorplan {groups counts} {
+    set rows {}
+    foreach group $groups count $counts {
+        lassign $group name kind rail fold
+        set index 0
+        foreach units [{*}$fold $count] {
+            if {[llength $units] == 0} { continue }
+            lappend rows [list $name$index $kind $rail $units]
+            incr index
+        }
+    }
+    set widest [tcl::mathfunc::max {*}[lmap row $rows {arr::estimate_width [lindex $row 3]}]]
+
+    # Merge neighbours of one kind that fit within the widest row
+    set merged {}
+    foreach row $rows {
+        lassign $row name kind rail units
+        if {[llength $merged] > 0} {
+            lassign [lindex $merged end] last_name last_kind last_rail last_units
+            set width [arr::estimate_width [concat $last_units $units]]
+            if {$last_kind eq $kind && $last_rail eq $rail && $width <= $widest} {
+                lset merged end [list $last_name $kind $rail [concat $last_units $units]]
+                continue
+            }
+        }
+        lappend merged $row
+    }
+    return $merged
+}
+
+# Count the rows each group needs to stay within a target width.
+proc arr::counts_for {groups target} {
+    return [lmap group $groups {
+        set whole [lindex [{*}[lindex $group 3] 1] 0]
+        expr {max(1, int(ceil(double([arr::estimate_width $whole]) / $target)))}
+    }]
+}
+
+# Row geometry
+
+# Lay out one row in its own frame: diffusion tops at y 0, ring left side at x 0.
+proc arr::plan_row {name kind rail units folder} {
+    variable cells
+    variable strip_gap
+    variable ring_side
+    variable ring_gate
+    variable ring_far
+
+    set cursor $ring_side
+    set places {}
+    set bars {}
+    set terminals {}
+    set diff_bottom 0
+    set gate_y 0
+    foreach unit $units {
+        # Draw or reuse the device cell
+        set cell [arr::device_cell [dict get $unit model] [dict get $unit w] \
+            [dict get $unit l] [dict get $unit nf] $folder]
+        set geometry [dict get $cells $cell]
+        set strips [dict get $geometry strips]
+        set gate_left [dict get $geometry gate_left]
+        set flip [dict get $unit flip]
+        if {$flip} {
+            set strips [lreverse [lmap strip $strips {expr {-$strip}}]]
+            set gate_left [expr {-[dict get $geometry gate_right]}]
+        }
+        # Put the first strip at the cursor and the diffusion top at 0
+        set x [expr {$cursor - [lindex $strips 0]}]
+        set y [expr {-[dict get $geometry diff_hi]}]
+        lappend places [list $cell $x $y $flip]
+
+        set low [expr {[dict get $geometry diff_lo] + $y}]
+        set diff_bottom [expr {min($diff_bottom, $low)}]
+        set gate_y [expr {[dict get $geometry gate_y] + $y}]
+
+        # Drains sit on the even strips as the generator draws them.
+        set nets [dict get $unit nets]
+        set index [expr {$flip ? [dict get $unit nf] : 0}]
+        foreach strip $strips {
+            set net [dict get $nets [expr {$index % 2 == 0 ? "d" : "s"}]]
+            lappend terminals [list $net [expr {$strip + $x}] \
+                [expr {$low + 26}] [expr {-26}]]
+            incr index [expr {$flip ? -1 : 1}]
+        }
+        # Tap the gate bar past the last strip, where no strip metal2 runs.
+        set gate_x [expr {[lindex $strips end] + $x + $strip_gap}]
+        lappend bars [list [expr {$gate_left + $x}] $gate_x $gate_y]
+        lappend terminals [list [dict get $nets g] $gate_x $gate_y $gate_y]
+        set cursor [expr {$gate_x + $strip_gap}]
+    }
+
+    # Close the ring on even coordinates, as the kit draws it from its centre
+    set right [arr::even [expr {$cursor - $strip_gap + $ring_side + 1}]]
+    set top [arr::even [expr {$gate_y + $ring_gate + 1}]]
+    set bottom [arr::even [expr {$diff_bottom - $ring_far}]]
+    lappend terminals [list $rail 0 [expr {$bottom + 40}] [expr {$top - 40}]]
+
+    return [dict create name $name kind $kind rail $rail places $places bars $bars \
+        terminals $terminals ring [list 0 $bottom $right $top]]
+}
+
+proc arr::shift_row {row dx dy} {
+    set places {}
+    foreach place [dict get $row places] {
+        lassign $place cell x y flip
+        lappend places [list $cell [expr {$x + $dx}] [expr {$y + $dy}] $flip]
+    }
+    set bars {}
+    foreach bar [dict get $row bars] {
+        lassign $bar left right y
+        lappend bars [list [expr {$left + $dx}] [expr {$right + $dx}] [expr {$y + $dy}]]
+    }
+    set terminals {}
+    foreach terminal [dict get $row terminals] {
+        lassign $terminal net x low high
+        lappend terminals [list $net [expr {$x + $dx}] [expr {$low + $dy}] [expr {$high + $dy}]]
+    }
+    lassign [dict get $row ring] x1 y1 x2 y2
+    dict set row places $places
+    dict set row bars $bars
+    dict set row terminals $terminals
+    dict set row ring [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] \
+        [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+    return $row
+}
+
+# Nets of a row, each with the x of its terminals.
+proc arr::row_nets {row} {
+    set nets [dict create]
+    foreach terminal [dict get $row terminals] {
+        dict lappend nets [lindex $terminal 0] [lindex $terminal 1]
+    }
+    return $nets
+}
+
+# Pack net spans onto tracks from the left edge; returns net -> track index.
+proc arr::pack_tracks {spans} {
+    variable track_space
+    set order {}
+    dict for {net span} $spans {
+        lappend order [list $net {*}$span]
+    }
+    set order [lsort -integer -index 1 $order]
+    set ends {}
+    set tracks [dict create]
+    foreach item $order {
+        lassign $item net low high
+        set chosen -1
+        for {set index 0} {$index < [llength $ends]} {incr index} {
+            if {$low >= [lindex $ends $index] + $track_space} {
+                set chosen $index
+                break
+            }
+        }
+        if {$chosen < 0} {
+            set chosen [llength $ends]
+            lappend ends $high
+        } else {
+            lset ends $chosen $high
+        }
+        dict set tracks $net $chosen
+    }
+    return [list $tracks [llength $ends]]
+}
+
+# Spread trunk positions of nets found in more than one row.
+proc arr::place_trunks {rows} {
+    variable trunk_pitch
+    set seen [dict create]
+    set sums [dict create]
+    foreach row $rows {
+        dict for {net xs} [arr::row_nets $row] {
+            dict incr seen $net
+            foreach x $xs {
+                dict lappend sums $net $x
+            }
+        }
+    }
+    set wanted {}
+    dict for {net count} $seen {
+        if {$count < 2} { continue }
+        set xs [dict get $sums $net]
+        set mean [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+        lappend wanted [list $net [arr::even $mean]]
+    }
+    set wanted [lsort -integer -index 1 $wanted]
+
+    # Push apart left to right, then centre the spread on the wanted mean.
+    set trunks [dict create]
+    set last ""
+    set shift 0
+    foreach item $wanted {
+        lassign $item net x
+        if {$last ne "" && $x < $last + $trunk_pitch} {
+            set x [expr {$last + $trunk_pitch}]
+        }
+        dict set trunks $net $x
+        set last $x
+        incr shift [expr {$x - [lindex $item 1]}]
+    }
+    if {[llength $wanted] > 0} {
+        set shift [arr::even [expr {$shift / [llength $wanted]}]]
+        dict for {net x} $trunks {
+            dict set trunks $net [expr {$x - $shift}]
+        }
+    }
+    return $trunks
+}
+
+# Stack rows bottom to top, centred on x 0, and give each its tracks.
+proc arr::stack_rows {rows} {
+    variable segment_min
+    variable track_pitch
+    variable row_gap_same
+    variable row_gap_mixed
+
+    # Centre each row
+    set centred {}
+    foreach row $rows {
+        lassign [dict get $row ring] x1 y1 x2 y2
+        lappend centred [arr::shift_row $row [arr::even [expr {-($x1 + $x2) / 2}]] 0]
+    }
+    set trunks [arr::place_trunks $centred]
+
+    set placed {}
+    set previous ""
+    foreach row $centred {
+        # Span each net over its terminals and its trunk
+        set spans [dict create]
+        dict for {net xs} [arr::row_nets $row] {
+            if {[dict exists $trunks $net]} {
+                lappend xs [dict get $trunks $net]
+            }
+            set low [tcl::mathfunc::min {*}$xs]
+            set high [tcl::mathfunc::max {*}$xs]
+            # Stretch a lone via to a segment that meets the metal3 minimum area.
+            if {$high - $low < $segment_min} {
+                set middle [arr::even [expr {($low + $high) / 2}]]
+                set low [expr {$middle - $segment_min / 2}]
+                set high [expr {$middle + $segment_min / 2}]
+            }
+            dict set spans $net [list $low $high]
+        }
+        lassign [arr::pack_tracks $spans] tracks count
+
+        # Clear the row below and its tracks
+        lassign [dict get $row ring] x1 y1 x2 y2
+        set bottom 0
+        if {$previous ne ""} {
+            lassign [dict get $previous ring] px1 py1 px2 py2
+            set gap [expr {[dict get $previous kind] eq [dict get $row kind] ? $row_gap_same : $row_gap_mixed}]
+            set bottom [expr {max($py2 + $gap, [dict get $previous track_top] + $track_pitch - 30)}]
+        }
+        # Lay the tracks over the row from its ring bottom up
+        set row [arr::shift_row $row 0 [expr {$bottom - $y1}]]
+        set first [expr {$bottom + 30}]
+        set levels [dict create]
+        dict for {net index} $tracks {
+            dict set levels $net [expr {$first + $index * $track_pitch}]
+        }
+        dict set row spans $spans
+        dict set row levels $levels
+        dict set row track_top [expr {$first + ($count - 1) * $track_pitch}]
+        lappend placed $row
+        set previous $row
+    }
+    return [list $placed $trunks]
+}
+
+# Painting
+
+# Vias are drawn as the kit's helpers draw them, with metal widened on two sides.
+proc arr::paint_box {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc arr::via1 {x y} {
+    arr::paint_box via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
+    arr::paint_box m1 [expr {$x - 36}] [expr {$y - 26}] [expr {$x + 36}] [expr {$y + 26}]
+    arr::paint_box m2 [expr {$x - 26}] [expr {$y - 36}] [expr {$x + 26}] [expr {$y + 36}]
+}
+
+proc arr::via2 {x y} {
+    arr::paint_box via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
+    arr::paint_box m2 [expr {$x - 28}] [expr {$y - 38}] [expr {$x + 28}] [expr {$y + 38}]
+    arr::paint_box m3 [expr {$x - 38}] [expr {$y - 33}] [expr {$x + 38}] [expr {$y + 33}]
+}
+
+proc arr::via3 {x y} {
+    arr::paint_box via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+    arr::paint_box m3 [expr {$x - 42}] [expr {$y - 32}] [expr {$x + 42}] [expr {$y + 32}]
+    arr::paint_box m4 [expr {$x - 33}] [expr {$y - 33}] [expr {$x + 33}] [expr {$y + 33}]
+}
+
+# Draw a closed tap ring with the kit, then a closed first-metal ring over it.
+proc arr::draw_ring {row} {
+    lassign [dict get $row ring] x1 y1 x2 y2
+    if {[dict get $row kind] eq "p"} {
+        set types {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
+    } else {
+        set types {plus_diff_type psd plus_contact_type psc sub_type psub}
+    }
+    set params [dict merge $sky130::ruleset $types {full_metal 1}]
+    set x [expr {($x1 + $x2) / 2}]
+    set y [expr {($y1 + $y2) / 2}]
+    box values $x $y $x $y
+    sky130::guard_ring [arr::to_um [expr {$x2 - $x1}]] [arr::to_um [expr {$y2 - $y1}]] $params
+
+    # Stop the mcon strips short of the corners; the kit's own via option overlaps them there.
+    arr::paint_box mcon [expr {$x1 - 17}] [expr {$y1 + 60}] [expr {$x1 + 17}] [expr {$y2 - 60}]
+    arr::paint_box mcon [expr {$x2 - 17}] [expr {$y1 + 60}] [expr {$x2 + 17}] [expr {$y2 - 60}]
+    arr::paint_box mcon [expr {$x1 + 60}] [expr {$y1 - 17}] [expr {$x2 - 60}] [expr {$y1 + 17}]
+    arr::paint_box mcon [expr {$x1 + 60}] [expr {$y2 - 17}] [expr {$x2 - 60}] [expr {$y2 + 17}]
+    arr::paint_box m1 [expr {$x1 - 23}] [expr {$y1 - 23}] [expr {$x1 + 23}] [expr {$y2 + 23}]
+    arr::paint_box m1 [expr {$x2 - 23}] [expr {$y1 - 23}] [expr {$x2 + 23}] [expr {$y2 + 23}]
+    arr::paint_box m1 [expr {$x1 - 23}] [expr {$y1 - 23}] [expr {$x2 + 23}] [expr {$y1 + 23}]
+    arr::paint_box m1 [expr {$x1 - 23}] [expr {$y2 - 23}] [expr {$x2 + 23}] [expr {$y2 + 23}]
+}
+
+proc arr::draw_row {row} {
+    variable vertical_width
+    variable track_width
+    set half [expr {$vertical_width / 2}]
+    set track_half [expr {$track_width / 2}]
+
+    # Place the device cells
+    foreach place [dict get $row places] {
+        lassign $place cell x y flip
+        box values $x $y $x $y
+        if {$flip} {
+            getcell $cell h child 0 0
+        } else {
+            getcell $cell child 0 0
+        }
+    }
+    arr::draw_ring $row
+
+    # Join the gate contacts, as tall as the generator's gate metal
+    foreach bar [dict get $row bars] {
+        lassign $bar left right y
+        arr::paint_box m1 $left [expr {$y - 23}] $right [expr {$y + 23}]
+    }
+
+    # Bring each terminal to its net's track.
+    set levels [dict get $row levels]
+    foreach terminal [dict get $row terminals] {
+        lassign $terminal net x low high
+        set level [dict get $levels $net]
+        if {$low > $high} {
+            set at [expr {($low + $high) / 2}]
+        } else {
+            set at [expr {min(max($level, $low), $high)}]
+        }
+        arr::via1 $x $at
+        arr::paint_box m2 [expr {$x - $half}] [expr {min($at, $level)}] \
+            [expr {$x + $half}] [expr {max($at, $level)}]
+        arr::via2 $x $level
+    }
+
+    # Draw the track segments
+    dict for {net span} [dict get $row spans] {
+        lassign $span low high
+        set level [dict get $levels $net]
+        arr::paint_box m3 [expr {$low - 42}] [expr {$level - $track_half}] \
+            [expr {$high + 42}] [expr {$level + $track_half}]
+    }
+}
+
+# Cover each run of adjacent PMOS rows with one n-well.
+proc arr::draw_wells {rows} {
+    variable well_margin
+    set run {}
+    foreach row [concat $rows [list {kind end}]] {
+        if {[dict get $row kind] eq "p"} {
+            lappend run [dict get $row ring]
+            continue
+        }
+        if {[llength $run] > 0} {
+            set x1 [tcl::mathfunc::min {*}[lmap ring $run {lindex $ring 0}]]
+            set y1 [tcl::mathfunc::min {*}[lmap ring $run {lindex $ring 1}]]
+            set x2 [tcl::mathfunc::max {*}[lmap ring $run {lindex $ring 2}]]
+            set y2 [tcl::mathfunc::max {*}[lmap ring $run {lindex $ring 3}]]
+            arr::paint_box nwell [expr {$x1 - $well_margin}] [expr {$y1 - $well_margin}] \
+                [expr {$x2 + $well_margin}] [expr {$y2 + $well_margin}]
+        }
+        set run {}
+    }
+}
+
+# Join the tracks of a net in several rows with a metal4 trunk.
+proc arr::draw_trunks {rows trunks} {
+    variable trunk_width
+    set half [expr {$trunk_width / 2}]
+    dict for {net x} $trunks {
+        set levels {}
+        foreach row $rows {
+            if {[dict exists [dict get $row levels] $net]} {
+                set level [dict get [dict get $row levels] $net]
+                lappend levels $level
+                arr::via3 $x $level
+            }
+        }
+        arr::paint_box m4 [expr {$x - $half}] [tcl::mathfunc::min {*}$levels] \
+            [expr {$x + $half}] [tcl::mathfunc::max {*}$levels]
+    }
+}
+
+# Label each pin on the first track that carries it.
+proc arr::draw_pins {rows pins} {
+    set uses [dict create]
+    foreach row $rows {
+        dict set uses [dict get $row rail] [expr {[dict get $row kind] eq "p" ? "power" : "ground"}]
+    }
+    set index 1
+    foreach pin $pins {
+        set found 0
+        foreach row $rows {
+            if {![dict exists [dict get $row levels] $pin]} { continue }
+            set level [dict get [dict get $row levels] $pin]
+            set low [lindex [dict get [dict get $row spans] $pin] 0]
+            box values [expr {$low - 30}] [expr {$level - 24}] [expr {$low + 30}] [expr {$level + 24}]
+            label $pin c metal3
+            port make $index
+            if {[dict exists $uses $pin]} { port use [dict get $uses $pin] }
+            set found 1
+            break
+        }
+        if {!$found} {
+            error "arrtune: pin $pin has no track"
+        }
+        incr index
+    }
+}
+
+# Build
+
+proc arr::start {folder} {
+    file mkdir $folder
+    foreach path [glob -nocomplain -directory $folder arr_*.mag] {
+        file delete $path
+    }
+    snap internal
+}
+
+# Rows are listed bottom to top, each as {name kind rail units}.
+proc arr::plan {rows folder} {
+    set planned {}
+    foreach row $rows {
+        lassign $row name kind rail units
+        lappend planned [arr::plan_row $name $kind $rail $units $folder]
+    }
+    return [arr::stack_rows $planned]
+}
+
+# Estimate width and height from the rings, wells and tracks.
+proc arr::footprint {placed} {
+    variable well_margin
+    set rings [lmap row $placed {dict get $row ring}]
+    set x1 [tcl::mathfunc::min {*}[lmap ring $rings {lindex $ring 0}]]
+    set x2 [tcl::mathfunc::max {*}[lmap ring $rings {lindex $ring 2}]]
+    set y1 [lindex [lindex $rings 0] 1]
+    set y2 [tcl::mathfunc::max [lindex [lindex $rings end] 3] [dict get [lindex $placed end] track_top]]
+    return [list [expr {$x2 - $x1 + 2 * $well_margin}] [expr {$y2 - $y1 + 2 * $well_margin}]]
+}
+
+# Score a floorplan by its area, ten times over when it is more than three
+# times as long as wide.
+proc arr::score {groups counts folder} {
+    lassign [arr::footprint [lindex [arr::plan [arr::floorplan $groups $counts] $folder] 0]] width height
+    set area [expr {double($width) * $height}]
+    if {max($width, $height) > 3 * min($width, $height)} {
+        set area [expr {$area * 10}]
+    }
+    return $area
+}
+
+# Fold the groups to each target width in um, then change one group's row count
+# at a time while that makes the cell smaller.
+proc arr::choose {groups targets folder} {
+    variable per_um
+    set scores [dict create]
+    foreach target $targets {
+        set counts [arr::counts_for $groups [expr {$target * $per_um}]]
+        if {![dict exists $scores $counts]} {
+            dict set scores $counts [arr::score $groups $counts $folder]
+        }
+    }
+    set best [lindex [lsort -real -stride 2 -index 1 $scores] 0]
+    set best_score [dict get $scores $best]
+
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set improved 0
+        for {set index 0} {$index < [llength $groups]} {incr index} {
+            foreach change {-1 1 2} {
+                set counts $best
+                set count [expr {[lindex $counts $index] + $change}]
+                if {$count < 1} { continue }
+                lset counts $index $count
+                if {![dict exists $scores $counts]} {
+                    dict set scores $counts [arr::score $groups $counts $folder]
+                }
+                if {[dict get $scores $counts] < $best_score} {
+                    set best $counts
+                    set best_score [dict get $scores $counts]
+                    set improved 1
+                }
+            }
+        }
+        if {!$improved} { break }
+    }
+
+    set rows [arr::floorplan $groups $best]
+    arr::say "tried [dict size $scores] floorplans, chose [llength $rows] rows with group rows $best"
+    return $rows
+}
+
+proc arr::build {top rows pins folder} {
+    arr::say "placing [llength $rows] rows"
+    lassign [arr::plan $rows $folder] placed trunks
+
+    # Route into a fresh top cell
+    load $top
+    cellname filepath $top [file normalize $folder]
+    snap internal
+    arr::say "routing"
+    foreach row $placed {
+        arr::draw_row $row
+    }
+    arr::draw_wells $placed
+    arr::draw_trunks $placed $trunks
+    arr::draw_pins $placed $pins
+
+    # Report the size
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    set width [arr::to_um [expr {$x2 - $x1}]]
+    set height [arr::to_um [expr {$y2 - $y1}]]
+    arr::say [format "cell %s x %s um, %.0f um2" $width $height [expr {$width * $height}]]
+    save
+    return [list $width $height]
+}
