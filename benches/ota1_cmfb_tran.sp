@@ -1,5 +1,5 @@
 * ota1_cmfb_tran: dsm_ota1 gain with a clocked SC CMFB
-* run from a folder whose .spiceinit sets ngbehavior=hsa: ngspice -b /work/main/benches/ota1_cmfb_tran.sp
+* run from a folder whose .spiceinit sets ngbehavior=hsa: ngspice -b ../main/benches/ota1_cmfb_tran.sp
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlist/dsm_ota1.spice

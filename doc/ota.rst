@@ -36,8 +36,8 @@ Pins
      - input
      - Bias current of 2 uA sunk into the cell through a diode-connected
        nfet_01v8_lvt, from which the other biases are mirrored. Its voltage is the
-       nominal CMFB level, because the folding sources are drawn 16 times the
-       width of that diode at the same length.
+       nominal CMFB level, because the folding sources are drawn as whole
+       multiples of that diode's finger at the same length.
 
 Topology
 --------
@@ -103,62 +103,52 @@ and the gain is the change of the output over the change of the input.
 
 The testbench reads the models with ``.lib`` from the PDK and includes the
 schematic netlist by a path relative to itself. ngspice must run with
-``ngbehavior=hsa``, which a .spiceinit file in the run folder sets. The PDK's
-own ngspice setup selects this mode for its handling of W and nf. Without it the
-same deck gave a CMFB level of 0.5712 V and a gain of 48.74 dB. The transient
-was run with::
+``ngbehavior=hsa``, which a .spiceinit file in the run folder sets, because the
+PDK's models are written for that mode. You run it from an empty folder beside
+the project with::
 
-   mkdir -p /work/cmfb-run && cd /work/cmfb-run
    printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > .spiceinit
-   ngspice -b /work/main/benches/ota1_cmfb_tran.sp
+   ngspice -b ../main/benches/ota1_cmfb_tran.sp
 
-Both runs are at tt, 27 C and VDD = 1.2 V on the schematic netlist:
+Both runs below are at tt, 27 C and VDD = 1.2 V on the schematic netlist that
+``arrtune netlist`` wrote from the sizing with a 28 uA tail. The AC figures come
+from ``signoff sim signoff/dsm.toml ota1_ac --schematic --corner tt``.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 30 30
 
    * - Figure
-     - ota1_ac (signoff sim)
-     - ota1_cmfb_tran (ngspice)
+     - ota1_ac
+     - ota1_cmfb_tran
    * - Differential gain
-     - 56.20 dB
-     - 48.80 dB
+     - 58.90 dB
+     - 49.16 dB
    * - CMFB level
-     - 0.58141 V
-     - 0.58140 V
+     - 0.56023 V
+     - 0.56021 V
    * - Output common mode
      - 0.6001 V
-     - 0.6057 V
+     - 0.6059 V
 
-The transient gain is 7.40 dB below dc_gain_db of the AC testbench.
+The two testbenches bias the OTA alike: the clocked CMFB settles the gate of the
+folding sources within 0.02 mV of the level that the ideal loop sets.
 
-The two testbenches bias the OTA alike. The SC CMFB settles the gate of the
-folding sources within 0.02 mV of the level that the ideal loop sets. It holds
-the output common mode 5.6 mV above VDD/2. Of this, 2.5 mV is expected from the
-classic circuit, which holds the output common mode at VCM plus the difference
-between the CMFB level and IBIAS (0.57888 V). The remaining 3.2 mV was not
-broken down further.
-
-The gain differs because the SC CMFB loads the outputs in this testbench. The
-output holds its differential voltage for several microseconds, and in every
-period each Cs, charged to VCM minus IBIAS, takes from its output a charge of
-Cs times half the differential output. At 8 MHz and 53 fF this is a resistance
-of 2.36 MOhm from each output to AC ground, close to the output resistance of
-the OTA. A copy of the ota1_ac run deck at tt, 27 C, with 2.36 MOhm from each
-output to a VDD/2 source added, read 48.85 dB, 0.05 dB above the transient.
-
-The transient figure is stable against the run settings. A copy with a 0.5 ns
-maximum step and reltol = 1e-4 read 48.79 dB, a copy with half the input step
-read 48.80 dB, and the averages of the differential output 5 us and 9 us after
-each step differ by less than 0.1 uV. The run covers 28 us (224 clock periods) with a 1 ns
-maximum step on one thread. In two runs it took 4.8 and 4.9 s of analysis
-time, and 8.0 and 8.4 s of user CPU time in all with the model library loaded.
+The gain differs by 9.7 dB because the SC CMFB loads the outputs in this
+open-loop testbench. In every period each Cs, charged to VCM minus IBIAS, takes
+from its output a charge of Cs times the output's deviation, which at 8 MHz and
+53 fF is a resistance of 2.36 MOhm from each output to AC ground, below the
+output resistance of the OTA. A copy of the ota1_ac deck at tt, 27 C with
+2.36 MOhm from each output to a VDD/2 source read 49.24 dB, 0.08 dB from the
+transient, so the load accounts for the whole difference.
 
 In the integrator the OTA works in closed loop and settles within each phase,
-so the CMFB capacitors are expected to act there as a load that settles rather
-than as a resistance, and the static gain that sets the leak of the integrator
-is the one ota1_ac reads. This was not simulated here. The settling row on the
-extracted dsm_frontend, not built yet, will include the SC CMFB as drawn. When
-you size Cs of the integrator's CMFB, keep in mind that any open-loop reading
-of the gain with the CMFB in place includes its 1/(fs Cs) load.
+so the CMFB capacitors act there as a load that settles rather than as a
+resistance, and the static gain that sets the leak of the integrator is the one
+that ota1_ac reads. This was not simulated. The settling row on the extracted
+dsm_frontend, not built yet, will include the SC CMFB as drawn. When you size the
+Cs of the integrator's CMFB, keep in mind that any open-loop reading of the gain
+with the CMFB in place includes its 1/(fs Cs) load.
+
+The transient covers 28 us (224 clock periods) with a 1 ns maximum step on one
+thread and took 8.7 s of CPU time in all, model loading included.

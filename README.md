@@ -21,7 +21,8 @@ The steps can also be run one at a time:
 |---|---|
 | `bin/arrtune tables` | build/tables/*.tab for both lvt devices at tt, ss and ff and at -40, 27 and 125 C |
 | `bin/arrtune size` | build/size/dsm.tcl, the sizes and the predicted figures at the nine process and temperature points |
-| `bin/arrtune netlist` | build/netlist/*.spice, filled from templates/*.spice.in |
+| `bin/arrtune netlist` | build/netlist/*.spice, filled from templates/*.spice.in, and build/benches/*.sp, filled from benches/*.sp.in |
+| `bin/arrtune model ?point?` | the discrete-time model of the loop at a point of the sizing (tt_27 by default, `slowest` for the slowest), with SQNR, SNDR, SFDR and the integrator swings, and build/model/bitstream.txt |
 | `make layout` | build/layout/*.gds from layout/*.tcl |
 
 The number of parallel ngspice runs follows `nproc`, or ARRTUNE_JOBS when you set it. Each run uses one thread and its own folder.
@@ -32,16 +33,20 @@ The project needs `signoff`, the sign-off command installed on the machine (read
 
 While you work on a bench, `signoff sim signoff/dsm.toml ota1_ac --schematic --corner tt` runs one bench on the schematic netlist.
 
+`make check` also runs the project's guard-ring rule, rules/guard_ring.py, on every drawn cell before the sign-off. It reads the GDS and fails when an NMOS group lacks a closed p+ ring tied to VSS or a PMOS group lacks a closed n+ ring tied to VDD, because signoff does not judge guard rings.
+
 ## Tools
 
-arrtune uses tclsh 8.6 with tcltest, ngspice, Magic, netgen and KLayout with the sky130A PDK under PDK_ROOT, and GNU make. The EDA tools and the PDK come with the machine. `.ci/run` installs the Debian packages that it finds missing.
+arrtune uses tclsh 8.6 with tcltest, ngspice, Magic, netgen and KLayout with the sky130A PDK under PDK_ROOT, and GNU make. The guard-ring rule and the FFT comparison run on the Python of PYTHON_EXE with the klayout module, numpy and pytest. The EDA tools and the PDK come with the machine. `.ci/run` installs the Debian packages and the Python packages that it finds missing.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | bin/ | the command line `arrtune` |
-| lib/arrtune/ | the Tcl package: gmid, size, netlist |
+| lib/arrtune/ | the Tcl package: gmid, size, comparator, netlist, check, fft, model |
+| rules/ | the guard-ring rule deck |
+| tools/ | the numpy reading of a bitstream |
 | templates/ | hand-written SPICE templates of the cells |
 | benches/ | ngspice decks of the benches |
 | layout/ | Magic Tcl layout generators |
