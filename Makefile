@@ -26,10 +26,12 @@ build/netlist/.done: build/size/dsm.tcl lib/arrtune/netlist.tcl $(wildcard templ
 model: build/size/dsm.tcl
 	bin/arrtune model slowest
 
-layout: build/layout/dsm_ota1.gds
-build/layout/dsm_ota1.gds: build/netlist/.done $(wildcard layout/*.tcl)
+CELLS = dsm_ota1 dsm_comparator
+
+layout: $(CELLS:%=build/layout/%.gds)
+build/layout/%.gds: build/netlist/.done layout/%.tcl layout/lib.tcl
 	mkdir -p build/layout
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/dsm_ota1.tcl </dev/null
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
 
 test: all
 	$(TCLSH) tests/all.tcl
@@ -38,7 +40,7 @@ signoff: all
 	signoff run signoff/dsm.toml
 
 check: all
-	$(PYTHON_EXE) rules/guard_ring.py build/layout/dsm_ota1.gds --top dsm_ota1
+	for cell in $(CELLS); do $(PYTHON_EXE) rules/guard_ring.py build/layout/$$cell.gds --top $$cell || exit 1; done
 	signoff run signoff/dsm.toml
 	$(TCLSH) tests/all.tcl
 

@@ -181,8 +181,8 @@ proc arr::unit {device fingers {nets {}} {flip 0}} {
 }
 
 # Tie gate, source and drain to the rail so that LVS drops the dummy.
-proc arr::dummy {device rail} {
-    set unit [arr::unit $device 1 [dict create d $rail g $rail s $rail]]
+proc arr::dummy {device rail {flip 0}} {
+    set unit [arr::unit $device 1 [dict create d $rail g $rail s $rail] $flip]
     dict set unit name "[dict get $device name]_dummy"
     return $unit
 }
@@ -203,7 +203,8 @@ proc arr::mirror {lefts rights} {
     return $units
 }
 
-# Split a pair as A B B A in halves, with a dummy at each end.
+# Split a pair as A B B A in halves, with a dummy at each end; the right
+# half is flipped so that both halves are wired as mirror images.
 proc arr::interdigitate {first second rail {fingers ""}} {
     if {$fingers eq ""} {
         set fingers [dict get $first nf]
@@ -216,9 +217,9 @@ proc arr::interdigitate {first second rail {fingers ""}} {
     set units [list [arr::dummy $first $rail] \
         [arr::unit $first $outer] [arr::unit $second $outer]]
     if {$inner > 0} {
-        lappend units [arr::unit $second $inner] [arr::unit $first $inner]
+        lappend units [arr::unit $second $inner {} 1] [arr::unit $first $inner {} 1]
     }
-    lappend units [arr::dummy $first $rail]
+    lappend units [arr::dummy $first $rail 1]
     return $units
 }
 
@@ -352,6 +353,7 @@ proc arr::plan_row {name kind rail units folder} {
     variable ring_far
 
     set cursor $ring_side
+    set previous ""
     set places {}
     set bars {}
     set terminals {}
@@ -364,13 +366,27 @@ proc arr::plan_row {name kind rail units folder} {
         set geometry [dict get $cells $cell]
         set strips [dict get $geometry strips]
         set gate_left [dict get $geometry gate_left]
+        set gate_right [dict get $geometry gate_right]
         set flip [dict get $unit flip]
         if {$flip} {
             set strips [lreverse [lmap strip $strips {expr {-$strip}}]]
             set gate_left [expr {-[dict get $geometry gate_right]}]
+            set gate_right [expr {-[dict get $geometry gate_left]}]
         }
+
+        # A flipped unit taps its gate on the left, so that mirrored halves
+        # mirror their gate wiring too. Two taps or two strips side by side
+        # get one more gap.
+        if {$previous ne "" && $previous != $flip} {
+            incr cursor $strip_gap
+        }
+        set first $cursor
+        if {$flip} {
+            set first [expr {$cursor + $strip_gap}]
+        }
+
         # Put the first strip at the cursor and the diffusion top at 0
-        set x [expr {$cursor - [lindex $strips 0]}]
+        set x [expr {$first - [lindex $strips 0]}]
         set y [expr {-[dict get $geometry diff_hi]}]
         lappend places [list $cell $x $y $flip]
 
@@ -387,18 +403,27 @@ proc arr::plan_row {name kind rail units folder} {
                 [expr {$low + 26}] [expr {-26}]]
             incr index [expr {$flip ? -1 : 1}]
         }
-        # Tap the gate bar past the last strip, where no strip metal2 runs.
-        set gate_x [expr {[lindex $strips end] + $x + $strip_gap}]
-        lappend bars [list [expr {$gate_left + $x}] $gate_x $gate_y]
+        # Tap the gate bar past the end strip, where no strip metal2 runs.
+        if {$flip} {
+            set gate_x $cursor
+            lappend bars [list $gate_x [expr {$gate_right + $x}] $gate_y]
+            set cursor [expr {[lindex $strips end] + $x + $strip_gap}]
+        } else {
+            set gate_x [expr {[lindex $strips end] + $x + $strip_gap}]
+            lappend bars [list [expr {$gate_left + $x}] $gate_x $gate_y]
+            set cursor [expr {$gate_x + $strip_gap}]
+        }
         lappend terminals [list [dict get $nets g] $gate_x $gate_y $gate_y]
-        set cursor [expr {$gate_x + $strip_gap}]
+        set previous $flip
     }
 
     # Close the ring on even coordinates, as the kit draws it from its centre
     set right [arr::even [expr {$cursor - $strip_gap + $ring_side + 1}]]
     set top [arr::even [expr {$gate_y + $ring_gate + 1}]]
     set bottom [arr::even [expr {$diff_bottom - $ring_far}]]
+    # Tie the rail at both sides, so that its track spans the row evenly
     lappend terminals [list $rail 0 [expr {$bottom + 40}] [expr {$top - 40}]]
+    lappend terminals [list $rail $right [expr {$bottom + 40}] [expr {$top - 40}]]
 
     return [dict create name $name kind $kind rail $rail places $places bars $bars \
         terminals $terminals ring [list 0 $bottom $right $top]]
@@ -439,37 +464,70 @@ proc arr::row_nets {row} {
 }
 
 # Pack net spans onto tracks from the left edge; returns net -> track index.
-proc arr::pack_tracks {spans} {
+# Each pair of mirrored nets shares a track where the two do not meet, and
+# takes two neighbouring tracks where they do.
+proc arr::pack_tracks {spans {pairs {}}} {
     variable track_space
-    set order {}
+
+    # Gather items as {low {{offset net low high} ...}}, a pair as one item
+    set items {}
+    set paired {}
+    foreach pair $pairs {
+        lassign $pair first second
+        if {![dict exists $spans $first] || ![dict exists $spans $second]} { continue }
+        if {[lindex [dict get $spans $second] 0] < [lindex [dict get $spans $first] 0]} {
+            lassign [list $second $first] first second
+        }
+        lassign [dict get $spans $first] first_low first_high
+        lassign [dict get $spans $second] second_low second_high
+        set offset [expr {$first_high + $track_space <= $second_low ? 0 : 1}]
+        lappend items [list $first_low [list [list 0 $first $first_low $first_high] \
+            [list $offset $second $second_low $second_high]]]
+        lappend paired $first $second
+    }
     dict for {net span} $spans {
-        lappend order [list $net {*}$span]
+        if {$net in $paired} { continue }
+        lassign $span low high
+        lappend items [list $low [list [list 0 $net $low $high]]]
     }
-    set order [lsort -integer -index 1 $order]
-    set ends {}
+    set items [lsort -integer -index 0 $items]
+
+    # Put each item on the lowest tracks free over its spans
+    set used {}
     set tracks [dict create]
-    foreach item $order {
-        lassign $item net low high
-        set chosen -1
-        for {set index 0} {$index < [llength $ends]} {incr index} {
-            if {$low >= [lindex $ends $index] + $track_space} {
-                set chosen $index
-                break
+    foreach item $items {
+        set parts [lindex $item 1]
+        for {set base 0} {1} {incr base} {
+            set fits 1
+            foreach part $parts {
+                lassign $part offset net low high
+                foreach interval [lindex $used [expr {$base + $offset}]] {
+                    lassign $interval other_low other_high
+                    if {$low < $other_high + $track_space && $other_low < $high + $track_space} {
+                        set fits 0
+                    }
+                }
             }
+            if {$fits} { break }
         }
-        if {$chosen < 0} {
-            set chosen [llength $ends]
-            lappend ends $high
-        } else {
-            lset ends $chosen $high
+        foreach part $parts {
+            lassign $part offset net low high
+            set index [expr {$base + $offset}]
+            while {[llength $used] <= $index} {
+                lappend used {}
+            }
+            lset used $index [concat [lindex $used $index] [list [list $low $high]]]
+            dict set tracks $net $index
         }
-        dict set tracks $net $chosen
     }
-    return [list $tracks [llength $ends]]
+    return [list $tracks [llength $used]]
 }
 
-# Spread trunk positions of nets found in more than one row.
-proc arr::place_trunks {rows} {
+# Spread trunk positions of nets found in more than one row. Given pairs of
+# mirrored nets, place each pair symmetrically about x 0, a net listed alone
+# on the axis, and the other nets outside the pairs, alternately left and
+# right, since no more than one net can sit on the axis.
+proc arr::place_trunks {rows {pairs {}}} {
     variable trunk_pitch
     set seen [dict create]
     set sums [dict create]
@@ -481,39 +539,89 @@ proc arr::place_trunks {rows} {
             }
         }
     }
-    set wanted {}
+    set means [dict create]
     dict for {net count} $seen {
         if {$count < 2} { continue }
         set xs [dict get $sums $net]
-        set mean [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
-        lappend wanted [list $net [arr::even $mean]]
+        set mean [expr {double([tcl::mathop::+ {*}$xs]) / [llength $xs]}]
+        dict set means $net $mean
+    }
+    set partners [dict create]
+    set axis {}
+    foreach pair $pairs {
+        if {[llength $pair] == 1} {
+            lappend axis [lindex $pair 0]
+            continue
+        }
+        lassign $pair first second
+        dict set partners $first $second
+        dict set partners $second $first
+    }
+
+    # Round half away from zero, so that mirrored nets want mirrored places.
+    set wanted {}
+    set outside {}
+    set reach 0
+    dict for {net mean} $means {
+        if {[dict exists $partners $net] && [dict exists $means [dict get $partners $net]]} {
+            set other [dict get $means [dict get $partners $net]]
+            set sign [expr {$mean < $other ? -1 : 1}]
+            set mean [expr {$sign * abs($mean - $other) / 2}]
+            set reach [expr {max($reach, abs($mean))}]
+        } elseif {$net in $axis} {
+            set mean 0
+        } elseif {[llength $pairs] > 0} {
+            lappend outside $net
+            continue
+        }
+        lappend wanted [list $net [expr {2 * round($mean / 2)}]]
+    }
+    set index 0
+    foreach net [lsort $outside] {
+        set step [expr {($index / 2 + 1) * $trunk_pitch}]
+        set side [expr {$index % 2 == 0 ? -1 : 1}]
+        lappend wanted [list $net [expr {$side * (2 * round($reach / 2) + 2 * $step)}]]
+        incr index
     }
     set wanted [lsort -integer -index 1 $wanted]
 
-    # Push apart left to right, then centre the spread on the wanted mean.
-    set trunks [dict create]
-    set last ""
-    set shift 0
+    # Pool neighbours that crowd each other into evenly spaced clusters, each
+    # centred on what its nets want; a mirrored set comes out mirrored.
+    set clusters {}
+    set wanted_at [dict create]
     foreach item $wanted {
         lassign $item net x
-        if {$last ne "" && $x < $last + $trunk_pitch} {
-            set x [expr {$last + $trunk_pitch}]
+        dict set wanted_at $net $x
+        lappend clusters [list [list $net] $x]
+        while {[llength $clusters] > 1} {
+            lassign [lindex $clusters end-1] left_nets left_start
+            lassign [lindex $clusters end] right_nets right_start
+            set left_end [expr {$left_start + ([llength $left_nets] - 1) * $trunk_pitch}]
+            if {$right_start >= $left_end + $trunk_pitch} { break }
+            set nets [concat $left_nets $right_nets]
+            set sum 0
+            set index 0
+            foreach name $nets {
+                set sum [expr {$sum + [dict get $wanted_at $name] - $index * $trunk_pitch}]
+                incr index
+            }
+            set start [expr {2 * round(double($sum) / [llength $nets] / 2)}]
+            set clusters [lreplace $clusters end-1 end [list $nets $start]]
         }
-        dict set trunks $net $x
-        set last $x
-        incr shift [expr {$x - [lindex $item 1]}]
     }
-    if {[llength $wanted] > 0} {
-        set shift [arr::even [expr {$shift / [llength $wanted]}]]
-        dict for {net x} $trunks {
-            dict set trunks $net [expr {$x - $shift}]
+    set trunks [dict create]
+    foreach cluster $clusters {
+        lassign $cluster nets start
+        foreach net $nets {
+            dict set trunks $net $start
+            incr start $trunk_pitch
         }
     }
     return $trunks
 }
 
 # Stack rows bottom to top, centred on x 0, and give each its tracks.
-proc arr::stack_rows {rows} {
+proc arr::stack_rows {rows {pairs {}}} {
     variable segment_min
     variable track_pitch
     variable row_gap_same
@@ -525,7 +633,7 @@ proc arr::stack_rows {rows} {
         lassign [dict get $row ring] x1 y1 x2 y2
         lappend centred [arr::shift_row $row [arr::even [expr {-($x1 + $x2) / 2}]] 0]
     }
-    set trunks [arr::place_trunks $centred]
+    set trunks [arr::place_trunks $centred $pairs]
 
     set placed {}
     set previous ""
@@ -546,7 +654,19 @@ proc arr::stack_rows {rows} {
             }
             dict set spans $net [list $low $high]
         }
-        lassign [arr::pack_tracks $spans] tracks count
+
+        # Give mirrored nets mirrored spans, lengthening the shorter track
+        foreach pair $pairs {
+            lassign $pair first second
+            if {![dict exists $spans $first] || ![dict exists $spans $second]} { continue }
+            lassign [dict get $spans $first] first_low first_high
+            lassign [dict get $spans $second] second_low second_high
+            set low [expr {min($first_low, -$second_high)}]
+            set high [expr {max($first_high, -$second_low)}]
+            dict set spans $first [list $low $high]
+            dict set spans $second [list [expr {-$high}] [expr {-$low}]]
+        }
+        lassign [arr::pack_tracks $spans $pairs] tracks count
 
         # Clear the row below and its tracks
         lassign [dict get $row ring] x1 y1 x2 y2
@@ -749,13 +869,13 @@ proc arr::start {folder} {
 }
 
 # Rows are listed bottom to top, each as {name kind rail units}.
-proc arr::plan {rows folder} {
+proc arr::plan {rows folder {pairs {}}} {
     set planned {}
     foreach row $rows {
         lassign $row name kind rail units
         lappend planned [arr::plan_row $name $kind $rail $units $folder]
     }
-    return [arr::stack_rows $planned]
+    return [arr::stack_rows $planned $pairs]
 }
 
 # Estimate width and height from the rings, wells and tracks.
@@ -820,9 +940,9 @@ proc arr::choose {groups targets folder} {
     return $rows
 }
 
-proc arr::build {top rows pins folder} {
+proc arr::build {top rows pins folder {pairs {}}} {
     arr::say "placing [llength $rows] rows"
-    lassign [arr::plan $rows $folder] placed trunks
+    lassign [arr::plan $rows $folder $pairs] placed trunks
 
     # Route into a fresh top cell
     load $top

@@ -36,10 +36,10 @@ test comparator-4.1 {the comparator sizes within the delay aim at every point} -
     expr {[dict get $results $slow delay_ns] <= [dict get $arrtune::size::comparator_plan delay_aim_ns]}
 } -result 1
 
-# The fastest size in the search decides in 6.75 ns at its slowest point.
+# The fastest size in the search decides in 8.17 ns at its slowest point.
 test comparator-4.2 {a delay aim just above the fastest size is met} -setup {
     set saved $arrtune::size::comparator_plan
-    dict set arrtune::size::comparator_plan delay_aim_ns 6.8
+    dict set arrtune::size::comparator_plan delay_aim_ns 8.2
 } -body {
     lassign [arrtune::size::comparator $capacitors $ota] sizes results slow
     list [dict get $sizes NF_TAIL] [dict get $sizes W_LN]
@@ -49,11 +49,11 @@ test comparator-4.2 {a delay aim just above the fastest size is met} -setup {
 
 test comparator-4.3 {a delay aim just past what any size meets fails} -setup {
     set saved $arrtune::size::comparator_plan
-    dict set arrtune::size::comparator_plan delay_aim_ns 6.7
+    dict set arrtune::size::comparator_plan delay_aim_ns 8.1
 } -body {
     arrtune::size::comparator $capacitors $ota
 } -cleanup {
     set arrtune::size::comparator_plan $saved
-} -returnCodes error -match glob -result {size: no comparator size decides 1.0 mV within 6.7 ns at every point}
+} -returnCodes error -match glob -result {size: no comparator size decides 1.0 mV within 8.1 ns at every point}
 
 finish

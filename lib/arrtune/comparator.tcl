@@ -13,7 +13,7 @@ namespace eval arrtune::size {
         tail_fingers {1 2 3 4 6 8}
         latch_scales {1 2 3}
         output_load_f 10e-15
-        wiring_f 2e-15
+        wiring_f 10e-15
     }
 }
 

@@ -7,7 +7,10 @@ namespace eval arrtune::gmid {
     variable lengths {0.35 0.5 0.75 1.0 1.5 2.0}
     variable body_biases {0 0.2 0.4}
     variable step 0.025
+
+    # The grid runs to 1.275 V so that the fast corner's 1.26 V lies inside it
     variable points 52
+    # Every table device is one 2 um finger; the models are binned in width
     variable width 2.0
     variable columns {l vsb vgs vds id_w gm_id gm_gds ft cgg_w vth}
     variable quantities {id_w gm_id gm_gds ft cgg_w vth}

@@ -399,6 +399,9 @@ proc arrtune::size::misses {results {gain_bar gain_aim_db}} {
         if {$pm_deg < [dict get $plan phase_min_deg]} {
             lappend found "$name phase margin [format %.0f $pm_deg] deg"
         }
+        if {$noise_uv > [dict get $plan ota_thermal_budget_uv]} {
+            lappend found "$name OTA thermal noise [format %.1f $noise_uv] uV in band"
+        }
         if {$margin_v < 0.0} {
             lappend found "$name $margin_of short by [format %.0f [expr {-1000 * $margin_v}]] mV"
         }
