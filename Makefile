@@ -29,9 +29,13 @@ model: build/size/dsm.tcl
 CELLS = dsm_ota1 dsm_comparator
 
 layout: $(CELLS:%=build/layout/%.gds)
+# Magic exits 0 after a script error, so the build removes the old stream and
+# fails when no new one was written.
 build/layout/%.gds: build/netlist/.done layout/%.tcl layout/lib.tcl
 	mkdir -p build/layout
+	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
+	test -s $@
 
 test: all
 	$(TCLSH) tests/all.tcl

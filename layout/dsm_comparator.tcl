@@ -7,17 +7,7 @@ source [file join $here lib.tcl]
 # Read the netlist
 set root [file dirname $here]
 set folder [file join $root build layout]
-set devices [arr::read_netlist [file join $root build netlist dsm_comparator.spice]]
-arr::say "read [dict size $devices] devices"
-
-proc device {name} {
-    global devices
-    return [dict get $devices $name]
-}
-
-proc devices {args} {
-    return [lmap name $args {device $name}]
-}
+set devices [arr::read_cell $root dsm_comparator]
 
 # Device cells go in a folder of their own, since each build clears its folder.
 set cells [file join $folder dsm_comparator]
@@ -26,14 +16,14 @@ set cells [file join $folder dsm_comparator]
 # The tail gets a row of its own: a device on the axis of a mirrored row taps
 # its gate on one side only and would shift one half of the row by a gap.
 set rows [list \
-    [list tail n VSS [arr::whole [device XMT]]] \
-    [list pair n VSS [arr::interdigitate [device XM1] [device XM2] VSS]] \
-    [list latch_n n VSS [arr::mirror [devices XM3] [devices XM4]]] \
-    [list latch_p p VDD [arr::mirror [devices XM9 XM7 XM5] [devices XM10 XM8 XM6]]] \
-    [list logic_p p VDD [arr::mirror [devices XMBP1 XMBP2 XMSP1 XMSP2] \
-        [devices XMBP3 XMBP4 XMRP1 XMRP2]]] \
-    [list logic_n n VSS [arr::mirror [devices XMBN1 XMBN2 XMSN1 XMSN2] \
-        [devices XMBN3 XMBN4 XMRN1 XMRN2]]]]
+    [list tail n VSS [arr::whole [arr::device XMT]]] \
+    [list pair n VSS [arr::interdigitate [arr::device XM1] [arr::device XM2] VSS]] \
+    [list latch_n n VSS [arr::mirror [arr::devices XM3] [arr::devices XM4]]] \
+    [list latch_p p VDD [arr::mirror [arr::devices XM9 XM7 XM5] [arr::devices XM10 XM8 XM6]]] \
+    [list logic_p p VDD [arr::mirror [arr::devices XMBP1 XMBP2 XMSP1 XMSP2] \
+        [arr::devices XMBP3 XMBP4 XMRP1 XMRP2]]] \
+    [list logic_n n VSS [arr::mirror [arr::devices XMBN1 XMBN2 XMSN1 XMSN2] \
+        [arr::devices XMBN3 XMBN4 XMRN1 XMRN2]]]]
 
 # Mirror the wiring of the two halves, with the clock on the axis
 set pairs {{AN AP} {DN DP} {ANB APB} {SETB RESETB} {OUTP OUTN} {SP SN} {CLK}}

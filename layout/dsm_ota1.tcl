@@ -7,13 +7,7 @@ source [file join $here lib.tcl]
 # Read the netlist
 set root [file dirname $here]
 set folder [file join $root build layout]
-set devices [arr::read_netlist [file join $root build netlist dsm_ota1.spice]]
-arr::say "read [dict size $devices] devices"
-
-proc device {name} {
-    global devices
-    return [dict get $devices $name]
-}
+set devices [arr::read_cell $root dsm_ota1]
 
 # Gather the bias devices, whatever stacks the sizing chose
 set core {XM1 XM2 XMT XMS1 XMS2 XMC1 XMC2 XMPC1 XMPC2 XML1 XML2}
@@ -32,12 +26,12 @@ dict for {name device} $devices {
 set groups [list \
     [list nmos_bias n VSS [list arr::fold_list $nmos_bias]] \
     [list sources n VSS [list arr::fold_mirror \
-        [list [device XMS1] [device XMC1]] [list [device XMS2] [device XMC2]]]] \
-    [list cascodes p VDD [list arr::fold_mirror [list [device XMPC1]] [list [device XMPC2]]]] \
-    [list loads p VDD [list arr::fold_mirror [list [device XML1]] [list [device XML2]]]] \
-    [list tail p VDD [list arr::fold_whole [device XMT]]] \
+        [list [arr::device XMS1] [arr::device XMC1]] [list [arr::device XMS2] [arr::device XMC2]]]] \
+    [list cascodes p VDD [list arr::fold_mirror [list [arr::device XMPC1]] [list [arr::device XMPC2]]]] \
+    [list loads p VDD [list arr::fold_mirror [list [arr::device XML1]] [list [arr::device XML2]]]] \
+    [list tail p VDD [list arr::fold_whole [arr::device XMT]]] \
     [list pmos_bias p VDD [list arr::fold_list $pmos_bias]] \
-    [list inputs p VDD [list arr::fold_pair [device XM1] [device XM2] VDD]]]
+    [list inputs p VDD [list arr::fold_pair [arr::device XM1] [arr::device XM2] VDD]]]
 
 # Draw and route the smallest floorplan
 arr::start $folder

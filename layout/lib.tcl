@@ -36,6 +36,23 @@ proc arr::say {text} {
 
 # Netlist
 
+# Read a cell's netlist from the build and keep its devices
+proc arr::read_cell {root cell} {
+    variable devices
+    set devices [arr::read_netlist [file join $root build netlist $cell.spice]]
+    arr::say "read [dict size $devices] devices"
+    return $devices
+}
+
+proc arr::device {name} {
+    variable devices
+    return [dict get $devices $name]
+}
+
+proc arr::devices {args} {
+    return [lmap name $args {arr::device $name}]
+}
+
 # Read the X lines of a SPICE subcircuit as name -> {d g s b model w l nf}.
 proc arr::read_netlist {path} {
     set handle [open $path r]
