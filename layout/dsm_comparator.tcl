@@ -1,13 +1,11 @@
 # dsm_comparator layout
 
-set here [file dirname [file normalize [info script]]]
-if {[info script] eq ""} { set here [file normalize layout] }
+set here [expr {[info script] eq "" ? "layout" : [file dirname [info script]]}]
 source [file join $here lib.tcl]
 
 # Read the netlist
-set root [file dirname $here]
-set folder [file join $root build layout]
-set devices [arr::read_cell $root dsm_comparator]
+set folder $arr::build
+set devices [arr::read_cell dsm_comparator]
 
 # Device cells go in a folder of their own, since each build clears its folder.
 set cells [file join $folder dsm_comparator]

@@ -1,13 +1,11 @@
 # dsm_ota1 layout
 
-set here [file dirname [file normalize [info script]]]
-if {[info script] eq ""} { set here [file normalize layout] }
+set here [expr {[info script] eq "" ? "layout" : [file dirname [info script]]}]
 source [file join $here lib.tcl]
 
 # Read the netlist
-set root [file dirname $here]
-set folder [file join $root build layout]
-set devices [arr::read_cell $root dsm_ota1]
+set folder $arr::build
+set devices [arr::read_cell dsm_ota1]
 
 # Gather the bias devices, whatever stacks the sizing chose
 set core {XM1 XM2 XMT XMS1 XMS2 XMC1 XMC2 XMPC1 XMPC2 XML1 XML2}

@@ -2,6 +2,8 @@
 
 # Lengths are in Magic internal units of 5 nm unless a name ends in _um.
 namespace eval arr {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable build [file join $root build layout]
     variable per_um 200
     variable strip_gap 84
     variable ring_side 114
@@ -37,7 +39,8 @@ proc arr::say {text} {
 # Netlist
 
 # Read a cell's netlist from the build and keep its devices
-proc arr::read_cell {root cell} {
+proc arr::read_cell {cell} {
+    variable root
     variable devices
     set devices [arr::read_netlist [file join $root build netlist $cell.spice]]
     arr::say "read [dict size $devices] devices"

@@ -25,7 +25,6 @@ namespace eval arrtune::size {
         ibias 2e-6
         gain_aim_db 55.0
         gain_accept_db 50.0
-        gain_min_db 45.0
         phase_min_deg 60.0
         swing_below_vcm 0.21
         swing_above_vcm 0.21
