@@ -6,10 +6,6 @@ import sys
 
 import numpy as np
 
-# The same bin choices as lib/arrtune/fft.tcl
-SIGNAL_SPAN = 1
-DC_BINS = 3
-
 
 def read_bitstream(path):
     try:
@@ -35,10 +31,51 @@ def read_bitstream(path):
     return np.array(samples)
 
 
-def powers(samples):
-    count = len(samples)
+def check_length(count):
     if count < 2 or count & (count - 1):
         raise SystemExit(f"fft_numpy: record length {count} is not a power of two")
+
+
+def read_samples(path):
+    try:
+        with open(path, encoding="ascii", errors="surrogateescape") as stream:
+            lines = stream.read().splitlines()
+    except FileNotFoundError:
+        raise SystemExit(f"fft_numpy: sample file {path} is missing")
+    samples = []
+    for number, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        try:
+            value = float(line)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise SystemExit(f"fft_numpy: sample file {path} has {line.strip()!r} at line {number}")
+        samples.append(value)
+    return np.array(samples)
+
+
+def fit(samples, tone):
+    count = len(samples)
+    check_length(count)
+    if not 1 <= tone < count // 2:
+        raise SystemExit(f"fft_numpy: tone bin {tone} is outside 1 to {count // 2 - 1}")
+
+    # Solve for DC, cosine and sine by least squares
+    angle = 2.0 * np.pi * ((tone * np.arange(count)) % count) / count
+    columns = np.column_stack([np.ones(count), np.cos(angle), np.sin(angle)])
+    coefficients, _, rank, _ = np.linalg.lstsq(columns, samples, rcond=None)
+    if rank < 3:
+        raise SystemExit(f"fft_numpy: the fit at bin {tone} is singular")
+    dc, a, b = coefficients
+    return {"dc": dc, "amplitude": math.hypot(a, b), "signal": (a * a + b * b) / 2.0,
+            "residual": samples - columns @ coefficients}
+
+
+def powers(samples):
+    count = len(samples)
+    check_length(count)
 
     # Window with the periodic Hann, which np.hanning is not
     window = 0.5 - 0.5 * np.cos(2.0 * np.pi * np.arange(count) / count)
@@ -49,31 +86,26 @@ def powers(samples):
     return power
 
 
-def judge(power, tone, band):
+def judge(power, signal, band):
     if band < 1 or band > len(power) - 1:
         raise SystemExit(f"fft_numpy: band edge bin {band} is outside 1 to {len(power) - 1}")
-    if tone < DC_BINS or tone > band:
-        raise SystemExit(f"fft_numpy: tone bin {tone} is outside {DC_BINS} to {band}")
 
-    # Sum the signal and noise bins
-    signal_bins = list(range(tone - SIGNAL_SPAN, tone + SIGNAL_SPAN + 1))
-    noise_bins = [k for k in range(DC_BINS, band + 1) if k not in signal_bins]
-    signal = sum(power[k] for k in signal_bins)
-    noise = sum(power[k] for k in noise_bins)
-    if not noise_bins or noise <= 0.0 or signal <= 0.0:
-        raise SystemExit("fft_numpy: no positive signal or noise in band")
+    # Count every bin from DC to the band edge, the tone's included
+    noise = float(np.sum(power[: band + 1]))
+    if noise <= 0.0 or signal <= 0.0:
+        raise SystemExit(f"fft_numpy: signal {signal:.3g} or noise {noise:.3g} is not positive")
 
-    # Find the largest spur, each summed with its noise neighbours
+    # Find the largest spur, each summed with its in-band neighbours
     spur = 0.0
     spur_bin = -1
-    for k in noise_bins:
-        group = sum(power[j] for j in (k - 1, k, k + 1) if j in noise_bins)
+    for k in range(band + 1):
+        group = float(np.sum(power[max(0, k - 1): min(band, k + 1) + 1]))
         if group > spur:
             spur = group
             spur_bin = k
     sndr = 10.0 * math.log10(signal / noise)
     return {"sndr_db": sndr, "sfdr_db": 10.0 * math.log10(signal / spur),
-            "sqnr_db": sndr, "spur_bin": spur_bin}
+            "sqnr_db": sndr, "spur_bin": spur_bin, "signal": signal, "noise": noise}
 
 
 def main():
@@ -82,15 +114,27 @@ def main():
     parser.add_argument("fs", type=float)
     parser.add_argument("tone_bin", type=int)
     parser.add_argument("band_edge", type=float)
+    parser.add_argument("--samples", action="store_true",
+                        help="read the file as one sample value a line instead of a bitstream")
     parser.add_argument("--bins", help="write the power of bins 0 to the band edge to this file")
     arguments = parser.parse_args()
 
-    samples = read_bitstream(arguments.file)
-    power = powers(samples)
+    samples = read_samples(arguments.file) if arguments.samples else read_bitstream(arguments.file)
+    check_length(len(samples))
     if not 0.0 < arguments.band_edge <= arguments.fs / 2.0:
         raise SystemExit(f"fft_numpy: band edge {arguments.band_edge} Hz is outside 0 to fs/2")
     band = int(math.floor(arguments.band_edge * len(samples) / arguments.fs + 1e-9))
-    figures = judge(power, arguments.tone_bin, band)
+    if not 1 <= arguments.tone_bin <= band:
+        raise SystemExit(f"fft_numpy: tone bin {arguments.tone_bin} is outside 1 to band edge bin {band}")
+
+    # Fit, then window the residual
+    model = fit(samples, arguments.tone_bin)
+    power = powers(model["residual"])
+    figures = judge(power, model["signal"], band)
+    if figures["signal"] < figures["noise"]:
+        raise SystemExit(
+            f"fft_numpy: no sine at bin {arguments.tone_bin}, fitted power {figures['signal']:.3g}"
+            f" is below the in-band residual {figures['noise']:.3g}")
 
     if arguments.bins:
         with open(arguments.bins, "w") as stream:
@@ -101,6 +145,10 @@ def main():
     for name in ("sndr_db", "sfdr_db", "sqnr_db"):
         print(f"{name} {figures[name]:.6f}")
     print(f"spur_bin {figures['spur_bin']}")
+    for name in ("signal", "noise"):
+        print(f"{name} {figures[name]:.17g}")
+    print(f"dc {model['dc']:.17g}")
+    print(f"amplitude {model['amplitude']:.17g}")
 
 
 if __name__ == "__main__":

@@ -1,13 +1,6 @@
 # Spectrum of a bitstream record
 
-namespace eval arrtune::fft {
-    # The periodic Hann window puts a coherent tone into its bin and the bin
-    # on either side and nothing else, so the signal is the tone's bin plus
-    # and minus one. Taking plus and minus two would also take the lower bin
-    # of the second harmonic when the tone sits at bin 3.
-    variable signal_span 1
-    variable dc_bins 3
-}
+namespace eval arrtune::fft {}
 
 # Check that a record length is a power of two
 proc arrtune::fft::check_length {count} {
@@ -93,8 +86,11 @@ proc arrtune::fft::hann {count} {
 }
 
 # Return the power of bins 0 to N/2 of a Hann-windowed record
-# A coherent sine of amplitude A sums to A^2/2 over its bins, and white noise
-# of variance s^2 sums to s^2 over all bins.
+# The scale divides out the window's energy, so white noise of variance s^2
+# sums to s^2 over all bins and to (2B + 1) s^2 / N over bins 0 to B. A
+# coherent sine of amplitude A sums to A^2/2 over its three bins from bin 2 up.
+# At bin 1 its image at bin -1 also spreads into DC, so the sum there depends
+# on the phase.
 proc arrtune::fft::powers {samples} {
     set count [llength $samples]
     check_length $count
@@ -123,40 +119,63 @@ proc arrtune::fft::edge_bin {fs count edge} {
     return [expr {int(floor($edge * $count / double($fs) + 1e-9))}]
 }
 
-# Read SNDR, SFDR and SQNR from the bin powers
-# Each spur is the sum of its bin and the bins on either side that are noise
-# bins, because the window spreads a coherent harmonic over three bins.
-proc arrtune::fft::judge {power tone band} {
-    variable signal_span
-    variable dc_bins
+# Fit DC and the coherent sine at a bin, and subtract them
+# At a whole bin between DC and fs/2 the three columns are orthogonal over the
+# record, so the least-squares fit is their projection.
+proc arrtune::fft::fit {samples tone} {
+    set count [llength $samples]
+    check_length $count
+    if {$tone < 1 || $tone >= $count / 2} {
+        error "fft: tone bin $tone is outside 1 to [expr {$count / 2 - 1}]"
+    }
+
+    # Project onto DC, cosine and sine
+    set pi 3.141592653589793
+    set cosines {}
+    set sines {}
+    set sum 0.0
+    set in_phase 0.0
+    set quadrature 0.0
+    set n 0
+    foreach x $samples {
+        set angle [expr {2.0 * $pi * (($tone * $n) % $count) / $count}]
+        set c [expr {cos($angle)}]
+        set s [expr {sin($angle)}]
+        lappend cosines $c
+        lappend sines $s
+        set sum [expr {$sum + $x}]
+        set in_phase [expr {$in_phase + $x * $c}]
+        set quadrature [expr {$quadrature + $x * $s}]
+        incr n
+    }
+    set dc [expr {$sum / $count}]
+    set a [expr {2.0 * $in_phase / $count}]
+    set b [expr {2.0 * $quadrature / $count}]
+
+    # Subtract the fit
+    set residual [lmap x $samples c $cosines s $sines {expr {$x - $dc - $a * $c - $b * $s}}]
+    return [dict create dc $dc amplitude [expr {hypot($a, $b)}] \
+        signal [expr {($a * $a + $b * $b) / 2.0}] residual $residual]
+}
+
+# Read SNDR and SFDR from the residual's bin powers and the fitted signal
+# Every bin from DC to the band edge is noise and distortion. The spur search
+# takes in DC's and the tone's bins as well, because the fit leaves only
+# residual there; low-frequency noise can therefore set the SFDR. Each spur is
+# the sum of its bin and the in-band bins on either side, because the window
+# spreads a coherent harmonic over three bins.
+proc arrtune::fft::judge {power signal band} {
     set last [expr {[llength $power] - 1}]
     if {$band < 1 || $band > $last} {
         error "fft: band edge bin $band is outside 1 to $last"
-    }
-    if {$tone < $dc_bins || $tone > $band} {
-        error "fft: tone bin $tone is outside $dc_bins to $band"
-    }
-
-    # Sum the signal bins
-    set signal 0.0
-    set signal_bins {}
-    for {set k [expr {$tone - $signal_span}]} {$k <= $tone + $signal_span} {incr k} {
-        set signal [expr {$signal + [lindex $power $k]}]
-        lappend signal_bins $k
     }
 
     # Sum the noise bins
     set noise 0.0
     set noise_bins {}
-    for {set k $dc_bins} {$k <= $band} {incr k} {
-        if {$k in $signal_bins} {
-            continue
-        }
+    for {set k 0} {$k <= $band} {incr k} {
         set noise [expr {$noise + [lindex $power $k]}]
         lappend noise_bins $k
-    }
-    if {[llength $noise_bins] == 0} {
-        error "fft: no noise bin between DC and band edge bin $band"
     }
     if {$noise <= 0.0 || $signal <= 0.0} {
         error "fft: signal [format %.3g $signal] or noise [format %.3g $noise] is not positive"
@@ -165,12 +184,10 @@ proc arrtune::fft::judge {power tone band} {
     # Find the largest spur group
     set spur 0.0
     set spur_bin -1
-    foreach k $noise_bins {
+    for {set k 0} {$k <= $band} {incr k} {
         set group 0.0
-        foreach j [list [expr {$k - 1}] $k [expr {$k + 1}]] {
-            if {$j in $noise_bins} {
-                set group [expr {$group + [lindex $power $j]}]
-            }
+        for {set j [expr {max(0, $k - 1)}]} {$j <= min($band, $k + 1)} {incr j} {
+            set group [expr {$group + [lindex $power $j]}]
         }
         if {$group > $spur} {
             set spur $group
@@ -181,11 +198,12 @@ proc arrtune::fft::judge {power tone band} {
     set sndr [expr {10.0 * log10($signal / $noise)}]
     return [dict create sndr_db $sndr sqnr_db $sndr \
         sfdr_db [expr {10.0 * log10($signal / $spur)}] \
-        signal $signal noise $noise spur $spur spur_bin $spur_bin \
-        signal_bins $signal_bins noise_bins $noise_bins]
+        signal $signal noise $noise spur $spur spur_bin $spur_bin noise_bins $noise_bins]
 }
 
 # Read the figures of a record
+# A record without a sine still fits the noise in the tone's bin, so a fitted
+# sine weaker than the in-band residual (SNDR under 0 dB) is refused.
 proc arrtune::fft::figures {samples fs tone edge} {
     set count [llength $samples]
     check_length $count
@@ -193,8 +211,22 @@ proc arrtune::fft::figures {samples fs tone edge} {
         error "fft: band edge $edge Hz is outside 0 to fs/2"
     }
     set band [edge_bin $fs $count $edge]
-    set power [powers $samples]
-    set result [judge $power $tone $band]
+    if {$tone < 1 || $tone > $band} {
+        error "fft: tone bin $tone is outside 1 to band edge bin $band"
+    }
+
+    # Fit, then window the residual
+    set model [fit $samples $tone]
+    set power [powers [dict get $model residual]]
+    set result [judge $power [dict get $model signal] $band]
+    if {[dict get $result signal] < [dict get $result noise]} {
+        error [format "fft: no sine at bin %d, fitted power %.3g is below the in-band residual %.3g" \
+            $tone [dict get $result signal] [dict get $result noise]]
+    }
+
+    dict set result signal_bins $tone
+    dict set result dc [dict get $model dc]
+    dict set result amplitude [dict get $model amplitude]
     dict set result band_bin $band
     dict set result count $count
     dict set result power [lrange $power 0 $band]
