@@ -44,7 +44,7 @@ signoff: all
 	signoff run signoff/dsm.toml
 
 check: all
-	for cell in $(CELLS); do $(PYTHON_EXE) rules/guard_ring.py build/layout/$$cell.gds --top $$cell || exit 1; done
+	for cell in $(CELLS); do $(PYTHON_EXE) rules/guard_ring.py build/layout/$$cell.gds --top $$cell --netlist build/netlist/$$cell.spice || exit 1; done
 	signoff run signoff/dsm.toml
 	$(TCLSH) tests/all.tcl
 

@@ -19,6 +19,7 @@ LAYERS = {
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
+    "lvt": (125, 44),
 }
 
 CONTACT = 0.17
@@ -61,16 +62,35 @@ def frame(cell, name, left, bottom, right, top, width):
 def transistor(cell, x, y, implant):
     # Draw the diffusion and the gate
     box(cell, "diff", x, y, x + 1.5, y + 1.0)
-    box(cell, implant, x - IMPLANT_MARGIN, y - IMPLANT_MARGIN,
-        x + 1.5 + IMPLANT_MARGIN, y + 1.0 + IMPLANT_MARGIN)
+    for name in (implant, "lvt"):
+        box(cell, name, x - IMPLANT_MARGIN, y - IMPLANT_MARGIN,
+            x + 1.5 + IMPLANT_MARGIN, y + 1.0 + IMPLANT_MARGIN)
     box(cell, "poly", x + 0.575, y - 0.3, x + 0.925, y + 1.3)
     box(cell, "poly", x + 0.5, y + 1.3, x + 1.0, y + 1.65)
     box(cell, "npc", x + 0.4, y + 1.25, x + 1.1, y + 1.75)
 
     # Contact source, drain and gate
-    for cx, cy in ((x + 0.285, y + 0.5), (x + 1.215, y + 0.5), (x + 0.75, y + 1.475)):
+    for cx, cy in terminals(x, y).values():
         contact(cell, "licon", cx, cy)
         box(cell, "li", cx - 0.165, cy - 0.165, cx + 0.165, cy + 0.165)
+
+
+# List the source, drain and gate contact centres
+def terminals(x, y):
+    return {"S": (x + 0.285, y + 0.5), "D": (x + 1.215, y + 0.5), "G": (x + 0.75, y + 1.475)}
+
+
+# Label the source, drain and gate as PREFIX plus S, D or G
+def terminal_labels(cell, x, y, prefix):
+    for terminal, (cx, cy) in terminals(x, y).items():
+        label(cell, "li_label", prefix + terminal, cx, cy)
+
+
+# Draw a dummy transistor with gate, source and drain strapped in li
+def dummy(cell, x, y, implant):
+    transistor(cell, x, y, implant)
+    box(cell, "li", x + 0.12, y + 0.335, x + 1.38, y + 0.665)
+    box(cell, "li", x + 0.585, y + 0.5, x + 0.915, y + 1.64)
 
 
 # Draw a tap ring around a hole
@@ -123,6 +143,7 @@ def cut(cell, names, left, bottom, right, top):
 # Device origins and ring hole
 NMOS_ORIGIN = (0.0, 0.0)
 PMOS_ORIGIN = (6.0, 0.0)
+BOOST_ORIGIN = (12.0, 0.0)
 HOLE = (-0.7, -0.9, 2.2, 2.35)
 
 
@@ -133,8 +154,9 @@ def ring_box(origin):
 
 
 # Build the NMOS and PMOS cell of the cases
+# A boost net adds a third PMOS in its own n-well, its ring labelled with that net.
 def standard_cell(name, nmos_ring=True, nmos_net="VSS", pmos_implant="nsdm",
-                  devices_in_subcells=False):
+                  devices_in_subcells=False, boost_net=None):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(name)
@@ -151,10 +173,20 @@ def standard_cell(name, nmos_ring=True, nmos_net="VSS", pmos_implant="nsdm",
         transistor(top, *NMOS_ORIGIN, "nsdm")
         transistor(top, *PMOS_ORIGIN, "psdm")
 
+    # Name the terminals
+    terminal_labels(top, *NMOS_ORIGIN, "N")
+    terminal_labels(top, *PMOS_ORIGIN, "P")
+
     # Ring them
     if nmos_ring:
         ring(top, *ring_box(NMOS_ORIGIN), "psdm", nmos_net)
     ring(top, *ring_box(PMOS_ORIGIN), pmos_implant, "VDD", well=True)
+
+    # Add the boosted PMOS
+    if boost_net:
+        transistor(top, *BOOST_ORIGIN, "psdm")
+        terminal_labels(top, *BOOST_ORIGIN, "B")
+        ring(top, *ring_box(BOOST_ORIGIN), "nsdm", boost_net, well=True)
     return layout
 
 

@@ -1,0 +1,7 @@
+* gr_boost_ring_vdd guard ring test cell
+
+.subckt gr_boost_ring_vdd VDD VSS BOOST
+XMN ND NG NS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1
+XMP PD PG PS VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1
+XMB BD BG BS BOOST sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1
+.ends gr_boost_ring_vdd

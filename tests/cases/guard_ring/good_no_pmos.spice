@@ -1,0 +1,5 @@
+* gr_good without its PMOS
+
+.subckt gr_good VDD VSS
+XMN ND NG NS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1
+.ends gr_good

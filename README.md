@@ -33,7 +33,7 @@ The project needs `signoff`, the sign-off command installed on the machine (read
 
 While you work on a bench, `signoff sim signoff/dsm.toml ota1_ac --schematic --corner tt` runs one bench on the schematic netlist.
 
-`make check` also runs the project's guard-ring rule, rules/guard_ring.py, on every drawn cell before the sign-off. It reads the GDS and fails when an NMOS group lacks a closed p+ ring tied to VSS or a PMOS group lacks a closed n+ ring tied to VDD, because signoff does not judge guard rings.
+`make check` also runs the project's guard-ring rule, rules/guard_ring.py, on every drawn cell before the sign-off, because signoff does not judge guard rings. It reads the GDS and the cell's schematic netlist, and it fails when an NMOS group lacks a closed p+ ring, a PMOS group lacks a closed n+ ring, or a ring is not tied to the bulk net that the group's transistors have in the schematic. In dsm_ota1 and dsm_comparator that net is VSS for every NMOS and VDD for every PMOS. A PMOS whose n-well sits on another node, such as the boosted node of a bootstrapped switch, must have its ring on that node. The rule pairs each drawn transistor with its schematic transistor by model, W, L and its drain, gate and source nets, and any transistor left without a partner on either side fails the rule. A dummy (gate, source and drain on one net) takes the net of the ring that it shares with paired transistors, and MIM capacitors are skipped on both sides. To run it on one cell, you type `$PYTHON_EXE rules/guard_ring.py build/layout/dsm_ota1.gds --top dsm_ota1 --netlist build/netlist/dsm_ota1.spice`.
 
 ## Tools
 
