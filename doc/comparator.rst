@@ -36,15 +36,90 @@ Sizing
 ------
 
 ``arrtune size`` sets the input pair from the offset aim of 15 mV at three
-sigma, with the threshold mismatch coefficient read from the PDK's models, and
-picks the smallest tail and latch that decide 1 mV within 20 ns at the slowest
-of the nine process and temperature points in its own delay model. PMOS devices
-use L = 0.5 um to limit leakage at ff, 125 C. The kickback bench takes the
-source resistance and capacitance of the second integrator from the sizing.
+sigma, with the threshold mismatch coefficient read from the PDK's models. It
+then tries tail and latch sizes, smallest first, and takes the first that
+decides 1 mV within 20 ns at the slowest of the nine process and temperature
+points in its own delay model. When no size meets that aim, it takes the first
+size within the 40 ns limit of the delay row and says so in its log. This is
+the case today: every size in the search needs at least 22.3 ns at ss, 1.14 V,
+-40 C, so the sizing uses a tail of one 2 um finger and the smallest latch.
+PMOS devices use L = 0.5 um to limit leakage at ff, 125 C. The kickback bench
+takes the source resistance and capacitance of the second integrator from the
+sizing.
 
-The delay model reads lower than the extracted netlist at ss, -40 C, where the
-input pair is in weak inversion at the 0.57 V input common mode: it predicted
-15.5 ns where the extracted cell took 27.1 ns in the sign-off run below.
+Delay model
+-----------
+
+The model adds four phases, each worked out from the gm/ID tables at the point
+in question. The D nodes (DN, DP) are the drains of the input pair and the A
+nodes (AN, AP) are the latch outputs.
+
+1. Integration. The pair current discharges the D nodes until the latch NMOS
+   carries that current, which takes one latch NMOS VGS of swing.
+2. Discharge. The A and D nodes then fall together until the pair leaves
+   saturation. Meanwhile the input current difference charges the capacitance
+   of an A node less that of a D node, which gives the differential on A at the
+   start of regeneration.
+3. Regeneration to VDD/2 of differential, through the latch NMOS in series with
+   the output conductance of the pair at 50 mV. The PMOS pair is left out
+   because the A nodes sit near one NMOS VGS above ground when regeneration
+   starts, where the PMOS pair carries little current.
+4. The two inverters and two NAND delays to the slower output, each stage also
+   waiting half the edge of the stage before it.
+
+Note that the pair sets the current, not the tail. At VDD/2 the input pair is
+in weak inversion at ss, -40 C, and the tail transistor sits in deep triode
+with its drain less than 5 mV above ground. The model therefore solves the tail
+node down to 0 V and takes the current of the pair. Gates count at their
+mid-rail capacitance, drains and sources at half the zero-bias gate capacitance
+of their device, and every net gets 10 fF of wiring. The extracted netlist of
+the run below holds 5 to 10 fF of wiring on each internal net, and the wiring
+more than doubles the delay of the schematic.
+
+The predicted delays below are from ``arrtune size``, and the extracted delays
+from ``signoff run signoff/dsm.toml --only drc,lvs,pex,spec``, both run on the
+commit that brought in this model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Point
+     - Predicted (ns)
+     - Extracted (ns)
+   * - tt, 1.2 V, -40 C
+     - 7.94
+     - 8.55
+   * - tt, 1.2 V, 27 C
+     - 5.84
+     - 5.74
+   * - tt, 1.2 V, 125 C
+     - 5.15
+     - 4.80
+   * - ss, 1.14 V, -40 C
+     - 23.45
+     - 28.25
+   * - ss, 1.14 V, 27 C
+     - 11.23
+     - 11.96
+   * - ss, 1.14 V, 125 C
+     - 7.79
+     - 7.65
+   * - ff, 1.26 V, -40 C
+     - 4.04
+     - 3.93
+   * - ff, 1.26 V, 27 C
+     - 3.72
+     - 3.53
+   * - ff, 1.26 V, 125 C
+     - 3.79
+     - 3.54
+
+The model reads 17 % low at ss, -40 C and within 8 % at the other points.
+Without its wiring the model gives 10.8 ns at ss, -40 C and 3.1 ns at tt, 27 C,
+where ``signoff sim signoff/dsm.toml comparator --schematic`` on the same
+sizes gives 11.0 and 3.0 ns. The test suite holds the model to those two
+schematic figures within 25 %.
 
 Benches
 -------
@@ -64,8 +139,8 @@ six decisions.
 Results
 -------
 
-From ``signoff run signoff/dsm.toml`` on the extracted netlists (the run that
-the commit adding this file was checked with). All three are stretch rows.
+From ``signoff run signoff/dsm.toml --only drc,lvs,pex,spec`` on the extracted
+netlists, the same run as the delay table above. All three are stretch rows.
 
 .. list-table::
    :header-rows: 1
@@ -76,10 +151,10 @@ the commit adding this file was checked with). All three are stretch rows.
      - Result
    * - Offset, mean plus and minus 3 sigma, 40 samples at tt
      - within 20 mV
-     - -16.3 to 15.2 mV
+     - -15.8 to 14.0 mV
    * - Delay for 1 mV
      - at most 40 ns
-     - 3.2 to 27.1 ns, worst at ss, -40 C
+     - 3.5 to 28.3 ns, worst at ss, -40 C
    * - Kickback
      - at most 5 mV
-     - 2.4 to 4.5 mV, worst at ss
+     - 2.4 to 4.6 mV, worst at ss
