@@ -144,3 +144,101 @@ so that you know which part has to close the finding.
      - The offset_untrimmed row, and a ``make mc`` run with a fresh seed at
        each review. The trim sizing, the calibration testbench and
        ``make mc`` are not built yet.
+
+Second review of the plan and review of the next work
+-----------------------------------------------------
+
+A second reading of the plan found DR11 to DR13, and the review of the next
+four pieces of work found DR14 to DR16, with four short ngspice checks. Each
+case held for the plan. The Status column says where the project stands on it
+today. A case that is not built yet has its own row in signoff/pending, which
+CI prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Status and covering test or run
+   * - DR11
+     - The trim charge is proportional to VDD, while the offset of OTA1 comes
+       from threshold mismatch and stays fixed in volts. A part calibrated at
+       1.14 V with a 3 sigma offset of 8 mV gets 10.5 % more trim at 1.26 V
+       and keeps about 1.2 mV. A row that measures each sample at the supply
+       where it was calibrated passes.
+     - high
+     - The row offset_supply_moved measures the code found at 1.14 V at
+       1.26 V. OTA1 is sized for an input-referred offset sigma under about
+       1.7 mV, so that half a step plus 10.5 % of the largest offset stays
+       under 1 mV.
+     - OTA1 part fixed: ``arrtune size`` holds the predicted sigma under
+       1.7 mV at all nine points (1.44 mV at tt, 27 C), and tests/offset.test
+       finds 1.25 mV in 200 mismatch copies of the schematic OTA. The row
+       itself is not built yet (pending rows dsm:spec:offset_supply_moved*
+       and arrtune:case:DR11).
+   * - DR12
+     - The 52 ns settling window took the fast corner's 2 ns non-overlap and
+       1 ns early edge. Those are gate delays that grow at ss, 1.14 V,
+       -40 C. At three times the delay the shortest p2e is 47.25 ns, which
+       turns 0.1 % error into 0.27 % for a 5 ns time constant.
+     - high
+     - OTA1 and the settling testbench use 45 % of the period less three times
+       the fast non-overlap and early edge, 47.25 ns, until the clock
+       generator exists. Then its shortest p2e is measured on the extracted
+       layout.
+     - Sizing fixed: the window is the clock generator's budget in
+       ``arrtune size`` (``arrtune::size::window``, tested by size-1.10), and
+       OTA1 settles to 0.027 % at its slowest point, ss at 125 C. The
+       measurement on the clock generator is not built yet (pending row
+       arrtune:case:DR12).
+   * - DR13
+     - A 4096-point record has 16 bins in band. With a Hann window the tone
+       covers bins 2 to 4 and DC bins 0 and 1, so only bins 5 to 16 counted as
+       noise, about 38 % of the flicker power. 190 uV of flicker noise gave a
+       true SNDR of 66.7 dB and a reading of 70.7 dB.
+     - high
+     - The DC value and the coherent sine are fitted by least squares and
+       subtracted before the window, and every bin from DC to 31.25 kHz counts
+       as noise and distortion.
+     - Fixed in the Tcl FFT and in tools/fft_numpy.py. tests/fft.test reads a
+       record with tones at bins 1, 2 and 4 at 65.38 dB, as the hand
+       calculation gives, where the old count read 81.76 dB (fft-4.1 and
+       fft-4.2). The model's SNDR at tt, 27 C fell from 83.56 to 81.83 dB.
+   * - DR14
+     - A 60-sample mismatch run of the first OTA1 gave an offset sigma of
+       4.05 mV, against the 1.7 mV that DR11 allows, and the plan resized
+       OTA1 only after the front end would have been built around it.
+     - high
+     - OTA1 is sized now for an offset sigma under 1.7 mV from the kit's
+       mismatch coefficients, with a DC Monte Carlo as its check.
+     - Fixed. The input pair, folding sources and loads are sized from shares
+       of the offset budget (1.1, 0.75 and 0.7 mV). tests/offset.test holds
+       the sigma of 200 mismatch copies within 25 % of the prediction.
+       OTA1 grew from 3514 to 10428 um2 and its tail from 28 to 36 uA.
+   * - DR15
+     - The budget miscounted the trim faults, which reran the 40-sample
+       calibration, and the trim sizing's Monte Carlo, and took per-cycle
+       targets below the cost measured on a smaller circuit. The total came to
+       about 180 CPU minutes.
+     - high
+     - The trim faults fail the cheap row offset_trimmed_applied, the trim
+       Monte Carlo is committed as a generated file and checked for currency,
+       and the CI time held to two cores is tracked.
+     - Not built yet. It comes with the trim and calibration (pending rows
+       dsm:spec:offset_trimmed_applied* and arrtune:case:DR15).
+   * - DR16
+     - The bootstrapped input switch has a PMOS whose n-well sits on the
+       boosted node. A guard ring tied to VDD forward-biases the well, and a
+       rule that holds every PMOS ring to VDD fails the correct layout.
+     - high
+     - The guard-ring rule takes the expected net of each ring from the bulk
+       of its devices in the schematic, and every PMOS ring is tied to its
+       well supply.
+     - Rule fixed: rules/guard_ring.py pairs the drawn devices with the
+       schematic and reads each ring's net and its devices' bulk.
+       tests/test_guard_ring.py has a PMOS in its own well tied to BOOST
+       (passes) and tied to VDD (fails). The run on dsm_frontend waits for
+       that cell (pending row arrtune:case:DR16).

@@ -45,13 +45,242 @@ Topology
 The pfet_01v8_lvt input pair and its PMOS tail drive the two folding nodes,
 where NMOS current sources with their gate on the CMFB pin sink the branch
 current. NMOS cascodes carry the signal from the folding nodes to the outputs,
-which are loaded by cascoded PMOS current sources. The cascode gate biases come
-from series diode stacks fed from IBIAS, six nfet_01v8_lvt devices for the NMOS
-cascodes and two pfet_01v8_lvt devices for the PMOS cascodes.
+which are loaded by cascoded PMOS current sources. Every bias is mirrored from
+IBIAS through units of 2 uA. The tail has a diode of its own at 1 um, because
+it needs no matching and the loads' length would make it the largest device.
+The cascode gates are biased by series stacks whose top device is a replica of
+its cascode, so that the cascode's VGS tracks over temperature, while the
+triode devices below it set the drain voltage of the current source.
 
 The device sizes are set by ``arrtune size``, which writes them to
 build/size/dsm.tcl, and ``arrtune netlist`` fills them into
 build/netlist/dsm_ota1.spice.
+
+Sizing
+------
+
+``arrtune size`` sizes OTA1 from its offset first and its speed second. The
+input-referred offset sigma must stay under about 1.7 mV, or the trim can't
+hold a part to 1 mV when the supply moves ("Design review of the plan",
+DR11 and DR14). The budget is split into shares of 1.1 mV for the input pair,
+0.75 mV for the folding sources and 0.7 mV for the loads (1.5 mV together),
+each from the kit's threshold mismatch coefficient:
+
+- The pair's gate area follows from its share. Its length is the one that
+  settles fastest at tt, 27 C.
+- The folding sources and the loads are whole 2 uA units of their mirror
+  diode. The unit with the smallest group area that holds its share wins,
+  among units at a gm/ID of at least 14 at lengths of 0.5 to 2 um. Both end up
+  in weak inversion, where the group's area grows faster than its gm.
+- The cascode lengths are the smallest that give 55 dB of gain and 60 degrees
+  of phase margin at the three 125 C points.
+- The tail current is the least that settles the largest plate step to
+  0.05 % at all nine process and temperature points, with a switch resistance
+  of 1.5 kOhm in series with Cs1, in the window that the clock generator
+  leaves: 45 % of the 125 ns period less three times the fast corner's 2 ns
+  non-overlap and 1 ns early edge, 47.25 ns.
+
+Every finger is drawn 2 um wide, the width of the gm/ID tables, because the
+kit's models are binned in finger width and a 1 um finger still sits about
+10 mV off a 2 um one in threshold. For the same reason a unit of a mirror is a
+whole number of fingers, and the lower devices of a bias stack keep one finger
+and take their length from the voltage they must drop.
+
+A device in weak inversion is held to a saturation voltage of at least 0.13 V
+(five kT/q at 27 C). 2/(gm/ID) is smaller there, but the folding source's
+drain capacitance from the tables is still rising steeply below that, and it
+sets the folding node's pole. The phase margin is predicted from that pole,
+with each drain taken as its capacitance from the tables plus a junction per
+um of finger width from the kit's model cards.
+
+The sizing of this version gives a 36 uA tail, an input pair of 264 um by
+0.75 um, folding sources of 396 um by 2 um and loads of 270 um by 1.5 um. The
+layout is 91.1 um by 114.5 um (10428 um2). Its predicted figures at the nine
+points, from ``arrtune size``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 14 16 18
+
+   * - Point
+     - Tail (uA)
+     - gm (uS)
+     - Gain (dB)
+     - Phase (deg)
+     - Settling (%)
+     - Offset sigma (mV)
+   * - tt, -40 C
+     - 34.1
+     - 327
+     - 55.7
+     - 62.7
+     - 0.0066
+     - 1.48
+   * - tt, 27 C
+     - 38.0
+     - 325
+     - 56.5
+     - 64.7
+     - 0.0083
+     - 1.44
+   * - tt, 125 C
+     - 42.7
+     - 316
+     - 56.0
+     - 66.9
+     - 0.0167
+     - 1.41
+   * - ss, -40 C
+     - 29.8
+     - 288
+     - 55.0
+     - 64.1
+     - 0.0201
+     - 1.52
+   * - ss, 27 C
+     - 34.5
+     - 301
+     - 56.0
+     - 65.2
+     - 0.0160
+     - 1.45
+   * - ss, 125 C
+     - 39.2
+     - 294
+     - 55.6
+     - 66.9
+     - 0.0271
+     - 1.42
+   * - ff, -40 C
+     - 38.0
+     - 360
+     - 56.3
+     - 62.3
+     - 0.0026
+     - 1.45
+   * - ff, 27 C
+     - 41.6
+     - 351
+     - 56.9
+     - 64.7
+     - 0.0046
+     - 1.42
+   * - ff, 125 C
+     - 47.4
+     - 344
+     - 56.1
+     - 67.0
+     - 0.0091
+     - 1.40
+
+The phase margin here is that of the integration phase, with Cs1, Cf1, the
+OTA's input capacitance and a load of 0.62 pF. The settling error is the
+sizing's estimate of slewing followed by a single-pole exponential. The
+settling row itself is held on the extracted front end, which is not built
+yet.
+
+The OTA draws its tail, twice its branch current and 10 uA of bias, about
+86 uA at tt, 27 C. That is over the 65 uA that "arrtune architecture" budgets
+for OTA1, because the pair that the offset needs loads the summing node with
+0.4 pF and lowers the feedback factor.
+
+Predicted against simulated figures
+-----------------------------------
+
+tests/agreement.test runs the AC testbench on the schematic netlist at tt,
+27 C and at the slowest point (ss, 125 C) and holds the predicted gm and gain
+to ngspice within 15 %, with gain judged in V/V. On this version:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Point
+     - gm, predicted / ngspice
+     - Error
+     - Gain, predicted / ngspice
+     - Error in V/V
+   * - tt, 27 C
+     - 325.4 / 324.7 uS
+     - 0.2 %
+     - 56.49 / 55.75 dB
+     - 8.9 %
+   * - ss, 125 C
+     - 293.8 / 296.4 uS
+     - 0.9 %
+     - 55.55 / 55.05 dB
+     - 5.9 %
+
+The first sizing predicted the gain 20 % low in V/V at tt, 27 C and 17 % low
+at ss, 125 C. Two causes were found by comparing each device's operating point
+with ngspice. The NMOS cascode bias, a stack of six devices, had been taken as
+one device of six times the length, which leaves out the body effect of the
+upper devices, so the folding node sat 25 mV low in the prediction and the
+source's conductance was overstated by 45 %. The PMOS load was a single 17.7 um
+finger, in another width bin of the models than the tables' 2 um finger, and
+carried 39 % less current per um at the same bias. Both are mended: the stacks
+are solved device by device at their own VSB, and every finger is 2 um wide.
+
+``signoff sim signoff/dsm.toml ota1_ac --schematic --corner tt`` reads 65.3
+degrees of phase margin at 27 C into 1.1 pF with unity feedback, where the
+sizing's folding-node pole gives 64.0 degrees for the same load. The extracted
+cell has less, as the next section shows.
+
+Extracted figures
+-----------------
+
+``signoff run signoff/dsm.toml`` on this version held ota1_gain (at least 45 dB)
+on the extracted dsm_ota1 (wire capacitance, no wire resistance) with the AC
+testbench below:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - -40 C
+     - 27 C
+     - 125 C
+   * - tt
+     - 54.89 dB, 34.1 MHz, 58.0 deg
+     - 55.75 dB, 34.2 MHz, 57.2 deg
+     - 55.53 dB, 33.1 MHz, 55.9 deg
+   * - ss
+     - 54.08 dB, 30.2 MHz, 58.9 deg
+     - 55.13 dB, 31.2 MHz, 57.4 deg
+     - 54.94 dB, 30.6 MHz, 55.9 deg
+   * - ff
+     - 55.56 dB, 37.8 MHz, 57.6 deg
+     - 56.28 dB, 37.1 MHz, 57.1 deg
+     - 55.83 dB, 36.4 MHz, 56.0 deg
+
+Each entry gives the DC gain, the unity-gain frequency and the phase margin
+into 1.1 pF with unity feedback. The phase margin is 6 to 9 degrees below the
+schematic's, because the wiring of the 396 um folding sources and the 264 um
+pair adds to the folding node, which the sizing does not model. It is a listed
+miss against the sizing's 60 degree aim (arrtune:ota1:phase_margin in
+signoff/pending). In the integration phase the feedback factor is about 0.77,
+which lowers the loop's crossing frequency, but that case has not been
+simulated on the extracted cell.
+
+Offset
+------
+
+tests/offset.test puts 200 copies of the AC testbench, each with its own
+mismatch draw, into one ngspice deck at tt, 27 C with the kit's tt_mm models
+and a fixed seed, and reads the input-referred offset of each copy with the
+output fed back to the input at DC. On this version the sigma is 1.248 mV
+against the 1.436 mV that the sizing predicts, 13 % less. The test holds the
+two within 25 %.
+
+The prediction is high because the kit's threshold shift reaches the gate of a
+pfet_01v8_lvt at less than its full value. In a diode at constant current the
+VSG of a 264 um by 0.75 um device moved by 0.89 times its threshold shift, and
+that of a single 2 um finger in strong inversion by 0.72 times, while the
+nfet_01v8_lvt moved one for one. The drawn shifts themselves had the kit's
+sigma (0.78 mV against 0.77 mV for the pair device, over 150 draws). The sizing
+keeps the kit's coefficient, which leaves its offset estimate on the safe side
+for the trim.
 
 AC testbench
 ------------
@@ -110,9 +339,9 @@ the project with::
    printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > .spiceinit
    ngspice -b ../main/benches/ota1_cmfb_tran.sp
 
-Both runs below are at tt, 27 C and VDD = 1.2 V on the schematic netlist that
-``arrtune netlist`` wrote from the sizing with a 28 uA tail. The AC figures come
-from ``signoff sim signoff/dsm.toml ota1_ac --schematic --corner tt``.
+Both runs below are at tt, 27 C and VDD = 1.2 V on the schematic netlist of
+this version (36 uA tail). The AC figures come from
+``signoff sim signoff/dsm.toml ota1_ac --schematic --corner tt``.
 
 .. list-table::
    :header-rows: 1
@@ -122,25 +351,27 @@ from ``signoff sim signoff/dsm.toml ota1_ac --schematic --corner tt``.
      - ota1_ac
      - ota1_cmfb_tran
    * - Differential gain
-     - 58.90 dB
-     - 49.16 dB
+     - 55.75 dB
+     - 49.54 dB
    * - CMFB level
-     - 0.56023 V
-     - 0.56021 V
+     - 0.44557 V
+     - 0.44675 V
    * - Output common mode
-     - 0.6001 V
-     - 0.6059 V
+     - 0.6002 V
+     - 0.6187 V
 
 The two testbenches bias the OTA alike: the clocked CMFB settles the gate of the
-folding sources within 0.02 mV of the level that the ideal loop sets.
+folding sources within 1.2 mV of the level that the ideal loop sets. The
+classic SC CMFB in this testbench holds its capacitors between VCM and IBIAS,
+which leaves the output common mode 19 mV above VDD/2.
 
-The gain differs by 9.7 dB because the SC CMFB loads the outputs in this
+The gain differs by 6.2 dB because the SC CMFB loads the outputs in this
 open-loop testbench. In every period each Cs, charged to VCM minus IBIAS, takes
 from its output a charge of Cs times the output's deviation, which at 8 MHz and
 53 fF is a resistance of 2.36 MOhm from each output to AC ground, below the
 output resistance of the OTA. A copy of the ota1_ac deck at tt, 27 C with
-2.36 MOhm from each output to a VDD/2 source read 49.24 dB, 0.08 dB from the
-transient, so the load accounts for the whole difference.
+2.36 MOhm from each output to a VDD/2 source read 50.38 dB, 0.84 dB from the
+transient, so the load accounts for most of the difference.
 
 In the integrator the OTA works in closed loop and settles within each phase,
 so the CMFB capacitors act there as a load that settles rather than as a
@@ -151,4 +382,4 @@ Cs of the integrator's CMFB, keep in mind that any open-loop reading of the gain
 with the CMFB in place includes its 1/(fs Cs) load.
 
 The transient covers 28 us (224 clock periods) with a 1 ns maximum step on one
-thread and took 8.7 s of CPU time in all, model loading included.
+thread and took 10.8 s of CPU time in all, model loading included.

@@ -31,6 +31,41 @@ test agreement-1.7 {a zero simulated value fails} -body {
     arrtune::check::agrees 1.0 0.0
 } -returnCodes error -result {check: the simulated value is zero}
 
+# Units of agreement
+test agreement-1.8 {a gain 6.02 dB above the simulation, a factor of 2 in V/V, does not agree} -body {
+    arrtune::check::figure_agrees gain_db 64.92 58.90
+} -result 0
+
+test agreement-1.9 {a gain of 57.0 dB against 58.9 dB, 20 % low in V/V, does not agree} -body {
+    arrtune::check::figure_agrees gain_db 57.0 58.9
+} -result 0
+
+test agreement-1.10 {a gain of 58.5 dB against 58.9 dB, 4.5 % low in V/V, agrees} -body {
+    arrtune::check::figure_agrees gain_db 58.5 58.9
+} -result 1
+
+test agreement-1.11 {a gain just past 15 % in V/V fails in both directions} -body {
+    set above [expr {58.9 + 20.0 * log10(1.151)}]
+    set below [expr {58.9 + 20.0 * log10(0.849)}]
+    list [arrtune::check::figure_agrees gain_db $above 58.9] [arrtune::check::figure_agrees gain_db $below 58.9]
+} -result {0 0}
+
+test agreement-1.12 {gm and SQNR are judged as they are given} -body {
+    list [arrtune::check::figure_agrees gm_us 114.0 100.0] [arrtune::check::figure_agrees sqnr_db 69.0 82.0]
+} -result {1 0}
+
+test agreement-1.13 {a garbled gain fails} -body {
+    arrtune::check::figure_agrees gain_db 57.x 58.9
+} -returnCodes error -result {check: '57.x' is not a number}
+
+test agreement-1.14 {a missing gain fails} -body {
+    arrtune::check::figure_agrees gain_db "" 58.9
+} -returnCodes error -result {check: '' is not a number}
+
+test agreement-1.15 {a figure with no known unit fails} -body {
+    arrtune::check::figure_agrees phase_deg 70.0 71.0
+} -returnCodes error -result {check: no unit of agreement is known for phase_deg}
+
 # Reading of an ngspice log
 test agreement-2.1 {figures are read from name = number lines} -body {
     arrtune::check::figures "dc_gain_db          =  5.890206e+01 at= 1e1\ngm_us = 197.1" {dc_gain_db gm_us}
@@ -52,10 +87,11 @@ foreach {point corner temperature vdd} [list tt_27 tt 27 1.2 $slowest {*}[dict g
     foreach {figure key} {gm_us gm_us gain_db dc_gain_db} {
         set predicted [dict get $sizing dsm_ota1.check.$point.$figure]
         set measured [dict get $simulated($point) $key]
-        puts [format "agreement: %-7s %-8s predicted %8.2f, ngspice %8.2f, %5.1f %%" $point $figure \
-            $predicted $measured [expr {100.0 * [arrtune::check::relative $predicted $measured]}]]
+        puts [format "agreement: %-7s %-8s predicted %8.2f, ngspice %8.2f, %5.1f %% in %s" $point $figure \
+            $predicted $measured [expr {100.0 * [arrtune::check::relative [arrtune::check::linear $figure $predicted] \
+            [arrtune::check::linear $figure $measured]]}] [expr {$figure eq "gain_db" ? "V/V" : "uS"}]]
         test agreement-3.$point.$figure "predicted $figure agrees with ngspice at $point" -body {
-            arrtune::check::agrees $predicted $measured
+            arrtune::check::figure_agrees $figure $predicted $measured
         } -result 1
     }
 }

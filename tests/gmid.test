@@ -48,11 +48,11 @@ test gmid-1.2 {the hand interpolation of id_w comes to 16.03125 uA} -body {
 test gmid-1.3 {lookup on the far corner of the grid returns the table row} -body {
     set point [arrtune::gmid::lookup $tiny 1.0 0.2 1.25 1.2]
     dict values $point
-} -match close -result {1.425e-05 9 32 3e+09 3.1e-15 0.46}
+} -match close -result {1.425e-05 9 32 3e+09 3.1e-15 0.46 5e-16}
 
 test gmid-1.4 {lookup names the quantities in table order} -body {
     dict keys [arrtune::gmid::lookup $tiny 0.5 0 0.05 0]
-} -result {id_w gm_id gm_gds ft cgg_w vth}
+} -result {id_w gm_id gm_gds ft cgg_w vth cdd_w}
 
 # Points outside the grid
 test gmid-2.1 {an L just above the grid fails naming the table and the value} -body {
@@ -100,5 +100,16 @@ test gmid-4.4 {solve_vgs follows a quantity that falls with VGS} -body {
 test gmid-4.5 {solve_vgs fails on an id_w the table never reaches} -body {
     arrtune::gmid::solve_vgs $tiny id_w 1e-3 0.5 0 0.6
 } -returnCodes error -match glob -result {*id_w = 1e-3 is not reached*}
+
+# VDS solving
+# By hand from tiny.tab at L 0.5, VSB 0, VGS 0.65: id_w is 10 uA at VDS 0 and
+# 12 uA at VDS 0.6, so 11 uA lies at VDS 0.3.
+test gmid-4.6 {solve_vds finds the VDS of an id_w between grid values} -body {
+    arrtune::gmid::solve_vds $tiny id_w 11e-6 0.5 0 0.65 0.0 1.2
+} -match close -result 0.3
+
+test gmid-4.7 {solve_vds fails on an id_w the table never reaches} -body {
+    arrtune::gmid::solve_vds $tiny id_w 1e-3 0.5 0 0.65 0.0 1.2
+} -returnCodes error -match glob -result {*id_w = 1e-3 is not reached between VDS 0.0 and 1.2 V*}
 
 finish

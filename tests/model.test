@@ -10,10 +10,13 @@ proc progress {text} {
     flush stdout
 }
 
-# Copy the test sizing with some lines replaced
-proc edited_sizing {name replacements} {
+# Copy a sizing with some lines replaced
+proc edited_sizing {name replacements {source ""}} {
     global sizing_file model_folder
-    set channel [open $sizing_file r]
+    if {$source eq ""} {
+        set source $sizing_file
+    }
+    set channel [open $source r]
     set text [read $channel]
     close $channel
     foreach {key value} $replacements {
@@ -86,6 +89,19 @@ test model-1.5 {an OTA output range just below the swing of x1 overloads the siz
     set narrow [arrtune::model::run $path tt_27 $output]
     list [dict get $quiet overload] [dict get $narrow overload] [expr {[dict get $narrow x1_clips] > 0}]
 } -result {0 1 1}
+
+test model-1.6 {a point just above 85 % of the range is a miss, one just below is not, in either order} -body {
+    list [arrtune::model::swing_misses {a 0.851 b 0.849}] [arrtune::model::swing_misses {b 0.849 a 0.851}] \
+        [arrtune::model::swing_misses {a 0.5 b 0.9 c 0.95}]
+} -result {a a {b c}}
+
+test model-1.7 {a garbled swing use fails} -body {
+    arrtune::model::swing_misses {a 0.5 b x}
+} -returnCodes error -result {model: swing use at b is 'x', not a number}
+
+test model-1.8 {the swing report covers the nine points of the design} -body {
+    lsort [dict keys [arrtune::model::swings build/size/dsm.tcl]]
+} -result [lsort [dict keys $arrtune::size::points]]
 
 progress "finite gain"
 
@@ -173,9 +189,12 @@ test model-5.1 {the sized loop at tt_27 writes its bitstream and does not overlo
         [within [dict get $result sqnr_db] 75.0 95.0] [within [dict get $result sndr_db] 68.0 95.0]
 } -result {4096 0 ok ok}
 
-foreach point {tt_27 ss_125} {
-    test model-5.2.$point "halving Cf1 overloads the loop at $point and takes SNDR under 68 dB" -body {
-        set path [edited_sizing halved.tcl [list dsm.cf1_f [expr {2.1218e-12 / 2.0}]]]
+# Halve the design's own Cf1, so that the case follows the sizing
+set design_sizing build/size/dsm.tcl
+set design_cf1 [dict get [arrtune::netlist::read_sizing $design_sizing] dsm.cf1_f]
+foreach point [list tt_27 [dict get [arrtune::netlist::read_sizing $design_sizing] dsm_ota1.slowest]] {
+    test model-5.2.$point "halving the design's Cf1 overloads the loop at $point and takes SNDR under 68 dB" -body {
+        set path [edited_sizing halved.tcl [list dsm.cf1_f [expr {$design_cf1 / 2.0}]] $design_sizing]
         set result [arrtune::model::run $path $point [file join $model_folder halved.txt]]
         list [dict get $result overload] [expr {[dict get $result sndr_db] < 68.0}]
     } -result {1 1}

@@ -45,14 +45,21 @@ set folder [makeDirectory size $scratch]
 set failed_path [file join $folder failed.tcl]
 set sized_path [file join $folder dsm.tcl]
 set plan $arrtune::size::plan
+set clock $arrtune::size::clock
+
+# Integration window of the clock generator's budget
+# By hand: 45 % of 125 ns is 56.25 ns, less 3 x (2 + 1) ns, is 47.25 ns.
+test size-1.10 {the window is the short half of a 45 % clock less three fast delays} -body {
+    arrtune::size::window
+} -match close -result 47.25e-9
 
 test size-2.1 {a 5 ns settling window is met by no tail current} -setup {
-    dict set arrtune::size::plan window 5e-9
+    dict set arrtune::size::clock period [expr {(5e-9 + 9e-9) / 0.45}]
 } -body {
     arrtune::size::run $failed_path
 } -cleanup {
-    set arrtune::size::plan $plan
-} -returnCodes error -match glob -result {*no tail current*}
+    set arrtune::size::clock $clock
+} -returnCodes error -match glob -result {*no tail current*in 5.00 ns*}
 
 test size-2.2 {the failed run leaves no sizing file} -body {
     glob -nocomplain -tails -directory $folder *

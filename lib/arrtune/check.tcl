@@ -17,6 +17,25 @@ proc arrtune::check::relative {predicted simulated} {
     return [expr {abs($predicted - $simulated) / abs($simulated)}]
 }
 
+# Turn a figure into the unit that it is judged in
+# Gain is judged in V/V, gm in uS and SQNR in dB, which is already a ratio of
+# powers. A share of a gain in dB would let a factor of 2.7 in V/V pass.
+proc arrtune::check::linear {figure value} {
+    if {![string is double -strict $value]} {
+        error "check: '$value' is not a number"
+    }
+    switch -- $figure {
+        gain_db { return [expr {pow(10.0, $value / 20.0)}] }
+        gm_us - sqnr_db { return $value }
+        default { error "check: no unit of agreement is known for $figure" }
+    }
+}
+
+# Hold a predicted figure against a simulated one in its own unit
+proc arrtune::check::figure_agrees {figure predicted simulated {share ""}} {
+    return [agrees [linear $figure $predicted] [linear $figure $simulated] $share]
+}
+
 # Hold a prediction against a simulation
 proc arrtune::check::agrees {predicted simulated {share ""}} {
     variable limit
@@ -38,39 +57,109 @@ proc arrtune::check::figures {text names} {
     return $found
 }
 
-# Simulate OTA1's input-pair gm and the AC bench on the schematic netlist
-proc arrtune::check::simulate_ota1 {folder corner temperature vdd} {
+# Write a run folder of the AC bench's circuit with other control lines
+# The lines may hold @BENCH@, which stands for the bench's own control lines.
+proc arrtune::check::ota1_deck {folder section temperature vdd lines {seed ""} {copies 0}} {
     set library [arrtune::model_library]
     set netlist [file normalize build/netlist/dsm_ota1.spice]
-    set channel [open benches/ota1_ac.sp r]
-    set bench [read $channel]
-    close $channel
     if {![file readable $netlist]} {
         error "check: $netlist is missing; run arrtune netlist first"
     }
+    set channel [open benches/ota1_ac.sp r]
+    set bench [read $channel]
+    close $channel
+    if {![regexp -indices {\n\.control\n} $bench start] || ![regexp -indices {\n\.endc} $bench end]} {
+        error "check: benches/ota1_ac.sp has no control section"
+    }
+    set circuit [string range $bench [string first \n $bench] [lindex $start 0]]
+    set control [string range $bench [lindex $start 1] [lindex $end 0]]
+    set control [string map {"rusage time" ""} $control]
 
-    # Add the operating point of the input device to the bench
-    set probe "let gm_us = 1e6 * @m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt\[gm\]\nprint gm_us\nrusage time"
-    set bench [string map [list "rusage time" $probe] [join [lrange [split $bench \n] 1 end] \n]]
     file mkdir $folder
-    set deck [file join $folder ota1.sp]
-    set channel [open $deck w]
-    puts $channel "* ota1 agreement run at $corner, $temperature C"
-    puts $channel ".lib $library $corner"
+    set channel [open [file join $folder ota1.sp] w]
+    puts $channel "* ota1 check run at $section, $temperature C"
+    puts $channel ".lib $library $section"
     puts $channel ".temp $temperature"
     puts $channel ".param vdd=$vdd"
+    if {$seed ne ""} {
+        # ngspice takes the seed of its mismatch draws from the deck; a seed set
+        # in .spiceinit did not repeat from one run to the next.
+        puts $channel ".option seed=$seed"
+    }
     puts $channel ".include $netlist"
-    puts $channel [string map {".control" ".control\nset num_threads=1"} $bench]
-    puts $channel ".end"
+    if {$copies > 0} {
+        # Wrap the bench so that each copy draws its own mismatch
+        puts $channel ".subckt ota1_bench"
+        puts $channel $circuit
+        puts $channel ".ends ota1_bench"
+        for {set copy 1} {$copy <= $copies} {incr copy} {
+            puts $channel "XC$copy ota1_bench"
+        }
+    } else {
+        puts $channel $circuit
+    }
+    puts $channel ".control\nset num_threads=1"
+    puts $channel [string map [list @BENCH@ $control] $lines]
+    puts $channel ".endc\n.end"
     close $channel
+
     # Read the kit's models as sign-off does, with ngspice's HSPICE compatibility
     set channel [open [file join $folder .spiceinit] w]
     puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
     close $channel
+    return [file join $folder ota1.sp]
+}
+
+# Simulate OTA1's input-pair gm and the AC bench on the schematic netlist
+proc arrtune::check::simulate_ota1 {folder corner temperature vdd} {
+    set probe "@BENCH@\nlet gm_us = 1e6 * @m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt\[gm\]\nprint gm_us"
+    set deck [ota1_deck $folder $corner $temperature $vdd $probe]
     if {[catch {exec sh -c "cd '$folder' && OMP_NUM_THREADS=1 ngspice -b ota1.sp" 2>@1} text]} {
         if {![regexp {dc_gain_db} $text]} {
             error "check: ngspice failed on $deck"
         }
     }
     return [figures $text {dc_gain_db gm_us}]
+}
+
+# Simulate the input-referred offset of OTA1 in mV, one figure a copy
+# Every copy of the bench sits in one deck with one seed, so the models load
+# once. The bench feeds the output back to the input at DC, so the
+# differential output is the input offset times A/(1 + A).
+proc arrtune::check::ota1_offsets {folder seed copies {section tt_mm} {temperature 27} {vdd 1.2}} {
+    set lines [list op]
+    for {set copy 1} {$copy <= $copies} {incr copy} {
+        lappend lines "let offset_mv_$copy = 1000 * (v(xc$copy.outp) - v(xc$copy.outn))" "print offset_mv_$copy"
+    }
+    set deck [ota1_deck $folder $section $temperature $vdd [join $lines \n] $seed $copies]
+    if {[catch {exec sh -c "cd '$folder' && OMP_NUM_THREADS=1 ngspice -b ota1.sp" 2>@1} text]} {
+        if {![regexp {offset_mv_} $text]} {
+            error "check: ngspice failed on $deck"
+        }
+    }
+    set names {}
+    for {set copy 1} {$copy <= $copies} {incr copy} {
+        lappend names offset_mv_$copy
+    }
+    return [dict values [figures $text $names]]
+}
+
+# Sample standard deviation of a list of figures
+proc arrtune::check::sigma {values} {
+    if {[llength $values] < 2} {
+        error "check: a sigma needs at least two values, got [llength $values]"
+    }
+    set sum 0.0
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "check: '$value' is not a number"
+        }
+        set sum [expr {$sum + $value}]
+    }
+    set mean [expr {$sum / [llength $values]}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($squares / ([llength $values] - 1))}]
 }

@@ -12,8 +12,9 @@ namespace eval arrtune::gmid {
     variable points 52
     # Every table device is one 2 um finger; the models are binned in width
     variable width 2.0
-    variable columns {l vsb vgs vds id_w gm_id gm_gds ft cgg_w vth}
-    variable quantities {id_w gm_id gm_gds ft cgg_w vth}
+    variable columns {l vsb vgs vds id_w gm_id gm_gds ft cgg_w vth cdd_w}
+    variable quantities {id_w gm_id gm_gds ft cgg_w vth cdd_w}
+    variable probes {id gm gds cgg vth cdd}
     variable folder build/tables
     variable grids
     variable values
@@ -30,6 +31,7 @@ proc arrtune::gmid::table_file {device corner temperature} {
 
 # Write the sweep deck of one device, corner and temperature
 proc arrtune::gmid::write_deck {path library device corner temperature} {
+    variable probes
     variable lengths
     variable body_biases
     variable step
@@ -47,14 +49,16 @@ proc arrtune::gmid::write_deck {path library device corner temperature} {
         lappend lines "vb$index b$index 0 [expr {-$sign * $vsb}]"
     }
     set vectors {}
-    foreach l $lengths lindex {0 1 2 3 4 5} {
+    set lindex 0
+    foreach l $lengths {
         foreach index {0 1 2} {
             set name xm${lindex}_$index
             lappend lines "$name d g 0 b$index $model w=$width l=$l nf=1"
-            foreach quantity {id gm gds cgg vth} {
+            foreach quantity $probes {
                 lappend vectors "@m.$name.m$model\[$quantity\]"
             }
         }
+        incr lindex
     }
     lappend lines ".control" "set num_threads=1" "save [join $vectors]" \
         "dc vg 0 $stop $increment vd 0 $stop $increment" \
@@ -66,6 +70,7 @@ proc arrtune::gmid::write_deck {path library device corner temperature} {
 
 # Turn one sweep output into a table file
 proc arrtune::gmid::write_table {sweep path device corner temperature} {
+    variable probes
     variable lengths
     variable body_biases
     variable step
@@ -85,15 +90,16 @@ proc arrtune::gmid::write_table {sweep path device corner temperature} {
     puts $output "# arrtune gm/ID table, written by arrtune tables from an ngspice DC sweep"
     puts $output "# device $device corner $corner temperature $temperature width $width"
     puts $output "# [join $columns]"
-    foreach l $lengths lindex {0 1 2 3 4 5} {
+    set lindex 0
+    foreach l $lengths {
         foreach vsb $body_biases index {0 1 2} {
-            set first [expr {1 + 5 * (3 * $lindex + $index)}]
+            set first [expr {1 + [llength $probes] * (3 * $lindex + $index)}]
             set row 0
             foreach line $rows {
                 set vgs [expr {($row % $points) * $step}]
                 set vds [expr {($row / $points) * $step}]
                 incr row
-                lassign [lrange $line $first [expr {$first + 4}]] id gm gds cgg vth
+                lassign [lrange $line $first [expr {$first + [llength $probes] - 1}]] id gm gds cgg vth cdd
                 set id [expr {abs($id)}]
                 set gm [expr {abs($gm)}]
                 set gds [expr {abs($gds)}]
@@ -101,11 +107,12 @@ proc arrtune::gmid::write_table {sweep path device corner temperature} {
                 set gm_id [expr {$id > 1e-18 ? $gm / $id : 0.0}]
                 set gm_gds [expr {$gds > 1e-18 ? $gm / $gds : 0.0}]
                 set ft [expr {$cgg > 1e-24 ? $gm / (2 * $pi * $cgg) : 0.0}]
-                puts $output [format "%g %g %.3f %.3f %.6e %.6e %.6e %.6e %.6e %.6e" \
+                puts $output [format "%g %g %.3f %.3f %.6e %.6e %.6e %.6e %.6e %.6e %.6e" \
                     $l $vsb $vgs $vds [expr {$id / $width}] $gm_id $gm_gds $ft \
-                    [expr {$cgg / $width}] [expr {abs($vth)}]]
+                    [expr {$cgg / $width}] [expr {abs($vth)}] [expr {abs($cdd) / $width}]]
             }
         }
+        incr lindex
     }
     close $output
 }
@@ -279,28 +286,38 @@ proc arrtune::gmid::point {device corner temperature l vsb vgs vds} {
 }
 
 # Find the VGS that gives a quantity
-# The quantity must be monotonic in VGS over the range searched. Between two grid
-# points the interpolated table is linear in VGS, so the root is found exactly.
 proc arrtune::gmid::solve_vgs {path quantity target l vsb vds {low 0.05} {high 1.25}} {
+    return [solve $path $quantity $target vgs [list $l $vsb $vds] $low $high]
+}
+
+# Find the VDS that gives a quantity
+proc arrtune::gmid::solve_vds {path quantity target l vsb vgs {low 0.0} {high 1.25}} {
+    return [solve $path $quantity $target vds [list $l $vsb $vgs] $low $high]
+}
+
+# Find the voltage on one axis that gives a quantity
+# The quantity must be monotonic along the axis over the range searched. Between
+# two grid points the interpolated table is linear along the axis, so the root
+# is found exactly.
+proc arrtune::gmid::solve {path quantity target axis fixed low high} {
     variable grids
     variable quantities
     read_table $path
     set position [lsearch -exact $quantities $quantity]
-    set axis [dict get $grids($path) vgs]
     set points [list $low]
-    foreach value $axis {
+    foreach value [dict get $grids($path) $axis] {
         if {$value > $low && $value < $high} {
             lappend points $value
         }
     }
     lappend points $high
-    set value_at [lambda_value $path $position $l $vsb $vds]
+    set value_at [lambda_value $path $position $axis $fixed]
     set first 0
     set last [expr {[llength $points] - 1}]
     set f_first [expr {[{*}$value_at [lindex $points $first]] - $target}]
     set f_last [expr {[{*}$value_at [lindex $points $last]] - $target}]
     if {$f_first * $f_last > 0} {
-        error "gmid: [file rootname [file tail $path]]: $quantity = $target is not reached between VGS $low and $high V at L = $l"
+        error "gmid: [file rootname [file tail $path]]: $quantity = $target is not reached between [string toupper $axis] $low and $high V at L = [lindex $fixed 0]"
     }
     while {$last - $first > 1} {
         set middle [expr {($first + $last) / 2}]
@@ -321,8 +338,15 @@ proc arrtune::gmid::solve_vgs {path quantity target l vsb vds {low 0.05} {high 1
     return [expr {$left + ($right - $left) * (0.0 - $f_first) / ($f_last - $f_first)}]
 }
 
-proc arrtune::gmid::lambda_value {path position l vsb vds} {
-    return [list apply {{path position l vsb vds vgs} {
+# Return a command that gives one quantity along an axis
+proc arrtune::gmid::lambda_value {path position axis fixed} {
+    lassign $fixed l vsb other
+    if {$axis eq "vgs"} {
+        return [list apply {{path position l vsb vds vgs} {
+            lindex [dict values [arrtune::gmid::lookup $path $l $vsb $vgs $vds]] $position
+        }} $path $position $l $vsb $other]
+    }
+    return [list apply {{path position l vsb vgs vds} {
         lindex [dict values [arrtune::gmid::lookup $path $l $vsb $vgs $vds]] $position
-    }} $path $position $l $vsb $vds]
+    }} $path $position $l $vsb $other]
 }

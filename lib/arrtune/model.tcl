@@ -10,6 +10,9 @@ namespace eval arrtune::model {
     variable tone_hz 6000.0
     variable amplitude 0.5
     variable seed 20261222
+
+    # Share of an OTA's output range that x1 may use at -6 dBFS
+    variable swing_use_most 0.85
 }
 
 # Read one value of the sizing
@@ -179,7 +182,7 @@ proc arrtune::model::settling {device cs cf vdd} {
     return [dict create \
         linear [expr {$scale * $half / ($gm * $beta)}] \
         slew_rate [expr {$scale * $half / $c_eff}] \
-        tau $tau window [dict get $plan window] \
+        tau $tau window [arrtune::size::window] \
         beta $beta c_eff $c_eff]
 }
 
@@ -356,4 +359,51 @@ proc arrtune::model::run {{sizing build/size/dsm.tcl} {point tt_27} {path ""}} {
         x1_range [dict get $loop limit1] x2_range [dict get $loop limit2] \
         x1_clips $clips(x1) x2_clips $clips(x2) overload $overload \
         ota2_source [dict get $loop sources] bitstream $path seconds $seconds]
+}
+
+# List the points where an integrator uses more than a share of its range
+proc arrtune::model::swing_misses {uses {most ""}} {
+    variable swing_use_most
+    if {$most eq ""} {
+        set most $swing_use_most
+    }
+    set missed {}
+    dict for {point use} $uses {
+        if {![string is double -strict $use]} {
+            error "model: swing use at $point is '$use', not a number"
+        }
+        if {$use > $most} {
+            lappend missed $point
+        }
+    }
+    return $missed
+}
+
+# Report the swing of both integrators against their range at every point
+proc arrtune::model::swings {{sizing build/size/dsm.tcl}} {
+    variable swing_use_most
+    set values [arrtune::netlist::read_sizing $sizing]
+    set ktc [expr {[value $values dsm.noise.ktc_uv] * 1e-6}]
+    set uses {}
+    arrtune::say "model: peak swing at -6 dBFS against the output range, both of full scale"
+    dict for {point setting} $arrtune::size::points {
+        set loop [parameters $values $point]
+        set vdd [dict get $loop vdd]
+        set quiet [bench $loop]
+        set noisy [bench $loop [expr {$ktc * sqrt($arrtune::model::osr) / $vdd}]]
+        foreach name {x1 x2} limit [list [dict get $loop limit1] [dict get $loop limit2]] {
+            set peak($name) [expr {max([dict get $quiet ${name}_peak], [dict get $noisy ${name}_peak])}]
+            set use($name) [expr {$peak($name) / $limit}]
+            set margin($name) [expr {($limit - $peak($name)) * $vdd / 2.0}]
+        }
+        dict set uses $point $use(x1)
+        arrtune::say [format "model: %-7s x1 %.3f of %.3f (%3.0f %%, %+4.0f mV a side)  x2 %.3f of %.3f (%3.0f %%, %+4.0f mV a side)" \
+            $point $peak(x1) [dict get $loop limit1] [expr {100.0 * $use(x1)}] [expr {1e3 * $margin(x1)}] \
+            $peak(x2) [dict get $loop limit2] [expr {100.0 * $use(x2)}] [expr {1e3 * $margin(x2)}]]
+    }
+    foreach point [swing_misses $uses] {
+        arrtune::say [format "model: miss: x1 uses %.0f %% of its range at %s, more than %.0f %%" \
+            [expr {100.0 * [dict get $uses $point]}] $point [expr {100.0 * $swing_use_most}]]
+    }
+    return $uses
 }

@@ -22,7 +22,7 @@ The steps can also be run one at a time:
 | `bin/arrtune tables` | build/tables/*.tab for both lvt devices at tt, ss and ff and at -40, 27 and 125 C |
 | `bin/arrtune size` | build/size/dsm.tcl, the sizes and the predicted figures at the nine process and temperature points |
 | `bin/arrtune netlist` | build/netlist/*.spice, filled from templates/*.spice.in, and build/benches/*.sp, filled from benches/*.sp.in |
-| `bin/arrtune model ?point?` | the discrete-time model of the loop at a point of the sizing (tt_27 by default, `slowest` for the slowest), with SQNR, SNDR, SFDR and the integrator swings, and build/model/bitstream.txt |
+| `bin/arrtune model ?point?` | the discrete-time model of the loop at a point of the sizing (tt_27 by default, `slowest` for the slowest), with SQNR, SNDR, SFDR and the integrator swings, build/model/bitstream.txt, and the swing of both integrators against their OTA's range at the nine points, each point where x1 uses more than 85 % of it named as a miss |
 | `make layout` | build/layout/*.gds from layout/*.tcl |
 
 The number of parallel ngspice runs follows `nproc`, or ARRTUNE_JOBS when you set it. Each run uses one thread and its own folder.
