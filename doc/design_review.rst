@@ -176,7 +176,7 @@ CI prints.
        under 1 mV.
      - OTA1 part fixed: ``arrtune size`` holds the predicted sigma under
        1.7 mV at all nine points (1.44 mV at tt, 27 C), and tests/offset.test
-       finds 1.25 mV in 200 mismatch copies of the schematic OTA. The row
+       finds 1.23 mV in 200 mismatch copies of the schematic OTA. The row
        itself is not built yet (pending rows dsm:spec:offset_supply_moved*
        and arrtune:case:DR11).
    * - DR12

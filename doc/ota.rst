@@ -269,8 +269,8 @@ Offset
 tests/offset.test puts 200 copies of the AC testbench, each with its own
 mismatch draw, into one ngspice deck at tt, 27 C with the kit's tt_mm models
 and a fixed seed, and reads the input-referred offset of each copy with the
-output fed back to the input at DC. On this version the sigma is 1.248 mV
-against the 1.436 mV that the sizing predicts, 13 % less. The test holds the
+output fed back to the input at DC. On this version the sigma is 1.233 mV
+against the 1.438 mV that the sizing predicts, 14 % less. The test holds the
 two within 25 %.
 
 The prediction is high because the kit's threshold shift reaches the gate of a

@@ -110,15 +110,23 @@ proc arrtune::check::ota1_deck {folder section temperature vdd lines {seed ""} {
     return [file join $folder ota1.sp]
 }
 
-# Simulate OTA1's input-pair gm and the AC bench on the schematic netlist
-proc arrtune::check::simulate_ota1 {folder corner temperature vdd} {
-    set probe "@BENCH@\nlet gm_us = 1e6 * @m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt\[gm\]\nprint gm_us"
-    set deck [ota1_deck $folder $corner $temperature $vdd $probe]
-    if {[catch {exec sh -c "cd '$folder' && OMP_NUM_THREADS=1 ngspice -b ota1.sp" 2>@1} text]} {
-        if {![regexp {dc_gain_db} $text]} {
+# Run a deck in its own folder on one thread and return what ngspice printed
+# ngspice exits non-zero after some warnings, so a run counts as failed only
+# when it printed none of the figures it was written for.
+proc arrtune::check::run_deck {deck marker} {
+    set folder [file dirname $deck]
+    if {[catch {exec sh -c "cd '$folder' && OMP_NUM_THREADS=1 ngspice -b [file tail $deck]" 2>@1} text]} {
+        if {![regexp $marker $text]} {
             error "check: ngspice failed on $deck"
         }
     }
+    return $text
+}
+
+# Simulate OTA1's input-pair gm and the AC bench on the schematic netlist
+proc arrtune::check::simulate_ota1 {folder corner temperature vdd} {
+    set probe "@BENCH@\nlet gm_us = 1e6 * @m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt\[gm\]\nprint gm_us"
+    set text [run_deck [ota1_deck $folder $corner $temperature $vdd $probe] dc_gain_db]
     return [figures $text {dc_gain_db gm_us}]
 }
 
@@ -131,12 +139,7 @@ proc arrtune::check::ota1_offsets {folder seed copies {section tt_mm} {temperatu
     for {set copy 1} {$copy <= $copies} {incr copy} {
         lappend lines "let offset_mv_$copy = 1000 * (v(xc$copy.outp) - v(xc$copy.outn))" "print offset_mv_$copy"
     }
-    set deck [ota1_deck $folder $section $temperature $vdd [join $lines \n] $seed $copies]
-    if {[catch {exec sh -c "cd '$folder' && OMP_NUM_THREADS=1 ngspice -b ota1.sp" 2>@1} text]} {
-        if {![regexp {offset_mv_} $text]} {
-            error "check: ngspice failed on $deck"
-        }
-    }
+    set text [run_deck [ota1_deck $folder $section $temperature $vdd [join $lines \n] $seed $copies] offset_mv_]
     set names {}
     for {set copy 1} {$copy <= $copies} {incr copy} {
         lappend names offset_mv_$copy
