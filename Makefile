@@ -5,9 +5,9 @@ MAGIC ?= magic
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tables size netlist model layout test signoff check clean
+.PHONY: all tables size netlist model layout rc test signoff check clean
 
-all: layout
+all: layout rc
 
 tables: build/tables/.done
 build/tables/.done: lib/arrtune/gmid.tcl
@@ -36,6 +36,20 @@ build/layout/%.gds: build/netlist/.done layout/%.tcl layout/lib.tcl
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
 	test -s $@
+
+# RC netlists: Magic's two extractions of each layout, joined and reduced by
+# bin/arrtune rc. Magic exits 0 after a script error, so the build checks the
+# script's last line and removes the old netlists first.
+rc: $(CELLS:%=build/rc/%.spice)
+.SECONDARY: $(CELLS:%=build/rc/%/full.spice)
+build/rc/%/full.spice: build/layout/%.gds layout/extract_rc.tcl
+	mkdir -p build/rc/$*
+	rm -f $@ build/rc/$*/cap.spice
+	cd build/rc/$* && CELL=$* $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract_rc.tcl </dev/null >extract.log 2>&1
+	grep -q '^extract_rc: wrote' build/rc/$*/extract.log || { tail -n 20 build/rc/$*/extract.log; exit 1; }
+	test -s $@ && test -s build/rc/$*/cap.spice
+build/rc/%.spice: build/rc/%/full.spice lib/arrtune/rc.tcl build/netlist/.done
+	bin/arrtune rc $*
 
 test: all
 	$(TCLSH) tests/all.tcl

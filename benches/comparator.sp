@@ -22,6 +22,12 @@ XDUT VDD VSS INP INN CLK OUTP OUTN dsm_comparator
 * the default tolerance of 1 mV on a 1 V node.
 .option reltol=1e-5 vntol=1e-8
 
+* The RC netlist keeps every device terminal as its own node, some thousands
+* of them; ngspice's KLU solver runs it two to four times faster than its
+* default and gave the same figures to five digits (RC extraction, section
+* Solver and tolerances).
+.option klu
+
 .control
 set num_threads=1
 

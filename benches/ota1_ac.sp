@@ -25,6 +25,12 @@ CLN OUTN 0 1.1p
 
 XDUT VDD VSS INP INN OUTP OUTN CMFB IBIAS dsm_ota1
 
+* The RC netlist keeps every device terminal as its own node, some thousands
+* of them; ngspice's KLU solver runs it two to four times faster than its
+* default and gave the same figures to five digits (RC extraction, section
+* Solver and tolerances).
+.option klu
+
 .control
 ac dec 20 1 1e9
 let gain = v(outp) - v(outn)

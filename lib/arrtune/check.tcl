@@ -166,3 +166,108 @@ proc arrtune::check::sigma {values} {
     }
     return [expr {sqrt($squares / ([llength $values] - 1))}]
 }
+
+# Write a bench deck around a given netlist of its cell
+# The bench is one of the sign-off decks; it reads {vdd} and the cell by name.
+# Returns the deck's path in folder, which also gets the .spiceinit of sign-off.
+proc arrtune::check::bench_deck {bench netlist folder section temperature vdd} {
+    foreach path [list $bench $netlist] {
+        if {![file readable $path]} {
+            error "check: $path is missing"
+        }
+    }
+    set channel [open $bench r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {\n\.control\n} $text]} {
+        error "check: $bench has no control section"
+    }
+    # Drop the title line
+    set body [string range $text [string first \n $text] end]
+
+    file mkdir $folder
+    set deck [file join $folder [file rootname [file tail $bench]].sp]
+    set channel [open $deck w]
+    puts $channel "* [file tail $bench] on [file tail $netlist] at $section, $temperature C"
+    puts $channel ".lib [arrtune::model_library] $section"
+    puts $channel ".temp $temperature"
+    puts $channel ".param vdd=$vdd"
+    puts $channel ".include [file normalize $netlist]"
+    puts $channel $body
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $channel
+    return $deck
+}
+
+# Tolerances of the reduced RC netlist against the full one
+# Gain is judged in V/V: 0.1 dB is a ratio of 10^(0.1/20), 1.158 %.
+namespace eval arrtune::check {
+    variable extraction_tolerances {
+        dc_gain_db {ratio_db 0.1}
+        ugf_mhz {relative 0.01}
+        pm_deg {relative 0.01}
+        offset_mv {absolute 0.25}
+        delay_ns {relative 0.02}
+        kickback_mv {relative 0.05}
+    }
+}
+
+# Compare the figures of a reduced netlist with those of the full one
+# Both are dicts of figure to value; every figure of the tolerances that either
+# holds is compared. Returns the list of misses, each as a sentence; a figure
+# that only one side holds, or that is not a number, fails.
+proc arrtune::check::extraction_misses {full reduced} {
+    variable extraction_tolerances
+    set misses {}
+    set compared 0
+    dict for {figure rule} $extraction_tolerances {
+        set in_full [dict exists $full $figure]
+        set in_reduced [dict exists $reduced $figure]
+        if {!$in_full && !$in_reduced} {
+            continue
+        }
+        if {!$in_full || !$in_reduced} {
+            error "check: $figure is measured on only one of the two netlists"
+        }
+        set a [dict get $full $figure]
+        set b [dict get $reduced $figure]
+        if {![Finite $a] || ![Finite $b]} {
+            error "check: $figure is not a number: '$a' and '$b'"
+        }
+        lassign $rule kind limit
+        incr compared
+        switch -- $kind {
+            ratio_db {
+                set deviation [expr {abs(pow(10.0, ($b - $a) / 20.0) - 1.0)}]
+                set bound [expr {pow(10.0, $limit / 20.0) - 1.0}]
+                set text [format "%s differs by %.3f %% in V/V, over %.3f %% (%.1f dB)" \
+                    $figure [expr {100 * $deviation}] [expr {100 * $bound}] $limit]
+            }
+            relative {
+                set deviation [expr {abs($b - $a) / abs($a)}]
+                set bound $limit
+                set text [format "%s differs by %.3f %%, over %.3g %%" \
+                    $figure [expr {100 * $deviation}] [expr {100 * $limit}]]
+            }
+            absolute {
+                set deviation [expr {abs($b - $a)}]
+                set bound $limit
+                set text [format "%s differs by %.4g, over %.4g" $figure $deviation $limit]
+            }
+        }
+        if {$deviation > $bound} {
+            lappend misses "$text (full $a, reduced $b)"
+        }
+    }
+    if {$compared == 0} {
+        error "check: no figure to compare"
+    }
+    return $misses
+}
+
+# Tell a finite number from a word, NaN or infinity
+proc arrtune::check::Finite {text} {
+    expr {[string is double -strict $text] && ![regexp -nocase {nan|inf} $text]}
+}

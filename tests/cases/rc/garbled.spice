@@ -1,0 +1,4 @@
+* A resistor with no value
+.subckt garbled A B
+R0 A B
+.ends

@@ -1,0 +1,235 @@
+# RC netlist reduction
+
+source [file join [file dirname [info script]] setup.tcl]
+
+set rc [file join $cases rc]
+
+# Read and reduce one case
+proc reduced {name args} {
+    arrtune::rc::reduce [arrtune::rc::read [file join $::rc $name.spice]] {*}$args
+}
+
+# List the resistors as sorted {a b ohm} with ohm rounded to 6 digits
+proc resistors {netlist} {
+    set out {}
+    foreach resistor [dict get $netlist resistors] {
+        lassign $resistor a b ohm
+        lappend out [list {*}[lsort [list $a $b]] [format %.6g $ohm]]
+    }
+    lsort $out
+}
+
+# Effective resistance between two nodes, solved from the conductance matrix
+# This is a second calculation for the exactness of the reduction: Gaussian
+# elimination on the whole network with node q grounded.
+proc effective {resistors p q} {
+    set nodes {}
+    foreach resistor $resistors {
+        foreach node [lrange $resistor 0 1] {
+            if {$node ne $q && $node ni $nodes} {
+                lappend nodes $node
+            }
+        }
+    }
+    set n [llength $nodes]
+    for {set i 0} {$i < $n} {incr i} {
+        for {set j 0} {$j <= $n} {incr j} {
+            set m($i,$j) 0.0
+        }
+    }
+    foreach resistor $resistors {
+        lassign $resistor a b ohm
+        set g [expr {1.0 / $ohm}]
+        set ia [lsearch -exact $nodes $a]
+        set ib [lsearch -exact $nodes $b]
+        if {$ia >= 0} { set m($ia,$ia) [expr {$m($ia,$ia) + $g}] }
+        if {$ib >= 0} { set m($ib,$ib) [expr {$m($ib,$ib) + $g}] }
+        if {$ia >= 0 && $ib >= 0} {
+            set m($ia,$ib) [expr {$m($ia,$ib) - $g}]
+            set m($ib,$ia) [expr {$m($ib,$ia) - $g}]
+        }
+    }
+    # Drive one ampere into p
+    set m([lsearch -exact $nodes $p],$n) 1.0
+    for {set k 0} {$k < $n} {incr k} {
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            set f [expr {$m($i,$k) / $m($k,$k)}]
+            for {set j $k} {$j <= $n} {incr j} {
+                set m($i,$j) [expr {$m($i,$j) - $f * $m($k,$j)}]
+            }
+        }
+    }
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+        set sum $m($i,$n)
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            set sum [expr {$sum - $m($i,$j) * $v($j)}]
+        }
+        set v($i) [expr {$sum / $m($i,$i)}]
+    }
+    return $v([lsearch -exact $nodes $p])
+}
+
+# Numbers
+test rc-1.1 {SPICE numbers with and without a scale} -body {
+    lmap text {245.597 1.5f 0.42627p 2meg 10k 1e-6 3.3u} {arrtune::rc::number $text}
+} -match close -result {245.597 1.5e-15 4.2627e-13 2e6 1e4 1e-6 3.3e-6}
+
+test rc-1.2 {a word that is not a number fails} -body {
+    arrtune::rc::number 1x0
+} -returnCodes error -result {arrtune: '1x0' is not a number}
+
+# Reading
+test rc-2.1 {a missing file fails} -body {
+    arrtune::rc::read [file join $rc nothere.spice]
+} -returnCodes error -match glob -result {arrtune: RC netlist */nothere.spice is missing}
+
+test rc-2.2 {a resistor with no value fails} -body {
+    arrtune::rc::read [file join $rc garbled.spice]
+} -returnCodes error -match glob -result {*garbled.spice:3: garbled line: R0 A B}
+
+test rc-2.3 {a resistor whose value is not a number fails} -body {
+    arrtune::rc::read [file join $rc garbled_value.spice]
+} -returnCodes error -match glob -result {*garbled_value.spice:3: garbled value '1x0'*}
+
+test rc-2.4 {continued lines join, inline comments and zero capacitors go} -body {
+    set netlist [arrtune::rc::read [file join $rc continued.spice]]
+    list [dict get $netlist ports] [lindex [dict get $netlist devices] 0 1] \
+        [dict get $netlist capacitors]
+} -result {{A B VSS} {A B VSS VSS} {{A VSS 5e-16}}}
+
+test rc-2.5 {a line of an unknown kind fails} -setup {
+    set path [makeFile "* one vsource\n.subckt v A B\nV0 A B 1\n.ends\n" vsource.spice]
+} -body {
+    arrtune::rc::read $path
+} -cleanup {
+    removeFile vsource.spice
+} -returnCodes error -match glob -result {*vsource.spice:3: garbled line: V0 A B 1}
+
+test rc-2.6 {a file with no complete subcircuit fails} -setup {
+    set path [makeFile "* cut short\n.subckt v A B\nR0 A B 1\n" cut.spice]
+} -body {
+    arrtune::rc::read $path
+} -cleanup {
+    removeFile cut.spice
+} -returnCodes error -match glob -result {arrtune: * holds no complete subcircuit}
+
+# Merges
+test rc-3.1 {a chain of three resistors merges to their sum} -body {
+    resistors [reduced chain]
+} -result {{A t1 600}}
+
+test rc-3.2 {a node with a capacitor or a device terminal is kept} -body {
+    resistors [reduced kept]
+} -result {{A n1 100} {n1 n2 200} {n2 t1 300}}
+
+test rc-3.3 {two parallel resistors merge to their parallel value} -body {
+    resistors [reduced parallel]
+} -result {{A t1 75}}
+
+test rc-3.4 {a star of three becomes the exact triangle and a dangling resistor goes} -body {
+    # By hand: G = 1/10 + 1/20 + 1/40 = 0.175 S; R_A-t1 = 10 x 20 x 0.175 = 35,
+    # R_A-t2 = 10 x 40 x 0.175 = 70, R_t1-t2 = 20 x 40 x 0.175 = 140.
+    resistors [reduced star]
+} -result {{A t1 35} {A t2 70} {t1 t2 140}}
+
+test rc-3.5 {the reduced mesh keeps the resistance between every two corners} -body {
+    set netlist [arrtune::rc::read [file join $rc mesh.spice]]
+    set small [arrtune::rc::reduce $netlist short_ohm 0 path_fraction 0]
+    set out {}
+    foreach {p q} {A t1 A t2 A t3 t1 t2 t1 t3 t2 t3} {
+        set before [effective [dict get $netlist resistors] $p $q]
+        set after [effective [dict get $small resistors] $p $q]
+        lappend out [expr {abs($after - $before) < 1e-9 * $before}]
+    }
+    list [llength [dict get $small resistors]] $out
+} -result {6 {1 1 1 1 1 1}}
+
+test rc-3.6 {the elimination obeys degree_max} -body {
+    set small [reduced mesh short_ohm 0 path_fraction 0 degree_max 2]
+    dict get $small stats eliminated
+} -result 0
+
+# Short resistors
+test rc-4.1 {a resistor just under short_ohm joins its ends, one just over stays} -body {
+    set small [reduced short]
+    list [resistors $small] [dict get $small stats joined]
+} -result {{{A t1 100} {n2 t1 1.01} {n2 t2 100}} 1}
+
+test rc-4.2 {two kept nodes are never joined} -body {
+    resistors [reduced short short_ohm 2]
+} -result {{A t1 100} {n2 t1 1.01} {n2 t2 100}}
+
+# Shadowed resistors
+# By hand: eliminating x (1000, 1, 1000, 1 ohm to A, B, C, D) makes A-D of
+# 1000 x 1 x 2.002 = 2002 ohm; the path A-B-D is 1/(1 + 1/2002) + 1/(1 + 1/2.002)
+# = 1.6658 ohm, 8.3208e-4 of it.
+test rc-5.1 {a joined resistor just over path_fraction of a shorter path goes} -body {
+    set small [reduced shadow path_fraction 8.33e-4 short_ohm 0]
+    list [lsearch -inline -all -index 1 [resistors $small] D] [dict get $small stats removed]
+} -result {{{B D 0.666889} {C D 2002}} 1}
+
+test rc-5.2 {a joined resistor just under path_fraction of a shorter path stays} -body {
+    set small [reduced shadow path_fraction 8.31e-4 short_ohm 0]
+    lsearch -inline -all -index 1 [resistors $small] D
+} -result {{A D 2002} {B D 0.666889} {C D 2002}}
+
+# Ports
+test rc-6.1 {a network that would join two ports is refused} -body {
+    reduced joined
+} -returnCodes error -result {arrtune: resistors join ports A and B}
+
+test rc-6.2 {an unknown setting fails} -body {
+    reduced chain tau 1
+} -returnCodes error -result {arrtune: unknown reduction setting 'tau'}
+
+# Placing the capacitance between nets
+test rc-7.1 {each capacitor splits over the anchors with the most tile capacitance} -body {
+    set placed [arrtune::rc::place [arrtune::rc::read [file join $rc tiles.spice]] \
+        [arrtune::rc::read [file join $rc wiring.spice]]]
+    lmap capacitor [dict get $placed capacitors] {
+        lassign $capacitor a b farad
+        list $a $b [format %.4g [expr {$farad * 1e15}]]
+    }
+} -result {{A.n1 a_1_2.n1 0.6667} {A a_1_2.t0 0.6667} {A.t0 a_1_2.t1 0.6667} {a_1_2.n1 VSS 0.3333} {a_1_2.t0 VSS 0.3333} {a_1_2.t1 VSS 0.3333}}
+
+test rc-7.2 {the anchors follow the tile capacitance in the other order too} -body {
+    set tiles [arrtune::rc::read [file join $rc tiles.spice]]
+    dict set tiles capacitors {{A.n1 VSS 1e-15} {A VSS 3e-15} {a_1_2.t1 VSS 2e-15}}
+    set placed [arrtune::rc::place $tiles [arrtune::rc::read [file join $rc wiring.spice]]]
+    lmap capacitor [lrange [dict get $placed capacitors] 0 2] {lrange $capacitor 0 1}
+} -result {{A a_1_2.t1} {A.n1 a_1_2.n1} {A.t0 a_1_2.t0}}
+
+test rc-7.3 {the placed capacitance equals the plain extraction's} -body {
+    set placed [arrtune::rc::place [arrtune::rc::read [file join $rc tiles.spice]] \
+        [arrtune::rc::read [file join $rc wiring.spice]]]
+    list [dict get $placed stats farad_in] [dict get $placed stats farad_out]
+} -match close -result {3e-15 3e-15}
+
+test rc-7.4 {a net of the plain extraction that the RC netlist lacks fails} -body {
+    set wiring [arrtune::rc::read [file join $rc wiring.spice]]
+    dict set wiring capacitors {{A a_9_9# 1e-15}}
+    arrtune::rc::place [arrtune::rc::read [file join $rc tiles.spice]] $wiring
+} -returnCodes error -result {arrtune: net a_9_9 of the capacitance extraction is not in the RC netlist}
+
+# Writing
+test rc-8.1 {the written netlist reads back with the schematic's port order} -setup {
+    set path [file join [temporaryDirectory] written.spice]
+} -body {
+    set small [reduced kept]
+    arrtune::rc::write $small $path cell {VSS A} test
+    set back [arrtune::rc::read $path]
+    list [dict get $back name] [dict get $back ports] [resistors $back] \
+        [lindex [dict get $back devices] 0 1]
+} -cleanup {
+    file delete $path
+} -result {cell {VSS A} {{A n1 100} {n1 n2 200} {n2 t1 300}} {t1 VSS VSS VSS}}
+
+test rc-8.2 {a schematic port that the layout lacks fails} -body {
+    arrtune::rc::write [reduced kept] [file join [temporaryDirectory] x.spice] cell {A VSS VDD} test
+} -returnCodes error -result {arrtune: port VDD of cell is not in the extracted netlist}
+
+test rc-8.3 {Magic's NET.tN nodes are written as NET__tN} -body {
+    arrtune::rc::node_name a_1_2.t0
+} -result a_1_2__t0
+
+finish

@@ -10,7 +10,7 @@ On a fresh machine of the project's kind you run two commands from the repositor
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the gm/ID tables, the sizing, the netlists and the layouts from source into build/. |
+| `make` | Builds the gm/ID tables, the sizing, the netlists, the layouts and the RC netlists from source into build/. |
 | `make check` | Runs `signoff run signoff/dsm.toml` whole, then the project's tests. Its last line is `N passed, N failed`. |
 
 `.ci/run` installs what is missing, calls `make check` and prints signoff/pending.
@@ -24,6 +24,7 @@ The steps can also be run one at a time:
 | `bin/arrtune netlist` | build/netlist/*.spice, filled from templates/*.spice.in, and build/benches/*.sp, filled from benches/*.sp.in |
 | `bin/arrtune model ?point?` | the discrete-time model of the loop at a point of the sizing (tt_27 by default, `slowest` for the slowest), with SQNR, SNDR, SFDR and the integrator swings, build/model/bitstream.txt, and the swing of both integrators against their OTA's range at the nine points, each point where x1 uses more than 85 % of it named as a miss |
 | `make layout` | build/layout/*.gds from layout/*.tcl |
+| `make rc` | build/rc/dsm_ota1.spice and build/rc/dsm_comparator.spice, the reduced RC netlists that sign-off simulates: layout/extract_rc.tcl extracts each layout in Magic with and without resistance (build/rc/CELL/full.spice and cap.spice), and `bin/arrtune rc CELL` joins and reduces them, writing the unreduced network too (build/rc/CELL/unreduced.spice) |
 
 The number of parallel ngspice runs follows `nproc`, or ARRTUNE_JOBS when you set it. Each run uses one thread and its own folder.
 
@@ -31,7 +32,7 @@ The number of parallel ngspice runs follows `nproc`, or ARRTUNE_JOBS when you se
 
 The project needs `signoff`, the sign-off command installed on the machine (read `signoff help`). Its configuration is signoff/dsm.toml, which includes the specification signoff/dsm.limits.toml, an unchanged copy of the locked file. Only a last line of SIGNOFF PASS means that the design is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, where each row that is not built or not met yet stands with its reason.
 
-While you work on a bench, `signoff sim signoff/dsm.toml ota1_ac --schematic --corner tt` runs one bench on the schematic netlist.
+While you work on a bench, `signoff sim signoff/dsm.toml ota1_ac --schematic --corner tt` runs one bench on the schematic netlist. Without `--schematic` it runs on the reduced RC netlist of `make rc`: both cells set `parasitics = "rc"` and name their netlist under `extracted`, which signoff matches against the schematic and holds to at least half of Magic's wire capacitance. The notes on RC extraction give the reduction, its agreement with signoff's full RC netlist and its cost.
 
 `make check` also runs the project's guard-ring rule, rules/guard_ring.py, on every drawn cell before the sign-off, because signoff does not judge guard rings. It reads the GDS and the cell's schematic netlist, and it fails when an NMOS group lacks a closed p+ ring, a PMOS group lacks a closed n+ ring, or a ring is not tied to the bulk net that the group's transistors have in the schematic. In dsm_ota1 and dsm_comparator that net is VSS for every NMOS and VDD for every PMOS. A PMOS whose n-well sits on another node, such as the boosted node of a bootstrapped switch, must have its ring on that node. The rule pairs each drawn transistor with its schematic transistor by model, W, L and its drain, gate and source nets, and any transistor left without a partner on either side fails the rule. A dummy (gate, source and drain on one net) takes the net of the ring that it shares with paired transistors, and MIM capacitors are skipped on both sides. To run it on one cell, you type `$PYTHON_EXE rules/guard_ring.py build/layout/dsm_ota1.gds --top dsm_ota1 --netlist build/netlist/dsm_ota1.spice`.
 
@@ -44,7 +45,7 @@ arrtune uses tclsh 8.6 with tcltest, ngspice, Magic, netgen and KLayout with the
 | Folder | Contents |
 |---|---|
 | bin/ | the command line `arrtune` |
-| lib/arrtune/ | the Tcl package: gmid, size, comparator, netlist, check, fft, model |
+| lib/arrtune/ | the Tcl package: gmid, size, comparator, netlist, check, fft, model, rc |
 | rules/ | the guard-ring rule deck |
 | tools/ | the numpy reading of a bitstream |
 | templates/ | hand-written SPICE templates of the cells |
@@ -52,4 +53,4 @@ arrtune uses tclsh 8.6 with tcltest, ngspice, Magic, netgen and KLayout with the
 | layout/ | Magic Tcl layout generators |
 | signoff/ | the sign-off configuration, the specification and the pending list |
 | tests/ | tcltest files, tests/cases for the project's own inputs, tests/fixtures for files from elsewhere, tests/faults for planted faults |
-| doc/ | the OTA notes and the design review table |
+| doc/ | the OTA, comparator and RC extraction notes and the design review table |
