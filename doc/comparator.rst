@@ -139,8 +139,12 @@ six decisions.
 Results
 -------
 
-From ``signoff run signoff/dsm.toml --only drc,lvs,pex,spec`` on the extracted
-netlists, the same run as the delay table above. All three are stretch rows.
+From ``signoff run signoff/dsm.toml`` on the RC-extracted netlist (wire
+capacitance and resistance, the reduced netlist of the notes on RC
+extraction), run on the commit that brought in the RC netlists. All three are
+stretch rows. The delay table above is from the earlier run on wire
+capacitance alone; on the RC netlist the delay is 5.99 ns at tt, 27 C and
+28.68 ns at ss, -40 C.
 
 .. list-table::
    :header-rows: 1
@@ -154,7 +158,7 @@ netlists, the same run as the delay table above. All three are stretch rows.
      - -15.8 to 14.0 mV
    * - Delay for 1 mV
      - at most 40 ns
-     - 3.5 to 28.3 ns, worst at ss, -40 C
+     - 3.7 to 28.7 ns, worst at ss, -40 C
    * - Kickback
      - at most 5 mV
-     - 2.4 to 4.6 mV, worst at ss
+     - 1.9 to 3.0 mV, worst at ff

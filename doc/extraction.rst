@@ -127,8 +127,8 @@ on the reduced netlist (section Solver and tolerances).
    * - tt, 27 C
      - full RC
      - 55.778
-     - not finished
-     - not finished
+     - 33.892
+     - 57.185
    * - tt, 27 C
      - reduced RC
      - 55.792
@@ -204,11 +204,11 @@ The reduced netlist against the full one, with the project's tolerances:
      - +0.012 dB (0.14 %)
    * - Unity-gain frequency
      - 1 %
-     - not finished
+     - +0.21 %
      - +0.18 %
    * - Phase margin
      - 1 %
-     - not finished
+     - -0.01 %
      - -0.01 %
    * - Comparator offset
      - 0.25 mV, the bench's resolution
@@ -223,10 +223,10 @@ The reduced netlist against the full one, with the project's tolerances:
      - -0.03 %
      - +0.14 %
 
-All figures that were measured are inside the tolerances. The full RC run of
-ota1_ac at tt, 27 C had printed its gain but not yet its unity-gain frequency
-and phase margin when this page was written; it was rerun outside signoff,
-with no time-out, after signoff stopped it at 30 minutes. The reduced comparator figures at ss,
+All figures are inside the tolerances. The full RC run of ota1_ac at tt,
+27 C was stopped by signoff at 30 minutes; its figures come from the same
+deck rerun by ngspice alone in signoff's run folder, with no time-out, which
+took 2,022 s of analysis. The reduced comparator figures at ss,
 -40 C come from a run with the default solver (the KLU run was made at tt
 only); at tt the two solvers gave the same figures.
 
@@ -234,8 +234,9 @@ The test that stays in CI, tests/extraction.test, runs every bench of both
 cells at tt, 27 C on the reduced netlist and on build/rc/CELL/unreduced.spice
 (Magic's whole resistor network with the same capacitors, before the
 reduction) and holds them to the same tolerances. It cannot run signoff's full
-netlist: one ota1_ac run on it took 1,287 s of analysis at ss, 125 C, and at
-tt, 27 C it had not finished after signoff's 30 minutes. In its first run the
+netlist: one ota1_ac run on it took 1,287 s of analysis at ss, 125 C and
+2,022 s at tt, 27 C. In its first run (on the working tree before the
+commit) the
 reduced and unreduced netlists agreed to 0.014 dB, 0.21 %, 0.01 %, 0 mV,
 0.007 % and 0.013 %.
 
@@ -296,7 +297,7 @@ Cost
    * - dsm_ota1, full RC (signoff)
      - 178,175
      - 6,447
-     - over 1,800 (1,287 at ss, 125 C), default solver
+     - 2,022 (1,287 at ss, 125 C), default solver
      -
    * - dsm_ota1, Magic unreduced
      - 124,015
@@ -342,10 +343,14 @@ cost at least OTA1's 13 s per cycle at RC, some 660 times the target of
 0.02 s; the modulator
 adds OTA2, the comparator (0.062 s per cycle alone at RC) and the clock
 generator, against the target of 0.10 s, so at least 13 s per cycle, some 130 times that
-target. Both targets are missed by this estimate. The gap comes from the
-4,681 nodes that keep each terminal of OTA1's 1,337 fingers apart: the
-same devices on the schematic's 23 nets cost 0.078 s per cycle. It is listed
-in signoff/pending as arrtune:extraction:cpu_per_cycle; the front end's
-benches need a netlist with fewer nodes, such as one that joins the terminals
-of parallel fingers through the resistance between them, and a comparison
-like the one above that shows it changes no figure.
+target. Both targets are missed by this estimate. The same bench on
+signoff's netlist with wire capacitance alone, which has the 1,337 fingers
+as devices on 23 nets, took 16.5 s, 2.06 s per cycle. So the gap has two
+parts: the fingers, each a BSIM4 device of its own where the schematic has
+26, cost some 26 times the schematic, and the 4,681 nodes that keep each
+finger's terminals apart cost some 6 times more. It is listed
+in signoff/pending as arrtune:extraction:cpu_per_cycle. Joining every
+resistor under 100 ohm, terminals too, still leaves 2,134 nodes in dsm_ota1,
+because each finger's gate hangs on some hundreds of ohms of poly; the front
+end's benches need a netlist with fewer devices as well as fewer nodes, and a
+comparison like the one above that shows it changes no figure.

@@ -229,9 +229,10 @@ cell has less, as the next section shows.
 Extracted figures
 -----------------
 
-``signoff run signoff/dsm.toml`` on this version held ota1_gain (at least 45 dB)
-on the extracted dsm_ota1 (wire capacitance, no wire resistance) with the AC
-testbench below:
+``signoff run signoff/dsm.toml`` on the commit that brought in the RC netlists
+held ota1_gain (at least 45 dB) on the RC-extracted dsm_ota1 (wire
+capacitance and wire resistance, the reduced netlist of the notes on RC
+extraction) with the AC testbench below:
 
 .. list-table::
    :header-rows: 1
@@ -242,17 +243,20 @@ testbench below:
      - 27 C
      - 125 C
    * - tt
-     - 54.89 dB, 34.1 MHz, 58.0 deg
-     - 55.75 dB, 34.2 MHz, 57.2 deg
-     - 55.53 dB, 33.1 MHz, 55.9 deg
+     - 54.94 dB, 33.9 MHz, 58.1 deg
+     - 55.79 dB, 34.0 MHz, 57.2 deg
+     - 55.56 dB, 33.0 MHz, 55.9 deg
    * - ss
-     - 54.08 dB, 30.2 MHz, 58.9 deg
-     - 55.13 dB, 31.2 MHz, 57.4 deg
-     - 54.94 dB, 30.6 MHz, 55.9 deg
+     - 54.13 dB, 30.0 MHz, 58.9 deg
+     - 55.17 dB, 31.1 MHz, 57.4 deg
+     - 54.96 dB, 30.4 MHz, 55.9 deg
    * - ff
-     - 55.56 dB, 37.8 MHz, 57.6 deg
-     - 56.28 dB, 37.1 MHz, 57.1 deg
-     - 55.83 dB, 36.4 MHz, 56.0 deg
+     - 55.61 dB, 37.6 MHz, 57.7 deg
+     - 56.31 dB, 36.8 MHz, 57.2 deg
+     - 55.85 dB, 36.2 MHz, 56.0 deg
+
+The figures on wire capacitance alone, from the run before, differed by at
+most 0.05 dB, 0.3 MHz and 0.1 degree.
 
 Each entry gives the DC gain, the unity-gain frequency and the phase margin
 into 1.1 pF with unity feedback. The phase margin is 6 to 9 degrees below the
