@@ -354,3 +354,10 @@ resistor under 100 ohm, terminals too, still leaves 2,134 nodes in dsm_ota1,
 because each finger's gate hangs on some hundreds of ohms of poly; the front
 end's benches need a netlist with fewer devices as well as fewer nodes, and a
 comparison like the one above that shows it changes no figure.
+
+CI time. ``.ci/run`` on a clean clone with an empty home took 668 s on 8 cores
+on the commit that brought in the RC netlists (build 113 s, sign-off and tests
+554 s), and 1,399 s held to two cores with ``taskset -c 0,1`` on the commit
+after it, which changed only notes (build 148 s, signoff's spec check 924 s,
+the six runs of tests/extraction.test 192 s). Before the RC netlists it took 567 s held to two
+cores. Both runs ended with 237 passed, 0 failed.

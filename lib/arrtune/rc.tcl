@@ -93,9 +93,6 @@ proc arrtune::rc::read {path} {
         if {$line eq "" || [string index $line 0] eq "*"} {
             continue
         }
-        if {[catch {llength $line} count]} {
-            error "arrtune: $path:$number: garbled line: $line"
-        }
         set words [regexp -all -inline {\S+} $line]
         set head [string tolower [lindex $words 0]]
         set kind [string index $head 0]
