@@ -57,10 +57,21 @@ proc arrtune::check::figures {text names} {
     return $found
 }
 
+# Give the lines of a deck that set the kit's corner, the temperature and VDD
+proc arrtune::check::corner_lines {section temperature vdd} {
+    return ".lib [arrtune::model_library] $section\n.temp $temperature\n.param vdd=$vdd"
+}
+
+# Read the kit's models as sign-off does, with ngspice's HSPICE compatibility
+proc arrtune::check::spiceinit {folder} {
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $channel
+}
+
 # Write a run folder of the AC bench's circuit with other control lines
 # The lines may hold @BENCH@, which stands for the bench's own control lines.
 proc arrtune::check::ota1_deck {folder section temperature vdd lines {seed ""} {copies 0}} {
-    set library [arrtune::model_library]
     set netlist [file normalize build/netlist/dsm_ota1.spice]
     if {![file readable $netlist]} {
         error "check: $netlist is missing; run arrtune netlist first"
@@ -78,9 +89,7 @@ proc arrtune::check::ota1_deck {folder section temperature vdd lines {seed ""} {
     file mkdir $folder
     set channel [open [file join $folder ota1.sp] w]
     puts $channel "* ota1 check run at $section, $temperature C"
-    puts $channel ".lib $library $section"
-    puts $channel ".temp $temperature"
-    puts $channel ".param vdd=$vdd"
+    puts $channel [corner_lines $section $temperature $vdd]
     if {$seed ne ""} {
         # ngspice takes the seed of its mismatch draws from the deck; a seed set
         # in .spiceinit did not repeat from one run to the next.
@@ -103,10 +112,7 @@ proc arrtune::check::ota1_deck {folder section temperature vdd lines {seed ""} {
     puts $channel ".endc\n.end"
     close $channel
 
-    # Read the kit's models as sign-off does, with ngspice's HSPICE compatibility
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $channel
+    spiceinit $folder
     return [file join $folder ota1.sp]
 }
 
@@ -189,15 +195,11 @@ proc arrtune::check::bench_deck {bench netlist folder section temperature vdd} {
     set deck [file join $folder [file rootname [file tail $bench]].sp]
     set channel [open $deck w]
     puts $channel "* [file tail $bench] on [file tail $netlist] at $section, $temperature C"
-    puts $channel ".lib [arrtune::model_library] $section"
-    puts $channel ".temp $temperature"
-    puts $channel ".param vdd=$vdd"
+    puts $channel [corner_lines $section $temperature $vdd]
     puts $channel ".include [file normalize $netlist]"
     puts $channel $body
     close $channel
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $channel
+    spiceinit $folder
     return $deck
 }
 
