@@ -3,7 +3,9 @@
 namespace eval arrtune::netlist {
     variable templates templates
     variable output build/netlist
-    variable cells {dsm_ota1 dsm_comparator}
+    variable cells {dsm_ota1 dsm_comparator dsm_frontend}
+    # Cells that instance others carry their definitions in the same file
+    variable children {dsm_frontend dsm_ota1}
     variable benches benches
 }
 
@@ -79,7 +81,30 @@ proc arrtune::netlist::fill {template cell values} {
             error "netlist: $template: an instance carries m=: [string trim $line]"
         }
     }
-    return $filled
+    return [repeat $template $filled]
+}
+
+# Repeat instances written as XNAME[count]
+# An array of equal units is written once with its count, and each unit
+# becomes an instance of its own, XNAME_1 to XNAME_count.
+proc arrtune::netlist::repeat {template text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {![regexp {^(\s*[Xx][^\s\[\]]*)\[([^\]]*)\](\s.*)$} $line -> name count rest]} {
+            if {[regexp {^\s*[Xx]\S*[\[\]]} $line]} {
+                error "netlist: $template: a garbled repeat: [string trim $line]"
+            }
+            lappend lines $line
+            continue
+        }
+        if {![string is integer -strict $count] || $count < 1} {
+            error "netlist: $template: a repeat count of '$count' in [string trim $line]"
+        }
+        for {set index 1} {$index <= $count} {incr index} {
+            lappend lines "${name}_$index$rest"
+        }
+    }
+    return [join $lines \n]
 }
 
 # Write the netlists of every cell
@@ -88,10 +113,15 @@ proc arrtune::netlist::run {{sizing build/size/dsm.tcl}} {
     variable output
     variable cells
     variable benches
+    variable children
     set values [read_sizing $sizing]
     file mkdir $output
     foreach cell $cells {
         set text [fill [file join $templates $cell.spice.in] $cell $values]
+        if {[dict exists $children $cell]} {
+            set child [dict get $children $cell]
+            set text "[fill [file join $templates $child.spice.in] $child $values]\n$text"
+        }
         set path [file join $output $cell.spice]
         set channel [open $path w]
         puts -nonewline $channel $text

@@ -519,10 +519,16 @@ proc arrtune::size::evaluate_core {sizes corner temperature vdd} {
 }
 
 # Predicted figures of OTA1 at one process point
-proc arrtune::size::evaluate {sizes corner temperature vdd} {
+proc arrtune::size::evaluate {sizes corner temperature vdd {series ""} {load ""}} {
     variable plan
     set op [evaluate_core $sizes $corner $temperature $vdd]
     dict with plan {}
+    if {$series ne ""} {
+        set switch_ohms $series
+    }
+    if {$load ne ""} {
+        set load1 $load
+    }
     dict with sizes {}
     set tail [dict get $op tail_current]
     set half [expr {$tail / 2.0}]
@@ -859,6 +865,15 @@ proc arrtune::size::run {{path ""}} {
         arrtune::say [format "size: %-7s gm %5.0f uS  gain %4.1f dB  ugf %5.1f MHz  pm %4.1f deg  settle %.4f %%" \
             $name [dict get $figures gm_us] [dict get $figures gain_db] [dict get $figures ugf_mhz] \
             [dict get $figures pm_deg] [dict get $figures settle_pct]]
+    }
+
+    # Switches and capacitors of the first integrator
+    lassign [frontend $capacitors $sizes] frontend_sizes frontend_results frontend_slow
+    lappend lines {*}[frontend_entries $frontend_sizes $frontend_results $frontend_slow]
+    dict for {name figures} $frontend_results {
+        arrtune::say [format "size: %-7s switches %4.0f ohm in series  tau %.2f ns  slew %.2f ns  settle %.4f %%" \
+            $name [dict get $figures series_ohm] [dict get $figures tau_ns] [dict get $figures slew_ns] \
+            [dict get $figures settle_pct]]
     }
 
     # Comparator
