@@ -1,6 +1,6 @@
 # arrtune package index
 package ifneeded arrtune 0.1 [list apply {{dir} {
-    foreach file {arrtune gmid size comparator netlist check fft model rc} {
+    foreach file {arrtune gmid size comparator netlist check fft model rc stress} {
         source [file join $dir $file.tcl]
     }
     package provide arrtune 0.1

@@ -1,0 +1,4 @@
+* one lvt switch for the stress check
+.subckt one D G S B
+XM1 D G S B sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1
+.ends one
