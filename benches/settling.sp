@@ -18,9 +18,10 @@ VCAL CAL 0 0
 
 * phases
 * The run opens in p2, which the operating point holds, samples in p1 and
-* integrates in the window from the rise of p2 to the fall of p2e. The window
-* is the short half of a 45 % clock less three times the fast corner's
-* non-overlap and early edge; the long run repeats the step with a long one.
+* integrates in the window from the rise of p2 to the fall of p2e, and reads
+* the output in the next p1. The window is the short half of a 45 % clock
+* less three times the fast corner's non-overlap and early edge; the long run
+* repeats the step with a long one.
 .param window=47.25n
 .param gate=0.5
 .param start=76n
@@ -29,10 +30,10 @@ VP2 P2 0 PWL(0 {vdd} 11n {vdd} 11.5n 0 {start} 0 {start + 0.5n} {vdd} {stop + 1n
 VP2B P2B 0 PWL(0 0 11n 0 11.5n {vdd} {start} {vdd} {start + 0.5n} 0 {stop + 1n} 0 {stop + 1.5n} {vdd})
 VP2E P2E 0 PWL(0 {vdd} 10n {vdd} 10.5n 0 {start} 0 {start + 0.5n} {vdd} {stop} {vdd} {stop + 0.5n} 0)
 VP2EB P2EB 0 PWL(0 0 10n 0 10.5n {vdd} {start} {vdd} {start + 0.5n} 0 {stop} 0 {stop + 0.5n} {vdd})
-VP1 P1 0 PWL(0 0 13n 0 13.5n {vdd} 73.5n {vdd} 74n 0)
-VP1B P1B 0 PWL(0 {vdd} 13n {vdd} 13.5n 0 73.5n 0 74n {vdd})
-VP1E P1E 0 PWL(0 0 13n 0 13.5n {vdd} 72.5n {vdd} 73n 0)
-VP1EB P1EB 0 PWL(0 {vdd} 13n {vdd} 13.5n 0 72.5n 0 73n {vdd})
+VP1 P1 0 PWL(0 0 13n 0 13.5n {vdd} 73.5n {vdd} 74n 0 {stop + 3.5n} 0 {stop + 4n} {vdd})
+VP1B P1B 0 PWL(0 {vdd} 13n {vdd} 13.5n 0 73.5n 0 74n {vdd} {stop + 3.5n} {vdd} {stop + 4n} 0)
+VP1E P1E 0 PWL(0 0 13n 0 13.5n {vdd} 72.5n {vdd} 73n 0 {stop + 3.5n} 0 {stop + 4n} {vdd})
+VP1EB P1EB 0 PWL(0 {vdd} 13n {vdd} 13.5n 0 72.5n 0 73n {vdd} {stop + 3.5n} {vdd} {stop + 4n} 0)
 
 XDUT VDD VSS INP INN P1 P1B P1E P1EB P2 P2B P2E P2EB VCM VCMI IBIAS CAL D DB OUTP OUTN dsm_frontend
 

@@ -7,23 +7,30 @@ namespace eval arrtune::size {
     variable switch_plan {
         length 0.35
         dac_ohms 400.0
+        dac_p_ohms 1500.0
         sum_ohms 700.0
         sample_ohms 1500.0
+        vcmi_share 0.67
         cal_ohms 20000.0
         probe_vds 0.025
         fingers_most 64
         boost_least 0.85
         wiring_f 15e-15
         logic_n 1.0
-        logic_p 2.0
+        logic_p 1.0
         logic_p_length 0.5
         bootstrap_n 1.0
-        bootstrap_p 2.0
+        bootstrap_p 4.0
+        bootstrap_in 0.5
         discharge 4.0
+        bottom_discharge 8.0
         clock_drive 4.0
         cmfb_switch 1.0
         n_cc 4
         n_cr 1
+        n_ca 8
+        n_cx 1
+        x_pull 4.0
         shrink 0.8
         rounds 8
     }
@@ -113,20 +120,24 @@ proc arrtune::size::frontend {capacitors ota_sizes} {
     for {set round 0} {$round < $rounds} {incr round} {
         # Switches in series with Cs1
         set sizes [dict create L_SW $length L_DP $logic_p_length UNIT [dict get $capacitors unit_side_um] \
-            N_CS1 [dict get $capacitors n_cs1] N_CF1 [dict get $capacitors n_cf1] N_CC $n_cc N_CR $n_cr]
+            N_CS1 [dict get $capacitors n_cs1] N_CF1 [dict get $capacitors n_cf1] N_CC $n_cc N_CR $n_cr N_CA $n_ca N_CX $n_cx]
         # The DAC PMOS is long, because at L = 0.35 um an off pfet_01v8_lvt
-        # leaks 0.41 uA per um at ff, 125 C.
+        # leaks 0.41 uA per um at ff, 125 C. It is also given more resistance
+        # than the NMOS: the charge of its channel lands on a floating plate
+        # at VDD when it opens, and must not lift the plate far past VDD.
         foreach {name device gate body ohms l} [list DN $n $rail_gate $no_body $dac_ohms $length \
-                DP $p $rail_gate $no_body $dac_ohms $logic_p_length SS $n $vcmi_gate $vcmi_body $sum_ohms $length \
-                SC $n $vcmi_gate $vcmi_body [expr {$sample_ohms / 2.0}] $length] {
+                DP $p $rail_gate $no_body $dac_p_ohms $logic_p_length SS $n $vcmi_gate $vcmi_body $sum_ohms $length \
+                SC $n $vcmi_gate $vcmi_body [expr {$sample_ohms * $vcmi_share}] $length] {
             set count [switch_fingers $device $gate $body $ohms $l]
             dict set sizes NF_$name $count
             dict set sizes W_$name [expr {$count * $arrtune::gmid::width}]
         }
 
         # Bootstrapped input switch at its own share of the sampling budget
+        # The switch to VCMI takes the larger share: its gate edge at the
+        # start of p1 kicks the floating plates, and a narrow switch kicks less.
         set boost_gate [list apply {{ratio vdd} {expr {$ratio * $vdd}}} $boost_least]
-        set count [switch_fingers $n $boost_gate {apply {{vdd} {expr {0.4}}}} [expr {$sample_ohms / 2.0}]]
+        set count [switch_fingers $n $boost_gate {apply {{vdd} {expr {0.4}}}} [expr {$sample_ohms * (1.0 - $vcmi_share)}]]
         dict set sizes NF_SI $count
         dict set sizes W_SI [expr {$count * $arrtune::gmid::width}]
         set n_cb 1
@@ -154,12 +165,17 @@ proc arrtune::size::frontend {capacitors ota_sizes} {
         dict set sizes L_GP $logic_p_length
         dict set sizes W_BN $bootstrap_n
         dict set sizes W_BP $bootstrap_p
+        dict set sizes W_BI $bootstrap_in
+        dict set sizes W_BB $bottom_discharge
+        dict set sizes NF_BB [expr {max(1, int(round($bottom_discharge / $arrtune::gmid::width)))}]
+        dict set sizes W_BX $x_pull
+        dict set sizes NF_BX [expr {max(1, int(round($x_pull / $arrtune::gmid::width)))}]
         dict set sizes W_BD $discharge
         dict set sizes NF_BD [expr {max(1, int(round($discharge / $arrtune::gmid::width)))}]
         dict set sizes W_KN $clock_drive
         dict set sizes NF_KN [expr {max(1, int(round($clock_drive / $arrtune::gmid::width)))}]
-        dict set sizes W_KP [expr {2.0 * $clock_drive}]
-        dict set sizes NF_KP [expr {2 * [dict get $sizes NF_KN]}]
+        dict set sizes W_KP [expr {$clock_drive / 2.0}]
+        dict set sizes NF_KP [expr {max(1, [dict get $sizes NF_KN] / 2)}]
         dict set sizes W_CM $cmfb_switch
 
         # Settling with the switches at every point
@@ -188,6 +204,7 @@ proc arrtune::size::frontend {capacitors ota_sizes} {
             return [list $sizes $results $slow]
         }
         set dac_ohms [expr {$dac_ohms * $shrink}]
+        set dac_p_ohms [expr {$dac_p_ohms * $shrink}]
         set sum_ohms [expr {$sum_ohms * $shrink}]
     }
     error "size: no switch size within $rounds rounds settles the first integrator to [dict get $plan settle_target_pct] %"
