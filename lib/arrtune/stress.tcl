@@ -423,3 +423,57 @@ proc arrtune::stress::Line {entry} {
     format "%s %s %.4f V at %.3f ns" [dict get $entry device] [dict get $entry pair] \
         [dict get $entry volts] [expr {1e9 * [dict get $entry time]}]
 }
+
+# Run the settling bench's short window at the nine points and check each
+# The deck stops after the short window, which holds the largest plate step,
+# and writes every device terminal of the cell.
+proc arrtune::stress::run {netlist folder {bench benches/settling.sp} {limit 1.32}} {
+    set nodes {VDD VSS INP INN P1 P1B P1E P1EB P2 P2B P2E P2EB VCM VCMI IBIAS CAL D DB OUTP OUTN}
+    set vectors [vectors $netlist dsm_frontend xdut $nodes]
+    set jobs {}
+    dict for {name point} $arrtune::size::points {
+        lassign $point corner temperature vdd
+        set place [file join $folder $name]
+        file delete -force $place
+        set deck [arrtune::check::bench_deck $bench $netlist $place $corner $temperature $vdd]
+        set channel [open $deck r]
+        set text [read $channel]
+        close $channel
+        set cut [string first "\n* long window" $text]
+        if {$cut < 0} {
+            error "stress: $bench has no long window to cut"
+        }
+        set text "[string range $text 0 $cut]set wr_vecnames\nset wr_singlescale\nwrdata stress.txt [join $vectors]\nrusage time\n.endc\n.end\n"
+        set channel [open $deck w]
+        puts -nonewline $channel $text
+        close $channel
+        lappend jobs [list $place "ngspice -b [file tail $deck] > run.log 2>&1"]
+    }
+    arrtune::say "stress: running the settling bench at [dict size $arrtune::size::points] points on $netlist"
+    arrtune::run_parallel $jobs
+
+    # Check every point, then name the worst
+    set worst {}
+    set failed {}
+    dict for {name point} $arrtune::size::points {
+        set result [check $netlist dsm_frontend xdut $nodes [file join $folder $name stress.txt] $limit]
+        arrtune::say [format "stress: %-7s worst %s %s %.3f V at %.2f ns, %d over %.2f V" $name \
+            [dict get $result device] [dict get $result pair] [dict get $result volts] \
+            [expr {[dict get $result time] * 1e9}] [llength [dict get $result over]] $limit]
+        if {[llength [dict get $result over]] > 0} {
+            lappend failed $name
+            foreach entry [dict get $result over] {
+                arrtune::say "stress: $name over: [Line $entry]"
+            }
+        }
+        if {$worst eq "" || [dict get $result volts] > [dict get $worst volts]} {
+            set worst [dict replace $result point $name]
+        }
+    }
+    arrtune::say [format "stress: largest device voltage %.3f V (%s %s at %s)" [dict get $worst volts] \
+        [dict get $worst device] [dict get $worst pair] [dict get $worst point]]
+    if {[llength $failed] > 0} {
+        error "stress: devices over [format %.2f $limit] V at [join $failed {, }]"
+    }
+    return $worst
+}
