@@ -80,3 +80,59 @@ xdut vdd 0 inp out test_cell
 }
 
 finish
+
+# Repeated instances
+test netlist-3.1 {a repeat of three writes three numbered instances} -body {
+    arrtune::netlist::repeat test "* units\nXC\[3\] A B sky130_fd_pr__cap_mim_m3_1 W=5 L=5\nXM1 A B C D model"
+} -result "* units\nXC_1 A B sky130_fd_pr__cap_mim_m3_1 W=5 L=5\nXC_2 A B sky130_fd_pr__cap_mim_m3_1 W=5 L=5\nXC_3 A B sky130_fd_pr__cap_mim_m3_1 W=5 L=5\nXM1 A B C D model"
+
+test netlist-3.2 {a repeat of one writes one instance} -body {
+    arrtune::netlist::repeat test "XC\[1\] A B cap"
+} -result "XC_1 A B cap"
+
+test netlist-3.3 {a repeat of zero fails} -body {
+    arrtune::netlist::repeat test "XC\[0\] A B cap"
+} -returnCodes error -match glob -result {*repeat count of '0'*}
+
+test netlist-3.4 {a repeat count that is not a number fails} -body {
+    arrtune::netlist::repeat test "XC\[@N@\] A B cap"
+} -returnCodes error -match glob -result {*repeat count of '@N@'*}
+
+test netlist-3.5 {an unclosed repeat fails} -body {
+    arrtune::netlist::repeat test "XC\[3 A B cap"
+} -returnCodes error -match glob -result {*garbled repeat*}
+
+# The first integrator's netlist
+test netlist-4.1 {dsm_frontend carries dsm_ota1 and the unit counts of the sizing} -body {
+    set values [arrtune::netlist::read_sizing build/size/dsm.tcl]
+    set text [arrtune::netlist::fill templates/dsm_frontend.spice.in dsm_frontend $values]
+    set counts {}
+    foreach prefix {XCSP XCSN XCFP XCFN} {
+        lappend counts [regexp -all -line "^${prefix}_\[0-9\]+ " $text]
+    }
+    list $counts [dict get $values dsm.n_cs1] [dict get $values dsm.n_cf1] [regexp -line {^XOTA .* dsm_ota1$} $text]
+} -result {{5 5 40 40} 5 40 1}
+
+test netlist-4.2 {every element of dsm_frontend is a kit lvt device with L of at least 0.35 um or a MIM unit} -body {
+    set values [arrtune::netlist::read_sizing build/size/dsm.tcl]
+    set text [arrtune::netlist::fill templates/dsm_frontend.spice.in dsm_frontend $values]
+    set wrong {}
+    foreach line [split $text \n] {
+        if {![regexp {^X} $line]} {
+            if {[regexp {^[A-Za-wyz]} $line] && ![regexp {^\.} $line]} {
+                lappend wrong $line
+            }
+            continue
+        }
+        if {[regexp {dsm_ota1$} $line]} {
+            continue
+        }
+        if {[regexp {sky130_fd_pr__cap_mim_m3_1} $line]} {
+            continue
+        }
+        if {![regexp {sky130_fd_pr__[np]fet_01v8_lvt .*L=([0-9.]+)} $line -> length] || $length < 0.35} {
+            lappend wrong $line
+        }
+    }
+    set wrong
+} -result {}

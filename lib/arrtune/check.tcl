@@ -213,6 +213,7 @@ namespace eval arrtune::check {
         offset_mv {absolute 0.25}
         delay_ns {relative 0.02}
         kickback_mv {relative 0.05}
+        error_pct {absolute 0.01}
     }
 }
 
@@ -272,4 +273,31 @@ proc arrtune::check::extraction_misses {full reduced} {
 # Tell a finite number from a word, NaN or infinity
 proc arrtune::check::Finite {text} {
     expr {[string is double -strict $text] && ![regexp -nocase {nan|inf} $text]}
+}
+
+# Hold a prediction to a simulation within a factor, either way
+# A settling error is an exponential of the time constant, so it is judged as
+# a ratio: within 1.6 either way, which a factor of 2 fails.
+proc arrtune::check::within_factor {predicted simulated {factor 1.6}} {
+    foreach value [list $predicted $simulated] {
+        if {![Finite $value]} {
+            error "check: '$value' is not a number"
+        }
+        if {$value <= 0.0} {
+            error "check: a ratio needs two positive figures, got $predicted and $simulated"
+        }
+    }
+    return [expr {abs(log($predicted / $simulated)) <= log($factor)}]
+}
+
+# Run one bench deck on a netlist at a point and read its figures
+proc arrtune::check::bench_figures {bench netlist folder section temperature vdd names} {
+    set deck [bench_deck $bench $netlist $folder $section $temperature $vdd]
+    return [figures [run_deck $deck [lindex $names 0]] $names]
+}
+
+# Model's leak of the first integrator, 1 - pole, for a DC gain in dB
+proc arrtune::check::model_leak {sizing gain_db} {
+    set pole [arrtune::model::pole $gain_db [dict get $sizing dsm.cs1_f] 0.0 [dict get $sizing dsm.cf1_f]]
+    return [expr {1.0 - $pole}]
 }
