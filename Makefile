@@ -5,7 +5,7 @@ MAGIC ?= magic
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tables size netlist model layout rc test signoff check clean
+.PHONY: all tables size netlist model layout rc stress test signoff check clean
 
 all: layout rc
 
@@ -51,6 +51,10 @@ build/rc/%/full.spice: build/layout/%.gds layout/extract_rc.tcl
 build/rc/%.spice: build/rc/%/full.spice lib/arrtune/rc.tcl build/netlist/.done
 	bin/arrtune rc $*
 
+# Device voltages of the first integrator in its settling bench, nine points
+stress: build/rc/dsm_frontend.spice
+	bin/arrtune stress build/rc/dsm_frontend.spice
+
 test: all
 	$(TCLSH) tests/all.tcl
 
@@ -59,6 +63,7 @@ signoff: all
 
 check: all
 	for cell in $(CELLS); do $(PYTHON_EXE) rules/guard_ring.py build/layout/$$cell.gds --top $$cell --netlist build/netlist/$$cell.spice || exit 1; done
+	bin/arrtune stress build/rc/dsm_frontend.spice
 	signoff run signoff/dsm.toml
 	$(TCLSH) tests/all.tcl
 
