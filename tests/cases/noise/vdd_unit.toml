@@ -1,0 +1,6 @@
+# A supply written with its unit
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2V
+temp = 27
