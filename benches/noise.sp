@@ -32,7 +32,7 @@ XDUT VDD VSS INP INN P1 P1B P1E P1EB P2 P2B P2E P2EB VCM VCMI IBIAS CAL D DB OUT
 * capacitors alone in a static phase. Each is fed from a behavioural source
 * through an inductor, which is noiseless, a short at the operating point and
 * 6e13 Ohm at 1 Hz. Resistors of 1e12 Ohm lost 30 mV of the summing-node
-* voltage to leakage, and the boosted nodes leak up to 0.5 uA at ff, 125 C.
+* voltage to leakage, and the boosted nodes leak 0.8 uA at ff, 125 C.
 * The CMFB source is held within the rails, because at ff, 125 C ngspice
 * otherwise found a latched point with the gate at 2.5 V, where the open
 * CMFB switches leaked into IBIAS.

@@ -80,7 +80,7 @@ reason. In the bench with resistors in place of the inductors (tt, 27 C, gmin
 lowered to 1e-15 S), 1e12 ohm left the summing nodes 30 mV below VCMI in p2,
 from leakage and gmin across the resistor, and 1e13 ohm left them at 0.48 V
 instead of 0.30 V. The in-band figure was 23.88 and 24.37 uV, 2 % apart.
-The boosted gates leak up to 0.5 uA at ff, 125 C, so a resistor of any useful
+The boosted gates leak 0.8 uA at ff, 125 C, so a resistor of any useful
 size there loses the boost.
 
 The CMFB source is clamped to the rails. Without the clamp, ngspice found a
