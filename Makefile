@@ -5,9 +5,9 @@ MAGIC ?= magic
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tables size netlist model layout rc stress test signoff check clean
+.PHONY: all tables size netlist model layout rc noise stress test signoff check clean
 
-all: layout rc
+all: layout rc noise
 
 tables: build/tables/.done
 build/tables/.done: lib/arrtune/gmid.tcl
@@ -50,6 +50,11 @@ build/rc/%/full.spice: build/layout/%.gds layout/extract_rc.tcl
 	test -s $@ && test -s build/rc/$*/cap.spice
 build/rc/%.spice: build/rc/%/full.spice lib/arrtune/rc.tcl build/netlist/.done
 	bin/arrtune rc $*
+
+# Noise amplitudes of the first integrator for the modulator bench, one file a corner
+noise: build/noise/tt.tcl
+build/noise/tt.tcl: build/rc/dsm_frontend.spice benches/noise.sp lib/arrtune/noise.tcl signoff/dsm.limits.toml
+	bin/arrtune noise
 
 # Device voltages of the first integrator in its settling bench, nine points
 stress: build/rc/dsm_frontend.spice
