@@ -19,6 +19,14 @@ proc resistors {netlist} {
     lsort $out
 }
 
+# List the capacitors as {a b fF} with fF rounded to 4 digits
+proc femtofarads {netlist} {
+    lmap capacitor [dict get $netlist capacitors] {
+        lassign $capacitor a b farad
+        list $a $b [format %.4g [expr {$farad * 1e15}]]
+    }
+}
+
 # Effective resistance between two nodes, solved from the conductance matrix
 # This is a second calculation for the exactness of the reduction: Gaussian
 # elimination on the whole network with node q grounded.
@@ -231,5 +239,111 @@ test rc-8.2 {a schematic port that the layout lacks fails} -body {
 test rc-8.3 {Magic's NET.tN nodes are written as NET__tN} -body {
     arrtune::rc::node_name a_1_2.t0
 } -result a_1_2__t0
+
+test rc-8.4 {the written netlist carries the plain name of a labelled net} -setup {
+    set path [file join [temporaryDirectory] plain.spice]
+} -body {
+    set netlist [arrtune::rc::read [file join $rc plain.spice]]
+    dict set netlist labels {A N VSS}
+    arrtune::rc::write $netlist $path plain {A VSS} test
+    set back [arrtune::rc::read $path]
+    lsort [lmap capacitor [dict get $back capacitors] {lindex $capacitor 0}]
+} -cleanup {
+    file delete $path
+} -result {N N__n2 N__t0 N__t0}
+
+# Finger merge
+test rc-9.1 {two fingers on the same nodes merge with summed w, nf, ad, as, pd, ps} -body {
+    dict get [reduced fingers] devices
+} -result {{X0 {D G S VSS} {sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.58 as=0.87 ps=6.87 w=4 l=0.5 nf=2}}}
+
+test rc-9.2 {a finger with drain and source swapped merges, its ad going to as} -body {
+    dict get [reduced swapped] devices
+} -result {{X0 {D G S VSS} {sky130_fd_pr__nfet_01v8_lvt ad=0.49 pd=4.29 as=0.68 ps=5.58 w=4 l=0.5 nf=2}}}
+
+test rc-9.3 {fingers of another l, model, gate node or width, and MIM capacitors, stay apart} -body {
+    set netlist [arrtune::rc::read [file join $rc apart.spice]]
+    expr {[dict get [arrtune::rc::reduce $netlist] devices] eq [dict get $netlist devices]}
+} -result 1
+
+test rc-9.4 {three fingers give the same instance in either order} -body {
+    set netlist [arrtune::rc::read [file join $rc three.spice]]
+    set forward [arrtune::rc::merge [dict get $netlist devices]]
+    set backward [arrtune::rc::merge [lreverse [dict get $netlist devices]]]
+    list [expr {$forward eq $backward}] $forward
+} -result {1 {{X7 {D G S VSS} {sky130_fd_pr__nfet_01v8_lvt ad=1 pd=4 as=1.1 ps=4.1 w=6 l=0.5 nf=3}}}}
+
+test rc-9.5 {a garbled w fails} -body {
+    reduced garbled_w
+} -returnCodes error -result {arrtune: device X1 has a garbled w: '2x'}
+
+test rc-9.6 {a finger with an instance multiplier fails} -body {
+    reduced multiplier
+} -returnCodes error -result {arrtune: device X0 has m=, which the finger merge cannot sum}
+
+test rc-9.7 {with merge off the fingers stay apart} -body {
+    llength [dict get [reduced fingers merge 0] devices]
+} -result 2
+
+# Joining kept nodes
+test rc-10.1 {join_ohm just above a resistor joins its kept ends, and the fingers merge} -body {
+    set small [reduced join join_ohm 100.01]
+    list [dict get $small devices] [dict get $small resistors] [femtofarads $small]
+} -result {{{X0 {A G VSS VSS} {sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.58 as=0.58 ps=4.58 w=4 l=0.5 nf=2}}} {} {{A VSS 3}}}
+
+test rc-10.2 {join_ohm just below a resistor leaves it, and the fingers stay apart} -body {
+    set small [reduced join join_ohm 99.99]
+    list [llength [dict get $small devices]] [resistors $small] [femtofarads $small]
+} -result {2 {{A d1 100}} {{d1 VSS 1} {A VSS 2}}}
+
+test rc-10.3 {no join_ohm joins two ports} -body {
+    reduced joined join_ohm 1e9
+} -returnCodes error -result {arrtune: resistors join ports A and B}
+
+test rc-10.4 {a garbled join_ohm fails} -body {
+    reduced join join_ohm 1k0
+} -returnCodes error -result {arrtune: reduction setting join_ohm is '1k0', not a number of zero or more}
+
+test rc-10.5 {a cell takes its own settings, an unlisted one the defaults} -body {
+    list [dict exists [arrtune::rc::cell_settings dsm_ota1] join_ohm] \
+        [expr {[arrtune::rc::cell_settings dsm_ota1] eq [arrtune::rc::cell_settings dsm_frontend]}] \
+        [arrtune::rc::cell_settings nokit_cell]
+} -result {1 1 {}}
+
+# Plain names of labelled nets
+test rc-11.1 {the node with the most capacitance takes the plain name} -body {
+    set netlist [arrtune::rc::read [file join $rc plain.spice]]
+    dict set netlist labels {A N VSS}
+    set names [arrtune::rc::names $netlist]
+    lmap node {N.t0 N.t1 N.n2 a_1_2.t0 A} {dict get $names $node}
+} -result {N__t0 N N__n2 a_1_2__t0 A}
+
+test rc-11.2 {the plain name follows the capacitance in the other order too} -body {
+    set netlist [arrtune::rc::read [file join $rc plain.spice]]
+    dict set netlist labels {A N VSS}
+    dict set netlist capacitors [lreplace [dict get $netlist capacitors] 0 1 \
+        {N.t0 VSS 3e-15} {N.t1 VSS 2e-15}]
+    set names [arrtune::rc::names $netlist]
+    lmap node {N.t0 N.t1} {dict get $names $node}
+} -result {N N__t1}
+
+test rc-11.3 {an unlabelled net keeps no plain name} -body {
+    set netlist [arrtune::rc::read [file join $rc plain.spice]]
+    dict set netlist labels {A N VSS}
+    lsearch -all -inline [dict values [arrtune::rc::names $netlist]] a_1_2
+} -result {}
+
+test rc-11.4 {a plain name that another node already has fails} -body {
+    set netlist [arrtune::rc::read [file join $rc plain.spice]]
+    dict set netlist labels {A N VSS}
+    dict lappend netlist resistors {N N.t0 10}
+    arrtune::rc::names $netlist
+} -returnCodes error -result {arrtune: nodes N and N.t1 would both be written as N}
+
+test rc-11.5 {the labels are the nets that Magic did not name} -body {
+    set placed [arrtune::rc::place [arrtune::rc::read [file join $rc tiles.spice]] \
+        [arrtune::rc::read [file join $rc wiring.spice]]]
+    dict get $placed labels
+} -result {A B VSS}
 
 finish

@@ -16,8 +16,9 @@
 #     carries a capacitor (any capacitance above zero).
 #  3. Resistors in parallel merge to their parallel value (exact).
 #  4. A resistor under short_ohm joins its two ends, unless both ends are kept
-#     nodes; the resistance between any two kept nodes falls by at most the
-#     sum of the joined resistors on the path between them.
+#     nodes; one under join_ohm joins them even then. The resistance between
+#     any two kept nodes falls by at most the sum of the joined resistors on
+#     the path between them.
 #  5. Every other node, with at most degree_max resistors, is eliminated in
 #     order of fewest resistors first by the exact star-mesh transform: a
 #     dangling resistor goes, a chain merges to its sum, a star of three
@@ -25,6 +26,8 @@
 #  6. A resistor that step 5 makes or grows is removed when a path of two
 #     resistors between its ends is below path_fraction of its value; the
 #     conductance between its ends falls by less than that fraction.
+#  7. With merge on, the fingers of a transistor that end on the same four
+#     nodes become one instance with their summed w, nf, ad, as, pd and ps.
 #
 # A resistor network that joins two ports is refused: it is a short in the
 # layout, not a parasitic.
@@ -32,10 +35,23 @@
 namespace eval arrtune::rc {
     variable settings {
         short_ohm 1.0
+        join_ohm 0
         degree_max 20
         path_fraction 0.01
+        merge 1
     }
     variable anchors 4
+
+    # Settings of each cell over the defaults
+    # At a join of 300 ohm the fingers of dsm_ota1 come onto shared nodes and
+    # merge, and the merged devices take the kit's corner shift of threshold
+    # for their total width, which moved ota1_ac past the extraction
+    # tolerances at ss, 125 C. dsm_frontend holds dsm_ota1 flattened, so it
+    # takes the same join.
+    variable cells {
+        dsm_ota1 {join_ohm 100}
+        dsm_frontend {join_ohm 100}
+    }
 }
 
 # Read a SPICE number with an optional scale suffix
@@ -195,7 +211,8 @@ proc arrtune::rc::check_ports {netlist} {
 # Reduce a netlist read by rc::read
 # Options override the settings. Returns the netlist with the reduced
 # resistors, its capacitors on the surviving nodes, the devices on the
-# surviving nodes, and a dict of figures under "stats".
+# surviving nodes (their fingers merged with merge on), and a dict of figures
+# under "stats".
 proc arrtune::rc::reduce {netlist args} {
     variable settings
     set options [dict merge $settings $args]
@@ -205,15 +222,28 @@ proc arrtune::rc::reduce {netlist args} {
         }
     }
     set short [dict get $options short_ohm]
+    set join [dict get $options join_ohm]
     set degree_max [dict get $options degree_max]
     set fraction [dict get $options path_fraction]
+    set merge [dict get $options merge]
+    foreach key {short_ohm join_ohm degree_max path_fraction} {
+        set value [dict get $options $key]
+        if {![string is double -strict $value] || $value < 0} {
+            error "arrtune: reduction setting $key is '$value', not a number of zero or more"
+        }
+    }
+    if {![string is boolean -strict $merge]} {
+        error "arrtune: reduction setting merge is '$merge', not on or off"
+    }
 
     check_ports $netlist
 
     # Keep every port, device terminal and node with a capacitor
     array set keep {}
-    foreach port [dict get $netlist ports] {
-        set keep($port) 1
+    array set port {}
+    foreach name [dict get $netlist ports] {
+        set keep($name) 1
+        set port($name) 1
     }
     foreach device [dict get $netlist devices] {
         foreach node [lindex $device 1] {
@@ -225,24 +255,30 @@ proc arrtune::rc::reduce {netlist args} {
         set keep([lindex $capacitor 1]) 1
     }
 
-    # Join the ends of short resistors, never two kept nodes
+    # Join the ends of short resistors
+    # Under short_ohm two kept nodes stay apart, under join_ohm they join too.
+    # A port always stays the representative, so that it keeps its name;
+    # check_ports has refused every network in which two ports could meet.
     array set parent {}
     set joined 0
+    set bound [expr {max($short, $join)}]
     foreach resistor [lsort -real -index 2 [dict get $netlist resistors]] {
         lassign $resistor a b ohm
-        if {$ohm >= $short} {
+        if {$ohm >= $bound} {
             break
         }
         set ra [Find parent $a]
         set rb [Find parent $b]
-        if {$ra eq $rb || ([info exists keep($ra)] && [info exists keep($rb)])} {
+        if {$ra eq $rb} {
             continue
         }
-        if {[info exists keep($ra)]} {
-            set parent($rb) $ra
-        } else {
-            set parent($ra) $rb
+        if {[info exists keep($ra)] && [info exists keep($rb)] && $ohm >= $join} {
+            continue
         }
+        if {[info exists port($rb)] || (![info exists port($ra)] && ![info exists keep($ra)])} {
+            lassign [list $ra $rb] rb ra
+        }
+        set parent($rb) $ra
         incr joined
     }
 
@@ -258,6 +294,7 @@ proc arrtune::rc::reduce {netlist args} {
         AddConductance adj $a $b [expr {1.0 / $ohm}]
     }
     foreach node [array names keep] {
+        set node [Find parent $node]
         if {![info exists adj($node)]} {
             set adj($node) {}
         }
@@ -322,6 +359,27 @@ proc arrtune::rc::reduce {netlist args} {
         }
         lappend devices [list $name $mapped $rest]
     }
+    if {$merge} {
+        set devices [merge $devices]
+    }
+
+    # Move the capacitors onto the joined nodes, merging those in parallel
+    set merged [dict create]
+    foreach capacitor [dict get $netlist capacitors] {
+        lassign $capacitor a b value
+        set a [Find parent $a]
+        set b [Find parent $b]
+        if {$a eq $b} {
+            error "arrtune: the join shorts a capacitor between [lindex $capacitor 0] and [lindex $capacitor 1]"
+        }
+        set pair [lsort [list $a $b]]
+        if {[dict exists $merged $pair]} {
+            lassign [dict get $merged $pair] a b sum
+            set value [expr {$sum + $value}]
+        }
+        dict set merged $pair [list $a $b $value]
+    }
+    set capacitors [dict values $merged]
 
     set before [dict create]
     foreach resistor [dict get $netlist resistors] {
@@ -332,17 +390,139 @@ proc arrtune::rc::reduce {netlist args} {
         resistors_in [llength [dict get $netlist resistors]] \
         resistors_out [llength $resistors] \
         nodes_in [dict size $before] nodes_out $nodes \
+        devices_in [llength [dict get $netlist devices]] devices_out [llength $devices] \
         joined $joined eliminated $eliminated removed $removed]
     if {[dict exists $netlist stats]} {
         set stats [dict merge [dict get $netlist stats] $stats]
     }
     set used {}
-    foreach key {short_ohm degree_max path_fraction} {
+    foreach key {short_ohm join_ohm degree_max path_fraction merge} {
         dict set used $key [dict get $options $key]
     }
-    return [dict create name [dict get $netlist name] ports [dict get $netlist ports] \
-        devices $devices resistors $resistors capacitors [dict get $netlist capacitors] \
+    set reduced [dict create name [dict get $netlist name] ports [dict get $netlist ports] \
+        devices $devices resistors $resistors capacitors $capacitors \
         stats $stats settings $used]
+    if {[dict exists $netlist labels]} {
+        dict set reduced labels [dict get $netlist labels]
+    }
+    return $reduced
+}
+
+# Merge the fingers of each transistor that end on the same nodes
+# Fingers merge when they have the same model, l, width per finger, other
+# parameters and nodes, with drain and source in either order. The merged
+# instance takes the name and orientation of the finger whose name sorts first,
+# and the sums of w, nf, ad, as, pd and ps. A device of other than four pins,
+# such as a MIM capacitor, is left as it is.
+proc arrtune::rc::merge {devices} {
+    set summed {w nf ad as pd ps}
+    set opposite {ad as as ad pd ps ps pd}
+    set order {}
+    array set members {}
+    foreach device $devices {
+        lassign $device name pins rest
+        if {[llength $pins] != 4} {
+            lappend order [list single $device]
+            continue
+        }
+
+        # Read the parameters
+        set model [lindex $rest 0]
+        set values [dict create]
+        set others {}
+        foreach word [lrange $rest 1 end] {
+            if {![regexp {^([^=]+)=(.*)$} $word -> key text]} {
+                error "arrtune: device $name has a garbled parameter '$word'"
+            }
+            set key [string tolower $key]
+            if {$key in {m mult}} {
+                error "arrtune: device $name has $key=, which the finger merge cannot sum"
+            }
+            if {$key in $summed || $key eq "l"} {
+                if {[catch {number $text} value] || $value < 0} {
+                    error "arrtune: device $name has a garbled $key: '$text'"
+                }
+                dict set values $key $value
+            } else {
+                lappend others $key=$text
+            }
+        }
+        foreach key {w l} {
+            if {![dict exists $values $key] || [dict get $values $key] == 0} {
+                error "arrtune: device $name has no $key"
+            }
+        }
+        if {![dict exists $values nf]} {
+            dict set values nf 1
+        }
+
+        # Group by model, l, width per finger, other parameters and nodes
+        lassign $pins drain gate source bulk
+        set key [list $model [format %.6g [dict get $values l]] \
+            [format %.6g [expr {[dict get $values w] / [dict get $values nf]}]] \
+            [lsort $others] [lsort [list $drain $source]] $gate $bulk \
+            [lsort [dict keys $values]]]
+        if {![info exists members($key)]} {
+            lappend order [list group $key]
+        }
+        lappend members($key) [list $name $pins $rest $values]
+    }
+
+    set merged {}
+    foreach entry $order {
+        lassign $entry kind item
+        if {$kind eq "single"} {
+            lappend merged $item
+            continue
+        }
+        set fingers [lsort -dictionary -index 0 $members($item)]
+        if {[llength $fingers] == 1} {
+            lappend merged [lrange [lindex $fingers 0] 0 2]
+            continue
+        }
+
+        # Sum the fingers onto the orientation of the first
+        # A finger with drain and source swapped brings its ad to as and its
+        # pd to ps.
+        lassign [lindex $fingers 0] name pins rest
+        set drain [lindex $pins 0]
+        set total [dict create]
+        foreach finger $fingers {
+            lassign $finger - own - values
+            set swapped [expr {[lindex $own 0] ne $drain}]
+            foreach key $summed {
+                if {![dict exists $values $key]} {
+                    continue
+                }
+                set value [dict get $values $key]
+                if {$swapped && [dict exists $opposite $key]} {
+                    set key [dict get $opposite $key]
+                }
+                if {[dict exists $total $key]} {
+                    set value [expr {[dict get $total $key] + $value}]
+                }
+                dict set total $key $value
+            }
+        }
+
+        # Write the sums over the first finger's parameters
+        set words [list [lindex $rest 0]]
+        set written {}
+        foreach word [lrange $rest 1 end] {
+            regexp {^([^=]+)=} $word -> key
+            set key [string tolower $key]
+            if {$key in $summed} {
+                set word $key=[format %.6g [dict get $total $key]]
+                lappend written $key
+            }
+            lappend words $word
+        }
+        if {"nf" ni $written} {
+            lappend words nf=[format %.6g [dict get $total nf]]
+        }
+        lappend merged [list $name $pins $words]
+    }
+    return $merged
 }
 
 # Add a conductance between two nodes of the adjacency array
@@ -485,6 +665,23 @@ proc arrtune::rc::place {netlist wiring} {
         }
     }
     dict set netlist capacitors $capacitors
+
+    # Note the nets that carry a label, whose names Magic did not make up
+    set labels [dict create]
+    set names [dict get $wiring ports]
+    foreach device [dict get $wiring devices] {
+        lappend names {*}[lindex $device 1]
+    }
+    foreach capacitor [dict get $wiring capacitors] {
+        lappend names {*}[lrange $capacitor 0 1]
+    }
+    foreach name $names {
+        if {[string index $name end] ne "#"} {
+            dict set labels $name 1
+        }
+    }
+    dict set netlist labels [lsort [dict keys $labels]]
+
     dict set netlist stats capacitors_in [llength [dict get $wiring capacitors]]
     dict set netlist stats capacitors_out [llength $capacitors]
     dict set netlist stats farad_in $farad_in
@@ -495,6 +692,67 @@ proc arrtune::rc::place {netlist wiring} {
 # Name a node for the written netlist: Magic's NET.tN becomes NET__tN
 proc arrtune::rc::node_name {node} {
     return [string map {. __} $node]
+}
+
+# Give every node of a netlist its written name
+# The node of each labelled net that holds the most capacitance is written
+# with the net's plain name, so that a testbench can reach it as xdut.NET.
+# Returns a dict of node to name; two nodes of one name fail.
+proc arrtune::rc::names {netlist} {
+    set ports [dict get $netlist ports]
+
+    # Add up the capacitance on each node
+    set farad [dict create]
+    foreach port $ports {
+        dict set farad $port 0.0
+    }
+    foreach device [dict get $netlist devices] {
+        foreach node [lindex $device 1] {
+            dict set farad $node 0.0
+        }
+    }
+    foreach resistor [dict get $netlist resistors] {
+        foreach node [lrange $resistor 0 1] {
+            dict set farad $node 0.0
+        }
+    }
+    foreach capacitor [dict get $netlist capacitors] {
+        lassign $capacitor a b value
+        foreach node [list $a $b] {
+            set sum $value
+            if {[dict exists $farad $node]} {
+                set sum [expr {[dict get $farad $node] + $value}]
+            }
+            dict set farad $node $sum
+        }
+    }
+
+    # Name every node, then the most loaded node of each labelled net
+    set names [dict create]
+    array set members {}
+    foreach node [lsort [dict keys $farad]] {
+        dict set names $node [node_name $node]
+        lappend members([lindex [split $node .] 0]) [list $node [dict get $farad $node]]
+    }
+    if {[dict exists $netlist labels]} {
+        foreach net [dict get $netlist labels] {
+            if {$net in $ports || ![info exists members($net)]} {
+                continue
+            }
+            set heaviest [lindex [lsort -real -decreasing -index 1 $members($net)] 0 0]
+            dict set names $heaviest $net
+        }
+    }
+
+    # Refuse two nodes of one name
+    set owner [dict create]
+    dict for {node name} $names {
+        if {[dict exists $owner $name]} {
+            error "arrtune: nodes [dict get $owner $name] and $node would both be written as $name"
+        }
+        dict set owner $name $node
+    }
+    return $names
 }
 
 # Write a reduced netlist under the cell's name with the schematic's ports
@@ -532,25 +790,26 @@ proc arrtune::rc::write {netlist path cell ports source} {
         }
         lappend lines "* settings: [join $words]"
     }
+    set names [names $netlist]
     lappend lines ".subckt $cell [join $ports]"
     foreach device [dict get $netlist devices] {
         lassign $device name pins rest
         set mapped {}
         foreach pin $pins {
-            lappend mapped [node_name $pin]
+            lappend mapped [dict get $names $pin]
         }
         lappend lines "$name [join $mapped] [join $rest]"
     }
     set index 0
     foreach resistor [dict get $netlist resistors] {
         lassign $resistor a b ohm
-        lappend lines [format "R%d %s %s %.6g" $index [node_name $a] [node_name $b] $ohm]
+        lappend lines [format "R%d %s %s %.6g" $index [dict get $names $a] [dict get $names $b] $ohm]
         incr index
     }
     set index 0
     foreach capacitor [dict get $netlist capacitors] {
         lassign $capacitor a b farad
-        lappend lines [format "C%d %s %s %.6g" $index [node_name $a] [node_name $b] $farad]
+        lappend lines [format "C%d %s %s %.6g" $index [dict get $names $a] [dict get $names $b] $farad]
         incr index
     }
     lappend lines ".ends $cell"
@@ -578,12 +837,21 @@ proc arrtune::rc::schematic_ports {path cell} {
     error "arrtune: $path has no subcircuit $cell"
 }
 
+# Give the reduction settings of a cell: its own over the defaults
+proc arrtune::rc::cell_settings {cell} {
+    variable cells
+    if {[dict exists $cells $cell]} {
+        return [dict get $cells $cell]
+    }
+    return {}
+}
+
 # Reduce the extracted netlists of the cells given
-proc arrtune::rc::run {cells} {
-    if {[llength $cells] == 0} {
+proc arrtune::rc::run {names} {
+    if {[llength $names] == 0} {
         error "usage: arrtune rc CELL ..."
     }
-    foreach cell $cells {
+    foreach cell $names {
         set source [file join build rc $cell full.spice]
         set wiring [file join build rc $cell cap.spice]
         set target [file join build rc $cell.spice]
@@ -592,13 +860,14 @@ proc arrtune::rc::run {cells} {
         set ports [schematic_ports [file join build netlist $cell.spice] $cell]
         set placed [place [read $source] [read $wiring]]
         write $placed [file join build rc $cell unreduced.spice] $cell $ports "$source and $wiring"
-        set netlist [reduce $placed]
+        set netlist [reduce $placed {*}[cell_settings $cell]]
         write $netlist $target $cell $ports "$source and $wiring"
         set stats [dict get $netlist stats]
-        arrtune::say [format "%s: %d resistors on %d nodes to %d on %d;\
+        arrtune::say [format "%s: %d resistors on %d nodes to %d on %d, %d devices to %d;\
             %.1f of %.1f fF of wiring capacitance placed; %.1f s" \
             $cell [dict get $stats resistors_in] [dict get $stats nodes_in] \
             [dict get $stats resistors_out] [dict get $stats nodes_out] \
+            [dict get $stats devices_in] [dict get $stats devices_out] \
             [expr {[dict get $stats farad_out] * 1e15}] [expr {[dict get $stats farad_in] * 1e15}] \
             [expr {([clock milliseconds] - $started) / 1000.0}]]
         arrtune::say "wrote $target"
