@@ -236,6 +236,16 @@ test rc-8.2 {a schematic port that the layout lacks fails} -body {
     arrtune::rc::write [reduced kept] [file join [temporaryDirectory] x.spice] cell {A VSS VDD} test
 } -returnCodes error -result {arrtune: port VDD of cell is not in the extracted netlist}
 
+test rc-8.5 {a labelled inner net of the layout stays a node of its name} -setup {
+    set path [file join [temporaryDirectory] inner.spice]
+} -body {
+    arrtune::rc::write [reduced kept] $path cell {VSS} test
+    set back [arrtune::rc::read $path]
+    list [dict get $back ports] [expr {[lsearch -exact [join [resistors $back]] A] >= 0}]
+} -cleanup {
+    file delete $path
+} -result {VSS 1}
+
 test rc-8.3 {Magic's NET.tN nodes are written as NET__tN} -body {
     arrtune::rc::node_name a_1_2.t0
 } -result a_1_2__t0

@@ -763,9 +763,12 @@ proc arrtune::rc::write {netlist path cell ports source} {
             error "arrtune: port $port of $cell is not in the extracted netlist"
         }
     }
+    # A label inside the cell is a port of Magic's flat netlist, since the
+    # extraction makes every label a port; it stays an inner node of its name.
+    set inner {}
     foreach port $have {
         if {$port ni $ports} {
-            error "arrtune: the extracted netlist has port $port, which $cell does not"
+            lappend inner $port
         }
     }
     set lines {}
@@ -789,6 +792,9 @@ proc arrtune::rc::write {netlist path cell ports source} {
             lappend words $key=$value
         }
         lappend lines "* settings: [join $words]"
+    }
+    if {[llength $inner] > 0} {
+        lappend lines "* labelled inner nets: [join $inner]"
     }
     set names [names $netlist]
     lappend lines ".subckt $cell [join $ports]"
