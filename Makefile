@@ -26,7 +26,7 @@ build/netlist/.done: build/size/dsm.tcl lib/arrtune/netlist.tcl $(wildcard templ
 model: build/size/dsm.tcl
 	bin/arrtune model slowest
 
-CELLS = dsm_ota1 dsm_comparator
+CELLS = dsm_ota1 dsm_comparator dsm_frontend
 
 layout: $(CELLS:%=build/layout/%.gds)
 # Magic exits 0 after a script error, so the build removes the old stream and
@@ -36,6 +36,7 @@ build/layout/%.gds: build/netlist/.done layout/%.tcl layout/lib.tcl
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
 	test -s $@
+build/layout/dsm_frontend.gds: build/layout/dsm_ota1.gds
 
 # RC netlists: Magic's two extractions of each layout, joined and reduced by
 # bin/arrtune rc. Magic exits 0 after a script error, so the build checks the

@@ -18,6 +18,7 @@ namespace eval arr {
     variable vertical_width 52
     variable row_gap_same 120
     variable row_gap_mixed 240
+    variable row_gap_well 380
     variable well_margin 54
     variable cells {}
 }
@@ -67,26 +68,84 @@ proc arr::read_netlist {path} {
     foreach line [split $text "\n"] {
         set line [string trim $line]
         if {![string match -nocase {x*} $line]} { continue }
-        set words [regexp -all -inline {\S+} $line]
-        set name [lindex $words 0]
-        set device [dict create name $name \
-            d [lindex $words 1] g [lindex $words 2] \
-            s [lindex $words 3] b [lindex $words 4] \
-            model [lindex $words 5] nf 1]
-        foreach word [lrange $words 6 end] {
-            if {[regexp {^([A-Za-z]+)=(.+)$} $word -> key value]} {
-                dict set device [string tolower $key] [arr::spice_value $value]
-            }
-        }
-        foreach key {w l} {
-            if {![dict exists $device $key]} {
-                error "arrtune: $name has no $key"
-            }
-        }
-        dict set device nf [expr {int(round([dict get $device nf]))}]
-        dict set devices $name $device
+        set device [arr::parse_device [regexp -all -inline {\S+} $line]]
+        dict set devices [dict get $device name] $device
     }
     return $devices
+}
+
+# Turn the words of a transistor line into {name d g s b model w l nf}.
+proc arr::parse_device {words} {
+    set name [lindex $words 0]
+    set device [dict create name $name \
+        d [lindex $words 1] g [lindex $words 2] \
+        s [lindex $words 3] b [lindex $words 4] \
+        model [lindex $words 5] nf 1]
+    foreach word [lrange $words 6 end] {
+        if {[regexp {^([A-Za-z]+)=(.+)$} $word -> key value]} {
+            dict set device [string tolower $key] [arr::spice_value $value]
+        }
+    }
+    foreach key {w l} {
+        if {![dict exists $device $key]} {
+            error "arrtune: $name has no $key"
+        }
+    }
+    dict set device nf [expr {int(round([dict get $device nf]))}]
+    return $device
+}
+
+# Read one subcircuit of a netlist that also holds the cells it calls.
+# Returns {transistors capacitors instances}: transistors as read_netlist
+# gives them, capacitors as name -> {top bottom model w l}, and instances
+# of other subcircuits as name -> {cell nets}.
+proc arr::read_subckt {path cell} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text " " text
+
+    set transistors [dict create]
+    set capacitors [dict create]
+    set instances [dict create]
+    set inside 0
+    set found 0
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} [string trim $line]]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+            incr found $inside
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || ![string match {x*} $first]} { continue }
+
+        # Sort the line by the model or cell it calls
+        set name [lindex $words 0]
+        set fields [lsearch -all -inline -regexp [lrange $words 1 end] {^[^=]+$}]
+        set model [lindex $fields end]
+        if {[string match *fet* $model]} {
+            dict set transistors $name [arr::parse_device $words]
+        } elseif {[string match *cap_mim* $model]} {
+            set capacitor [dict create top [lindex $words 1] bottom [lindex $words 2] model $model]
+            foreach word [lrange $words 4 end] {
+                if {[regexp {^([A-Za-z]+)=(.+)$} $word -> key value]} {
+                    dict set capacitor [string tolower $key] [arr::spice_value $value]
+                }
+            }
+            dict set capacitors $name $capacitor
+        } else {
+            dict set instances $name [dict create cell $model nets [lrange $fields 0 end-1]]
+        }
+    }
+    if {$found != 1} {
+        error "arrtune: $path holds $found subcircuits named $cell"
+    }
+    return [list $transistors $capacitors $instances]
 }
 
 proc arr::spice_value {text} {
@@ -441,9 +500,10 @@ proc arr::plan_row {name kind rail units folder} {
     set right [arr::even [expr {$cursor - $strip_gap + $ring_side + 1}]]
     set top [arr::even [expr {$gate_y + $ring_gate + 1}]]
     set bottom [arr::even [expr {$diff_bottom - $ring_far}]]
-    # Tie the rail at both sides, so that its track spans the row evenly
-    lappend terminals [list $rail 0 [expr {$bottom + 40}] [expr {$top - 40}]]
-    lappend terminals [list $rail $right [expr {$bottom + 40}] [expr {$top - 40}]]
+    # Tie the rail at both sides, so that its track spans the row evenly.
+    # A via near the top stays 0.14 um below the ring's first metal there.
+    lappend terminals [list $rail 0 [expr {$bottom + 40}] [expr {$top - 78}]]
+    lappend terminals [list $rail $right [expr {$bottom + 40}] [expr {$top - 78}]]
 
     return [dict create name $name kind $kind rail $rail places $places bars $bars \
         terminals $terminals ring [list 0 $bottom $right $top]]
@@ -485,8 +545,26 @@ proc arr::row_nets {row} {
 
 # Pack net spans onto tracks from the left edge; returns net -> track index.
 # Each pair of mirrored nets shares a track where the two do not meet, and
-# takes two neighbouring tracks where they do.
-proc arr::pack_tracks {spans {pairs {}}} {
+# takes two neighbouring tracks where they do. Given tiers (net -> number,
+# 0 by default), each tier's tracks lie above those of the tiers below it.
+proc arr::pack_tracks {spans {pairs {}} {tiers {}}} {
+    if {[dict size $tiers] > 0} {
+        set groups [dict create]
+        dict for {net span} $spans {
+            set tier [expr {[dict exists $tiers $net] ? [dict get $tiers $net] : 0}]
+            dict set groups $tier $net $span
+        }
+        set tracks [dict create]
+        set base 0
+        foreach tier [lsort -integer [dict keys $groups]] {
+            lassign [arr::pack_tracks [dict get $groups $tier] $pairs] placed count
+            dict for {net index} $placed {
+                dict set tracks $net [expr {$base + $index}]
+            }
+            incr base $count
+        }
+        return [list $tracks $base]
+    }
     variable track_space
 
     # Gather items as {low {{offset net low high} ...}}, a pair as one item
@@ -543,11 +621,12 @@ proc arr::pack_tracks {spans {pairs {}}} {
     return [list $tracks [llength $used]]
 }
 
-# Spread trunk positions of nets found in more than one row. Given pairs of
-# mirrored nets, place each pair symmetrically about x 0, a net listed alone
-# on the axis, and the other nets outside the pairs, alternately left and
-# right, since no more than one net can sit on the axis.
-proc arr::place_trunks {rows {pairs {}}} {
+# Spread trunk positions of nets found in more than one row, and of the nets
+# listed in exits. Given pairs of mirrored nets, place each pair symmetrically
+# about x 0, a net listed alone on the axis, and the other nets outside the
+# pairs, alternately left and right, since no more than one net can sit on the
+# axis.
+proc arr::place_trunks {rows {pairs {}} {exits {}}} {
     variable trunk_pitch
     set seen [dict create]
     set sums [dict create]
@@ -561,7 +640,7 @@ proc arr::place_trunks {rows {pairs {}}} {
     }
     set means [dict create]
     dict for {net count} $seen {
-        if {$count < 2} { continue }
+        if {$count < 2 && $net ni $exits} { continue }
         set xs [dict get $sums $net]
         set mean [expr {double([tcl::mathop::+ {*}$xs]) / [llength $xs]}]
         dict set means $net $mean
@@ -641,11 +720,15 @@ proc arr::place_trunks {rows {pairs {}}} {
 }
 
 # Stack rows bottom to top, centred on x 0, and give each its tracks.
-proc arr::stack_rows {rows {pairs {}}} {
+# Options: exits, nets that get a trunk even in one row, and tiers, the
+# track tier of each net (see pack_tracks).
+proc arr::stack_rows {rows {pairs {}} {options {}}} {
     variable segment_min
     variable track_pitch
     variable row_gap_same
     variable row_gap_mixed
+    variable row_gap_well
+    set options [dict merge {exits {} tiers {}} $options]
 
     # Centre each row
     set centred {}
@@ -653,7 +736,7 @@ proc arr::stack_rows {rows {pairs {}}} {
         lassign [dict get $row ring] x1 y1 x2 y2
         lappend centred [arr::shift_row $row [arr::even [expr {-($x1 + $x2) / 2}]] 0]
     }
-    set trunks [arr::place_trunks $centred $pairs]
+    set trunks [arr::place_trunks $centred $pairs [dict get $options exits]]
 
     set placed {}
     set previous ""
@@ -686,7 +769,7 @@ proc arr::stack_rows {rows {pairs {}}} {
             dict set spans $first [list $low $high]
             dict set spans $second [list [expr {-$high}] [expr {-$low}]]
         }
-        lassign [arr::pack_tracks $spans $pairs] tracks count
+        lassign [arr::pack_tracks $spans $pairs [dict get $options tiers]] tracks count
 
         # Clear the row below and its tracks
         lassign [dict get $row ring] x1 y1 x2 y2
@@ -694,6 +777,11 @@ proc arr::stack_rows {rows {pairs {}}} {
         if {$previous ne ""} {
             lassign [dict get $previous ring] px1 py1 px2 py2
             set gap [expr {[dict get $previous kind] eq [dict get $row kind] ? $row_gap_same : $row_gap_mixed}]
+            # PMOS rows on different wells keep their n-wells apart
+            if {[dict get $row kind] eq "p" && [dict get $previous kind] eq "p" &&
+                    [dict get $previous rail] ne [dict get $row rail]} {
+                set gap $row_gap_well
+            }
             set bottom [expr {max($py2 + $gap, [dict get $previous track_top] + $track_pitch - 30)}]
         }
         # Lay the tracks over the row from its ring bottom up
@@ -812,13 +900,15 @@ proc arr::draw_row {row} {
     }
 }
 
-# Cover each run of adjacent PMOS rows with one n-well.
+# Cover each run of adjacent PMOS rows on one rail with one n-well.
 proc arr::draw_wells {rows} {
     variable well_margin
     set run {}
-    foreach row [concat $rows [list {kind end}]] {
-        if {[dict get $row kind] eq "p"} {
+    set rail ""
+    foreach row [concat $rows [list {kind end rail {}}]] {
+        if {[dict get $row kind] eq "p" && ([llength $run] == 0 || [dict get $row rail] eq $rail)} {
             lappend run [dict get $row ring]
+            set rail [dict get $row rail]
             continue
         }
         if {[llength $run] > 0} {
@@ -830,6 +920,10 @@ proc arr::draw_wells {rows} {
                 [expr {$x2 + $well_margin}] [expr {$y2 + $well_margin}]
         }
         set run {}
+        if {[dict get $row kind] eq "p"} {
+            lappend run [dict get $row ring]
+            set rail [dict get $row rail]
+        }
     }
 }
 
@@ -878,6 +972,545 @@ proc arr::draw_pins {rows pins} {
     }
 }
 
+# Capacitor arrays
+
+# A unit is a square MIM plate on its own metal3 bottom plate, or on a metal3
+# strip shared by its column, with its top plate contacted to a metal4 plate.
+# Each column reaches at most two top-plate nets, on metal4 stripes in the gaps
+# to its left and right. A column whose bottom plates differ taps each plate
+# down to a metal2 track of its net under the column. Units of different
+# bottom nets stay 1.2 um apart (capm.2b), and a tab holding a via stays
+# 1.34 um from the next plate (capm.11), which sets the gaps.
+
+# Numbers of the arrays, in the array's own frame: the bottom exit edge is at
+# y 0 and the axis of the middle column at x 0.
+proc arr::cap_numbers {} {
+    return {size 1000 pitch_x 1300 pitch_y 1354 margin 300 bottom_rim 28
+        contact_inset 40 plate_inset 39 stripe_offset 80 stripe_width 60
+        stub_low 300 stub_high 700 tab_depth 85 via_y 52 track_width 56
+        exit_via 60}
+}
+
+# Find what each column of an array carries.
+# grid lists the inner rows top first, each a list of unit keys; kinds maps a
+# key to {top bottom}; the key D is a dummy. The ring of dummies is added here.
+proc arr::cap_columns {grid kinds dummy_net facing track_order} {
+    set rows [llength $grid]
+    set inner [llength [lindex $grid 0]]
+    if {$inner % 2 == 0} {
+        error "arrtune: a capacitor array needs an odd number of columns, not $inner"
+    }
+    set middle [expr {($inner + 1) / 2}]
+    set columns {}
+    for {set column 0} {$column < $inner + 2} {incr column} {
+        # List the units bottom to top, ring rows and ring columns as dummies
+        set units {}
+        for {set row 0} {$row < $rows + 2} {incr row} {
+            if {$column == 0 || $column == $inner + 1 || $row == 0 || $row == $rows + 1} {
+                lappend units D
+                continue
+            }
+            set key [lindex $grid [expr {$rows - $row}] [expr {$column - 1}]]
+            if {$key ne "D" && ![dict exists $kinds $key]} {
+                error "arrtune: unit key $key has no kind"
+            }
+            lappend units $key
+        }
+
+        # Gather the top and bottom nets
+        set tops {}
+        set bottoms {}
+        foreach key $units {
+            if {$key eq "D"} { continue }
+            lassign [dict get $kinds $key] top bottom
+            if {$top ni $tops} { lappend tops $top }
+            if {$bottom ni $bottoms} { lappend bottoms $bottom }
+        }
+        if {[llength $tops] > 2} {
+            error "arrtune: column $column reaches [llength $tops] top-plate nets ($tops)"
+        }
+
+        # Turn the net that faces the axis towards it
+        set tops [lsort -command [list arr::facing_order $facing] $tops]
+        set side [expr {$column < $middle ? "left" : ($column > $middle ? "right" : "axis")}]
+        if {[llength $tops] == 1} {
+            set stripes [expr {$side eq "left" ? [list {} $tops] : [list $tops {}]}]
+        } elseif {$side eq "left"} {
+            set stripes [lreverse $tops]
+        } else {
+            set stripes $tops
+        }
+
+        # Share one strip where every bottom plate is on one net
+        if {[llength $bottoms] <= 1} {
+            set strip [expr {[llength $bottoms] == 1 ? [lindex $bottoms 0] : $dummy_net}]
+            set tracks {}
+        } else {
+            set strip ""
+            set tracks [lsort -command [list arr::facing_order $track_order] \
+                [concat $bottoms [expr {"D" in $units ? [list $dummy_net] : {}}]]]
+        }
+        lappend columns [dict create units $units stripes $stripes strip $strip tracks $tracks]
+    }
+    return $columns
+}
+
+# Order nets as listed, the others after them by name.
+proc arr::facing_order {listed first second} {
+    set a [lsearch -exact $listed $first]
+    set b [lsearch -exact $listed $second]
+    if {$a < 0} { set a [llength $listed] }
+    if {$b < 0} { set b [llength $listed] }
+    if {$a != $b} { return [expr {$a - $b}] }
+    return [string compare $first $second]
+}
+
+# Draw an array into its own cell and return its exits and size.
+# exits lists {net side which}: side is bottom or top, and which is all or
+# nearest, the stripe, strip or track of the net nearest the axis.
+proc arr::cap_array {cell folder grid kinds dummy_net facing track_order exits} {
+    set columns [arr::cap_columns $grid $kinds $dummy_net $facing $track_order]
+    set numbers [arr::cap_numbers]
+    dict with numbers {}
+    set count [llength $columns]
+    set rows [llength [dict get [lindex $columns 0] units]]
+    set top_edge [expr {2 * $margin + ($rows - 1) * $pitch_y + $size}]
+    set half [expr {$stripe_width / 2}]
+
+    load $cell
+    cellname filepath $cell [file normalize $folder]
+    snap internal
+
+    # Place the columns about the axis and find their stripes and tracks
+    set shapes {}
+    for {set column 0} {$column < $count} {incr column} {
+        set info [lindex $columns $column]
+        set x0 [expr {($column - ($count - 1) / 2) * $pitch_x - $size / 2}]
+        set places [dict create]
+        lassign [dict get $info stripes] left right
+        if {$left ne ""} {
+            dict set places stripe_left [list $left [expr {$x0 + $plate_inset - $stripe_offset - $half}]]
+        }
+        if {$right ne ""} {
+            dict set places stripe_right [list $right [expr {$x0 + $size - $plate_inset + $stripe_offset + $half}]]
+        }
+        set tracks [dict get $info tracks]
+        set index 0
+        foreach net $tracks {
+            incr index
+            dict set places track_$net [expr {$x0 + [arr::even [expr {$size * $index / ([llength $tracks] + 1)}]]}]
+        }
+        dict set info x0 $x0
+        dict set info places $places
+        lset columns $column $info
+    }
+
+    # Pick the exits and note the span each stripe or track must reach
+    set reach [dict create]
+    set pins {}
+    foreach exit $exits {
+        lassign $exit net side which
+        set found {}
+        for {set column 0} {$column < $count} {incr column} {
+            set info [lindex $columns $column]
+            dict for {key place} [dict get $info places] {
+                if {[string match stripe_* $key] && [lindex $place 0] eq $net} {
+                    lappend found [list $column $key [lindex $place 1] m4]
+                } elseif {$key eq "track_$net"} {
+                    lappend found [list $column $key $place m2]
+                }
+            }
+            if {[dict get $info strip] eq $net} {
+                lappend found [list $column strip [expr {[dict get $info x0] + $size / 2}] m4]
+            }
+        }
+        if {[llength $found] == 0} {
+            error "arrtune: array $cell has no stripe, strip or track of $net to leave by"
+        }
+        if {$which eq "nearest"} {
+            set found [list [lindex [lsort -real -command {apply {{a b} {
+                expr {abs([lindex $a 2]) == abs([lindex $b 2]) ? [lindex $a 2] - [lindex $b 2] :
+                    abs([lindex $a 2]) - abs([lindex $b 2])}
+            }}} $found] 0]]
+        }
+        foreach item $found {
+            lassign $item column key x layer
+            set y [expr {$side eq "bottom" ? 0 : $top_edge}]
+            dict lappend reach $column,$key $y
+            lappend pins [list $net $x $side $layer]
+        }
+    }
+
+    # Draw the units column by column
+    for {set column 0} {$column < $count} {incr column} {
+        set info [lindex $columns $column]
+        set x0 [dict get $info x0]
+        set places [dict get $info places]
+        set strip [dict get $info strip]
+
+        # Lay the shared strip from edge to edge
+        if {$strip ne ""} {
+            arr::paint_box m3 [expr {$x0 - $bottom_rim}] 0 [expr {$x0 + $size + $bottom_rim}] $top_edge
+            if {[dict exists $reach $column,strip]} {
+                set centre [expr {$x0 + $size / 2}]
+                foreach y [dict get $reach $column,strip] {
+                    set via [expr {$y == 0 ? $exit_via : $top_edge - $exit_via}]
+                    arr::via3 $centre $via
+                    arr::paint_box m4 [expr {$centre - $half}] [expr {min($y, $via)}] \
+                        [expr {$centre + $half}] [expr {max($y, $via)}]
+                }
+            }
+        }
+
+        set row 0
+        foreach key [dict get $info units] {
+            set y0 [expr {$margin + $row * $pitch_y}]
+            incr row
+
+            # Plate, contact and top metal
+            if {$strip eq ""} {
+                arr::paint_box m3 [expr {$x0 - $bottom_rim}] [expr {$y0 - $bottom_rim}] \
+                    [expr {$x0 + $size + $bottom_rim}] [expr {$y0 + $size + $bottom_rim}]
+            }
+            arr::paint_box mimcap $x0 $y0 [expr {$x0 + $size}] [expr {$y0 + $size}]
+            arr::paint_box mimcc [expr {$x0 + $contact_inset}] [expr {$y0 + $contact_inset}] \
+                [expr {$x0 + $size - $contact_inset}] [expr {$y0 + $size - $contact_inset}]
+            arr::paint_box m4 [expr {$x0 + $plate_inset}] [expr {$y0 + $plate_inset}] \
+                [expr {$x0 + $size - $plate_inset}] [expr {$y0 + $size - $plate_inset}]
+            set via_at [expr {$y0 - $via_y}]
+
+            if {$key eq "D"} {
+                # Short a dummy's top plate to its bottom plate below it
+                set x [expr {$x0 + $size / 2}]
+                if {$strip eq ""} {
+                    set track [dict get $places track_$dummy_net]
+                    set x [expr {$track + ($track - $x0 < $size / 2 ? 120 : -120)}]
+                    arr::paint_box m3 [expr {min($x, $track) - 42}] [expr {$y0 - $tab_depth}] \
+                        [expr {max($x, $track) + 42}] $y0
+                    arr::via2 $track $via_at
+                    dict lappend reach $column,track_$dummy_net $via_at
+                }
+                arr::via3 $x $via_at
+                arr::paint_box m4 [expr {$x - 33}] [expr {$y0 - $tab_depth + 4}] [expr {$x + 33}] \
+                    [expr {$y0 + $plate_inset + 1}]
+                continue
+            }
+            lassign [dict get $kinds $key] top bottom
+
+            # Tap a plate of its own down to its track
+            if {$strip eq ""} {
+                set track [dict get $places track_$bottom]
+                arr::paint_box m3 [expr {$track - 38}] [expr {$y0 - $tab_depth}] [expr {$track + 38}] $y0
+                arr::via2 $track $via_at
+                dict lappend reach $column,track_$bottom $via_at
+            }
+
+            # Join the top plate to its stripe
+            set side ""
+            foreach candidate {left right} {
+                if {[dict exists $places stripe_$candidate] &&
+                        [lindex [dict get $places stripe_$candidate] 0] eq $top} {
+                    set side $candidate
+                }
+            }
+            set x [lindex [dict get $places stripe_$side] 1]
+            if {$side eq "left"} {
+                arr::paint_box m4 [expr {$x - $half}] [expr {$y0 + $stub_low}] \
+                    [expr {$x0 + $plate_inset + 1}] [expr {$y0 + $stub_high}]
+            } else {
+                arr::paint_box m4 [expr {$x0 + $size - $plate_inset - 1}] [expr {$y0 + $stub_low}] \
+                    [expr {$x + $half}] [expr {$y0 + $stub_high}]
+            }
+            dict lappend reach $column,stripe_$side [expr {$y0 + $stub_low}] [expr {$y0 + $stub_high}]
+        }
+
+        # Run each stripe and track over the span it serves
+        dict for {key place} $places {
+            if {![dict exists $reach $column,$key]} { continue }
+            set ys [dict get $reach $column,$key]
+            set low [tcl::mathfunc::min {*}$ys]
+            set high [tcl::mathfunc::max {*}$ys]
+            if {[string match stripe_* $key]} {
+                set x [lindex $place 1]
+                arr::paint_box m4 [expr {$x - $half}] $low [expr {$x + $half}] $high
+            } else {
+                # Cover the end vias, but stop exactly at an exit edge
+                if {$low > 0} { set low [expr {$low - 38}] }
+                if {$high < $top_edge} { set high [expr {$high + 38}] }
+                set w [expr {$track_width / 2}]
+                arr::paint_box m2 [expr {$place - $w}] $low [expr {$place + $w}] $high
+            }
+        }
+    }
+    save
+
+    set width [expr {$count * $pitch_x - $pitch_x + $size + 2 * $bottom_rim}]
+    arr::say "array $cell: $count x $rows units, [arr::to_um $width] x [arr::to_um $top_edge] um"
+    return [dict create pins $pins width $width height $top_edge \
+        left [expr {-$width / 2}] right [expr {$width / 2}]]
+}
+
+# Channels
+
+# Plan a channel of horizontal metal3 tracks between two blocks. Each pin is
+# {net x side layer}: it enters from the bottom or top edge on metal2 or
+# metal4 and drops onto its net's track. A pin from the top that lies over a
+# pin of another net from the bottom needs its track above that net's track.
+# tiers (net -> number) stack groups of tracks above one another where the
+# pins allow it, and a shield net's track is stretched under the whole of
+# the tiers above it. Returns {levels height}, levels as net -> track index.
+proc arr::plan_channel {pins {tiers {}} {shield ""}} {
+    variable track_pitch
+    set nets [lsort -unique [lmap pin $pins {lindex $pin 0}]]
+    foreach net $nets {
+        if {![dict exists $tiers $net]} { dict set tiers $net 0 }
+    }
+
+    # Order tracks by the pins that cross
+    set below [dict create]
+    foreach net $nets { dict set below $net {} }
+    foreach upper $pins {
+        lassign $upper upper_net upper_x upper_side upper_layer
+        if {$upper_side ne "top"} { continue }
+        foreach lower $pins {
+            lassign $lower lower_net lower_x lower_side lower_layer
+            if {$lower_side ne "bottom" || $lower_net eq $upper_net || $lower_layer ne $upper_layer} {
+                continue
+            }
+            set clearance [expr {$upper_layer eq "m4" ? 130 : 100}]
+            if {abs($upper_x - $lower_x) < $clearance &&
+                    $lower_net ni [dict get $below $upper_net]} {
+                dict lappend below $upper_net $lower_net
+            }
+        }
+    }
+
+    # Place the lowest tier first among the tracks whose pins allow it
+    set levels [dict create]
+    while {[dict size $levels] < [llength $nets]} {
+        set ready {}
+        foreach net $nets {
+            if {[dict exists $levels $net]} { continue }
+            set free 1
+            foreach other [dict get $below $net] {
+                if {![dict exists $levels $other]} { set free 0 }
+            }
+            if {$free} { lappend ready [list $net [dict get $tiers $net]] }
+        }
+        if {[llength $ready] == 0} {
+            error "arrtune: channel pins cross in a loop among [lsort [dict keys [dict remove $below {*}[dict keys $levels]]]]"
+        }
+        set net [lindex [lsort -integer -index 1 $ready] 0 0]
+        dict set levels $net [dict size $levels]
+    }
+
+    # Report tiers that the pins put out of order
+    dict for {net level} $levels {
+        dict for {other other_level} $levels {
+            if {$other_level > $level && [dict get $tiers $other] < [dict get $tiers $net]} {
+                arr::say "warning: channel track of $other lies above $net against their tiers"
+            }
+        }
+    }
+    set height [expr {2 * 120 + ([dict size $levels] - 1) * $track_pitch}]
+    return [dict create levels $levels height $height tiers $tiers shield $shield]
+}
+
+# Draw a planned channel whose bottom edge is at y_low and top edge at y_high.
+proc arr::draw_channel {plan pins y_low y_high} {
+    variable track_pitch
+    variable track_width
+    set levels [dict get $plan levels]
+    if {$y_high - $y_low < [dict get $plan height]} {
+        error "arrtune: channel of [dict get $plan height] units given only [expr {$y_high - $y_low}]"
+    }
+
+    # Span each track over its pins
+    set spans [dict create]
+    foreach pin $pins {
+        lassign $pin net x
+        dict lappend spans $net $x
+    }
+    set shield [dict get $plan shield]
+    if {$shield ne ""} {
+        set tiers [dict get $plan tiers]
+        set xs [dict get $spans $shield]
+        dict for {net pin_xs} $spans {
+            if {[dict get $tiers $net] < [dict get $tiers $shield]} {
+                lappend xs {*}$pin_xs
+            }
+        }
+        dict set spans $shield $xs
+    }
+    set half [expr {$track_width / 2}]
+    dict for {net xs} $spans {
+        set y [expr {$y_low + 120 + [dict get $levels $net] * $track_pitch}]
+        arr::paint_box m3 [expr {[tcl::mathfunc::min {*}$xs] - 42}] [expr {$y - $half}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 42}] [expr {$y + $half}]
+    }
+
+    # Drop each pin onto its track
+    foreach pin $pins {
+        lassign $pin net x side layer
+        set y [expr {$y_low + 120 + [dict get $levels $net] * $track_pitch}]
+        set edge [expr {$side eq "bottom" ? $y_low : $y_high}]
+        if {$layer eq "m4"} {
+            arr::paint_box m4 [expr {$x - 30}] [expr {min($y, $edge)}] [expr {$x + 30}] [expr {max($y, $edge)}]
+            arr::via3 $x $y
+        } else {
+            arr::paint_box m2 [expr {$x - 28}] [expr {min($y, $edge)}] [expr {$x + 28}] [expr {max($y, $edge)}]
+            arr::via2 $x $y
+        }
+    }
+}
+
+# Stream files
+
+# Read the boxes and texts of one structure of a GDS stream, in Magic's
+# internal units. Returns {boxes texts}: boxes as layer/datatype -> list of
+# {x1 y1 x2 y2} (the bounds of each boundary), texts as {string layer x y}.
+proc arr::read_stream {path cell} {
+    set handle [open $path rb]
+    set data [read $handle]
+    close $handle
+
+    set boxes [dict create]
+    set texts {}
+    set offset 0
+    set scale 1.0
+    set inside 0
+    set element ""
+    set layer ""
+    set datatype ""
+    set points {}
+    set string ""
+    while {$offset + 4 <= [string length $data]} {
+        binary scan $data @${offset}SuH2H2 length type kind
+        if {$length < 4} { break }
+        set body [string range $data [expr {$offset + 4}] [expr {$offset + $length - 1}]]
+        incr offset $length
+        switch -- $type {
+            03 {
+                # Metres per database unit, as the second 8-byte real
+                set scale [expr {[arr::gds_real [string range $body 8 15]] / 5e-9}]
+            }
+            06 {
+                set inside [expr {[string trimright $body "\0"] eq $cell}]
+            }
+            07 { set inside 0 }
+            08 - 0c { set element $type; set points {} }
+            0d { binary scan $body S layer }
+            0e - 16 { binary scan $body S datatype }
+            10 { binary scan $body I* points }
+            19 { set string [string trimright $body "\0"] }
+            11 {
+                if {$inside && $element eq "08"} {
+                    set xs [lmap {x y} $points {set x}]
+                    set ys [lmap {x y} $points {set y}]
+                    dict lappend boxes $layer/$datatype [lmap value [list \
+                        [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+                        [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]] {
+                        expr {round($value * $scale)}
+                    }]
+                } elseif {$inside && $element eq "0c"} {
+                    lassign $points x y
+                    lappend texts [list $string $layer [expr {round($x * $scale)}] [expr {round($y * $scale)}]]
+                }
+                set element ""
+            }
+        }
+    }
+    return [list $boxes $texts]
+}
+
+# Decode an 8-byte GDS real.
+proc arr::gds_real {bytes} {
+    binary scan $bytes cu sign_exponent
+    binary scan $bytes @1H14 mantissa
+    set exponent [expr {($sign_exponent & 0x7f) - 64}]
+    set value [expr {double("0x$mantissa") / 2.0 ** 56 * 16.0 ** $exponent}]
+    return [expr {$sign_exponent & 0x80 ? -$value : $value}]
+}
+
+# Find the metal4 trunk that carries each labelled pin of a cell's stream.
+# Returns net -> {x low high}, the centre and ends of the tallest metal4
+# box joined to the pin's label through metal3 and via3.
+proc arr::pin_trunks {path cell pins} {
+    lassign [arr::read_stream $path $cell] boxes texts
+    foreach key {70/20 70/44 71/20} {
+        if {![dict exists $boxes $key]} { dict set boxes $key {} }
+    }
+    set result [dict create]
+    foreach pin $pins {
+        set label [lsearch -inline -index 0 -exact $texts $pin]
+        if {$label eq ""} {
+            error "arrtune: $path has no label $pin in $cell"
+        }
+        lassign $label -> layer x y
+
+        # Grow the metal3 and metal4 pieces from the label
+        set reached [list [list [expr {$layer == 71 ? "71/20" : "70/20"}] $x $y $x $y]]
+        set seen [dict create]
+        while {[llength $reached] > 0} {
+            set reached [lassign $reached item]
+            lassign $item key x1 y1 x2 y2
+            foreach other {70/20 70/44 71/20} {
+                if {$other eq $key || ($key ne "70/44" && $other ne "70/44")} { continue }
+                set index -1
+                foreach box [dict get $boxes $other] {
+                    incr index
+                    if {[dict exists $seen $other,$index]} { continue }
+                    lassign $box a b c d
+                    if {$a <= $x2 && $x1 <= $c && $b <= $y2 && $y1 <= $d} {
+                        dict set seen $other,$index 1
+                        lappend reached [list $other {*}$box]
+                    }
+                }
+            }
+            # Metal touching metal of its own layer belongs to the net too
+            if {$key ne "70/44"} {
+                set index -1
+                foreach box [dict get $boxes $key] {
+                    incr index
+                    if {[dict exists $seen $key,$index]} { continue }
+                    lassign $box a b c d
+                    if {$a <= $x2 && $x1 <= $c && $b <= $y2 && $y1 <= $d} {
+                        dict set seen $key,$index 1
+                        lappend reached [list $key {*}$box]
+                    }
+                }
+            }
+        }
+
+        # Take the tallest metal4 box and the boxes in line with it
+        set pieces {}
+        dict for {key flag} $seen {
+            lassign [split $key ,] layer_key index
+            if {$layer_key eq "71/20"} {
+                lappend pieces [lindex [dict get $boxes 71/20] $index]
+            }
+        }
+        if {[llength $pieces] == 0} {
+            error "arrtune: pin $pin of $cell reaches no metal4 trunk"
+        }
+        set tallest [lindex [lsort -integer -decreasing -command {apply {{a b} {
+            expr {([lindex $a 3] - [lindex $a 1]) - ([lindex $b 3] - [lindex $b 1])}
+        }}} $pieces] 0]
+        set centre [expr {([lindex $tallest 0] + [lindex $tallest 2]) / 2}]
+        set low [lindex $tallest 1]
+        set high [lindex $tallest 3]
+        foreach piece $pieces {
+            lassign $piece a b c d
+            if {abs(($a + $c) / 2 - $centre) <= 2} {
+                set low [expr {min($low, $b)}]
+                set high [expr {max($high, $d)}]
+            }
+        }
+        dict set result $pin [list $centre $low $high]
+    }
+    return $result
+}
+
 # Build
 
 proc arr::start {folder} {
@@ -889,13 +1522,13 @@ proc arr::start {folder} {
 }
 
 # Rows are listed bottom to top, each as {name kind rail units}.
-proc arr::plan {rows folder {pairs {}}} {
+proc arr::plan {rows folder {pairs {}} {options {}}} {
     set planned {}
     foreach row $rows {
         lassign $row name kind rail units
         lappend planned [arr::plan_row $name $kind $rail $units $folder]
     }
-    return [arr::stack_rows $planned $pairs]
+    return [arr::stack_rows $planned $pairs $options]
 }
 
 # Estimate width and height from the rings, wells and tracks.
