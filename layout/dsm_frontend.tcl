@@ -155,9 +155,13 @@ dict for {net x} $trunks {
 save
 
 # Place the OTA from its stream
+# Its labels are dropped: Magic's resistance extraction of the flattened cell
+# stops on a net that carries a port of the OTA and one of this cell.
 arr::say "placing the OTA"
-gds readonly true
 gds read [file join $arr::build dsm_ota1.gds]
+load dsm_ota1
+select top cell
+erase labels
 set ota_pins [arr::pin_trunks [file join $arr::build dsm_ota1.gds] dsm_ota1 \
     {OUTN IBIAS VDD VSS CMFB INP INN OUTP}]
 load dsm_frontend
@@ -241,7 +245,7 @@ arr::draw_channel $c3 $c3_pins $switch_edge $small_y
 box values 0 $small_y 0 $small_y
 getcell dsm_frontend_boot child 0 0
 
-# Label the ports and the summing and CMFB nets on metal4
+# Label the ports on metal4
 set places [dict create]
 foreach pin $c1_pins {
     lassign $pin net x side
@@ -258,17 +262,15 @@ foreach net {P1EB P2EB} {
     incr spare_y 400
 }
 set index 1
-foreach net [concat $ports {SUMP SUMN CMFB}] {
+foreach net $ports {
     lassign [dict get $places $net] x y
     arr::paint_box m4 [expr {$x - 30}] [expr {$y - 100}] [expr {$x + 30}] [expr {$y + 100}]
     box values [expr {$x - 30}] [expr {$y - 24}] [expr {$x + 30}] [expr {$y + 24}]
     label $net c metal4
-    if {$net in $ports} {
-        port make $index
-        if {$net eq "VDD"} { port use power }
-        if {$net eq "VSS"} { port use ground }
-        incr index
-    }
+    port make $index
+    if {$net eq "VDD"} { port use power }
+    if {$net eq "VSS"} { port use ground }
+    incr index
 }
 save
 
