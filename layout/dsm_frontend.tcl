@@ -93,6 +93,8 @@ set rows [list \
 set down {SP SN SUMN SUMP CMFB OUTP OUTN AP AN VDD VSS IBIAS}
 set up {TP TN BP BN RGP RGN ROP RON VSS}
 set labelled {INP INN P1 P1B P1E P2 P2B P2E VCM VCMI CAL D DB}
+set pairs {{SP SN} {SUMN SUMP} {AP AN} {OUTN OUTP} {INP INN} {DPA DPB} {DNA DNB}
+    {GP GN} {XP XN} {BP BN} {TP TN} {RGP RGN} {ROP RON} {D DB} {NPA NPB} {QNA QNB}}
 set options [dict create exits [lsort -unique [concat $down $up $labelled]] \
     tiers {summing {SP 0 SN 0 SUMN 0 SUMP 0 VSS 1 VCMI 2 P1E 2 P2E 2}}]
 
@@ -113,7 +115,7 @@ set small [arr::cap_array dsm_frontend_boot $folder $small_grid $kinds VSS \
 
 # Draw the switch rows
 arr::say "drawing switches"
-lassign [arr::plan $rows $folder {} $options] placed trunks
+lassign [arr::plan $rows $folder $pairs $options] placed trunks
 load dsm_frontend_switches
 cellname filepath dsm_frontend_switches [file normalize $folder]
 snap internal
@@ -199,7 +201,7 @@ foreach pin [dict get $main pins] {
 foreach net $corridor {
     lappend c1_pins [list $net [dict get $corridor_x $net] top m4]
 }
-set c1 [arr::plan_channel $c1_pins]
+set c1 [arr::plan_channel $c1_pins $pairs]
 set main_y [expr {$ota_y2 + [dict get $c1 height]}]
 arr::draw_channel $c1 $c1_pins $ota_y2 $main_y
 box values 0 $main_y 0 $main_y
@@ -221,7 +223,7 @@ foreach pin $switch_pins {
     lassign $pin net x side
     if {$side eq "bottom"} { lappend c2_pins [list $net $x top m4] }
 }
-set c2 [arr::plan_channel $c2_pins {SP 0 SN 0 SUMN 0 SUMP 0 AP 0 AN 0 VSS 1 VDD 2 IBIAS 2 CMFB 2 OUTP 2 OUTN 2} VSS]
+set c2 [arr::plan_channel $c2_pins $pairs]
 set switch_y [expr {$main_top + [dict get $c2 height]}]
 arr::draw_channel $c2 $c2_pins $main_top $switch_y
 set switch_offset [expr {$switch_y - $switch_bottom}]
@@ -239,7 +241,7 @@ foreach pin [dict get $small pins] {
     lassign $pin net x side layer
     lappend c3_pins [list $net $x top $layer]
 }
-set c3 [arr::plan_channel $c3_pins]
+set c3 [arr::plan_channel $c3_pins $pairs]
 set small_y [expr {$switch_edge + [dict get $c3 height]}]
 arr::draw_channel $c3 $c3_pins $switch_edge $small_y
 box values 0 $small_y 0 $small_y

@@ -1256,14 +1256,21 @@ proc arr::cap_array {cell folder grid kinds dummy_net facing track_order exits} 
 # {net x side layer}: it enters from the bottom or top edge on metal2 or
 # metal4 and drops onto its net's track. A pin from the top that lies over a
 # pin of another net from the bottom needs its track above that net's track.
-# tiers (net -> number) stack groups of tracks above one another where the
-# pins allow it, and a shield net's track is stretched under the whole of
-# the tiers above it. Returns {levels height}, levels as net -> track index.
-proc arr::plan_channel {pins {tiers {}} {shield ""}} {
+# Each pair of mirrored nets shares a track where their spans do not meet.
+# Returns {levels height}, levels as net -> track index.
+proc arr::plan_channel {pins {pairs {}}} {
     variable track_pitch
+    variable track_space
     set nets [lsort -unique [lmap pin $pins {lindex $pin 0}]]
-    foreach net $nets {
-        if {![dict exists $tiers $net]} { dict set tiers $net 0 }
+    set spans [dict create]
+    foreach pin $pins {
+        dict lappend spans [lindex $pin 0] [lindex $pin 1]
+    }
+    set partners [dict create]
+    foreach pair $pairs {
+        lassign $pair first second
+        dict set partners $first $second
+        dict set partners $second $first
     }
 
     # Order tracks by the pins that cross
@@ -1271,22 +1278,23 @@ proc arr::plan_channel {pins {tiers {}} {shield ""}} {
     foreach net $nets { dict set below $net {} }
     foreach upper $pins {
         lassign $upper upper_net upper_x upper_side upper_layer
-        if {$upper_side ne "top"} { continue }
         foreach lower $pins {
             lassign $lower lower_net lower_x lower_side lower_layer
-            if {$lower_side ne "bottom" || $lower_net eq $upper_net || $lower_layer ne $upper_layer} {
-                continue
-            }
+            if {$lower_net eq $upper_net || $lower_layer ne $upper_layer} { continue }
             set clearance [expr {$upper_layer eq "m4" ? 130 : 100}]
-            if {abs($upper_x - $lower_x) < $clearance &&
-                    $lower_net ni [dict get $below $upper_net]} {
+            if {abs($upper_x - $lower_x) >= $clearance} { continue }
+            if {$upper_side eq $lower_side} {
+                error "arrtune: channel pins of $upper_net and $lower_net enter side by side at x $upper_x and $lower_x"
+            }
+            if {$upper_side eq "top" && $lower_net ni [dict get $below $upper_net]} {
                 dict lappend below $upper_net $lower_net
             }
         }
     }
 
-    # Place the lowest tier first among the tracks whose pins allow it
+    # Stack the tracks in the order that the pins allow
     set levels [dict create]
+    set count 0
     while {[dict size $levels] < [llength $nets]} {
         set ready {}
         foreach net $nets {
@@ -1295,25 +1303,29 @@ proc arr::plan_channel {pins {tiers {}} {shield ""}} {
             foreach other [dict get $below $net] {
                 if {![dict exists $levels $other]} { set free 0 }
             }
-            if {$free} { lappend ready [list $net [dict get $tiers $net]] }
+            if {$free} { lappend ready $net }
         }
         if {[llength $ready] == 0} {
             error "arrtune: channel pins cross in a loop among [lsort [dict keys [dict remove $below {*}[dict keys $levels]]]]"
         }
-        set net [lindex [lsort -integer -index 1 $ready] 0 0]
-        dict set levels $net [dict size $levels]
-    }
+        set net [lindex $ready 0]
+        dict set levels $net $count
 
-    # Report tiers that the pins put out of order
-    dict for {net level} $levels {
-        dict for {other other_level} $levels {
-            if {$other_level > $level && [dict get $tiers $other] < [dict get $tiers $net]} {
-                arr::say "warning: channel track of $other lies above $net against their tiers"
+        # Put a mirrored partner on the same track when both are free
+        if {[dict exists $partners $net]} {
+            set other [dict get $partners $net]
+            set xs [dict get $spans $net]
+            if {$other in $ready &&
+                    ([tcl::mathfunc::max {*}$xs] + $track_space < [tcl::mathfunc::min {*}[dict get $spans $other]] ||
+                     [tcl::mathfunc::max {*}[dict get $spans $other]] + $track_space < [tcl::mathfunc::min {*}$xs])} {
+                dict set levels $other $count
             }
         }
+        incr count
     }
-    set height [expr {2 * 120 + ([dict size $levels] - 1) * $track_pitch}]
-    return [dict create levels $levels height $height tiers $tiers shield $shield]
+
+    set height [expr {2 * 120 + ($count - 1) * $track_pitch}]
+    return [dict create levels $levels height $height]
 }
 
 # Draw a planned channel whose bottom edge is at y_low and top edge at y_high.
@@ -1331,22 +1343,19 @@ proc arr::draw_channel {plan pins y_low y_high} {
         lassign $pin net x
         dict lappend spans $net $x
     }
-    set shield [dict get $plan shield]
-    if {$shield ne ""} {
-        set tiers [dict get $plan tiers]
-        set xs [dict get $spans $shield]
-        dict for {net pin_xs} $spans {
-            if {[dict get $tiers $net] < [dict get $tiers $shield]} {
-                lappend xs {*}$pin_xs
-            }
-        }
-        dict set spans $shield $xs
-    }
+    variable segment_min
     set half [expr {$track_width / 2}]
     dict for {net xs} $spans {
         set y [expr {$y_low + 120 + [dict get $levels $net] * $track_pitch}]
-        arr::paint_box m3 [expr {[tcl::mathfunc::min {*}$xs] - 42}] [expr {$y - $half}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 42}] [expr {$y + $half}]
+        set low [tcl::mathfunc::min {*}$xs]
+        set high [tcl::mathfunc::max {*}$xs]
+        # Stretch a short track to the metal3 minimum area
+        if {$high - $low < $segment_min} {
+            set middle [arr::even [expr {($low + $high) / 2}]]
+            set low [expr {$middle - $segment_min / 2}]
+            set high [expr {$middle + $segment_min / 2}]
+        }
+        arr::paint_box m3 [expr {$low - 42}] [expr {$y - $half}] [expr {$high + 42}] [expr {$y + $half}]
     }
 
     # Drop each pin onto its track
