@@ -74,21 +74,15 @@ proc side {names {flip 0}} {
 }
 set rows [list \
     [list summing n VSS [arr::mirror [arr::devices XSSP XSCP] [arr::devices XSSN XSCN]]] \
-    [list inputs n VSS [concat [side {XSIP XDNP}] [list [half XLN 7] [half XLN 7 1]] \
-        [side {XDNN XSIN} 1]]] \
+    [list inputs n VSS [concat [side {XBP2 XBP4 XBP6 XBP9 XBP10 XSIP XDNP}] \
+        [list [half XLN 7] [half XLN 7 1]] [side {XDNN XSIN XBN10 XBN9 XBN6 XBN4 XBN2} 1]]] \
     [list dac p VDD [concat [side XDPP] [list [half XLP 7] [half XLP 7 1]] [side XDPN 1]]] \
-    [list bootstrap n VSS [arr::mirror [arr::devices XBP2 XBP4 XBP6 XBP9 XBP10] \
-        [arr::devices XBN2 XBN4 XBN6 XBN9 XBN10]]] \
+    [list logic_p p VDD [arr::mirror [arr::devices XBP8 XGPA1 XGPA2 XGNA1 XGNA2 XGC1 XGK1 XGK5 XRAP2 XRBP2 XRCP2 XRDP2] \
+        [arr::devices XBN8 XGPB1 XGPB2 XGNB1 XGNB2 XGK2 XGL1 XGL2 XGL5 XRAN2 XRBN2 XRCN2 XRDN2]]] \
+    [list logic_n n VSS [arr::mirror [arr::devices XGPA3 XGPA4 XGNA3 XGNA4 XGC2 XGK3 XGK4 XGK6 XRAP1 XRBP1 XRCP1 XRDP1] \
+        [arr::devices XGPB3 XGPB4 XGNB3 XGNB4 XGL3 XGL4 XGL6 XRAN1 XRBN1 XRCN1 XRDN1]]] \
     [list well_p p TP [side {XBP3 XBP5}]] \
-    [list well_n p TN [side {XBN3 XBN5}]] \
-    [list drive_p p VDD [arr::mirror [arr::devices XBP8 XGPA1 XGPA2 XGNA1 XGNA2] \
-        [arr::devices XBN8 XGPB1 XGPB2 XGNB1 XGNB2]]] \
-    [list drive_n n VSS [arr::mirror [arr::devices XGPA3 XGPA4 XGNA3 XGNA4] \
-        [arr::devices XGPB3 XGPB4 XGNB3 XGNB4]]] \
-    [list logic_p p VDD [arr::mirror [arr::devices XGC1 XGK1 XGK5 XRAP2 XRBP2 XRCP2 XRDP2] \
-        [arr::devices XGK2 XGL1 XGL2 XGL5 XRAN2 XRBN2 XRCN2 XRDN2]]] \
-    [list logic_n n VSS [arr::mirror [arr::devices XGC2 XGK3 XGK4 XGK6 XRAP1 XRBP1 XRCP1 XRDP1] \
-        [arr::devices XGL3 XGL4 XGL6 XRAN1 XRBN1 XRCN1 XRDN1]]]]
+    [list well_n p TN [side {XBN3 XBN5}]]]
 
 set down {SP SN SUMN SUMP CMFB OUTP OUTN AP AN VDD VSS IBIAS}
 set up {TP TN BP BN RGP RGN ROP RON VSS}
