@@ -975,19 +975,24 @@ proc arr::draw_pins {rows pins} {
 # Capacitor arrays
 
 # A unit is a square MIM plate on its own metal3 bottom plate, or on a metal3
-# strip shared by its column, with its top plate contacted to a metal4 plate.
-# Each column reaches at most two top-plate nets, on metal4 stripes in the gaps
-# to its left and right. A column whose bottom plates differ taps each plate
-# down to a metal2 track of its net under the column. Units of different
-# bottom nets stay 1.2 um apart (capm.2b), and a tab holding a via stays
-# 1.34 um from the next plate (capm.11), which sets the gaps.
+# strip shared by its column. Each column reaches at most two top-plate nets,
+# on metal4 stripes in the gaps to its left and right. A column whose bottom
+# plates differ taps each plate down to a metal2 track of its net under the
+# column. Units of different bottom nets stay 1.2 um apart (capm.2b), and a
+# tab holding a via stays 1.34 um from the next plate (capm.11), which sets
+# the gaps.
+#
+# The top plate is contacted by a small metal4 pad in its middle. Magic's
+# extraction counts metal4 over metal3 as wiring capacitance even where the
+# top plate lies between them, which a pad over the whole plate turns into
+# 2.2 fF per unit, 4 % of the unit, that is not there.
 
 # Numbers of the arrays, in the array's own frame: the bottom exit edge is at
 # y 0 and the axis of the middle column at x 0.
 proc arr::cap_numbers {} {
     return {size 1000 pitch_x 1300 pitch_y 1354 margin 300 bottom_rim 28
-        contact_inset 40 plate_inset 39 stripe_offset 80 stripe_width 60
-        stub_low 300 stub_high 700 tab_depth 85 via_y 52 track_width 56
+        contact 240 stripe_gap 50 stripe_width 60 stub_width 60
+        tab_depth 85 via_y 52 track_width 56
         exit_via 60}
 }
 
@@ -1076,6 +1081,8 @@ proc arr::cap_array {cell folder grid kinds dummy_net facing track_order exits} 
     set rows [llength [dict get [lindex $columns 0] units]]
     set top_edge [expr {2 * $margin + ($rows - 1) * $pitch_y + $size}]
     set half [expr {$stripe_width / 2}]
+    set stub_low [expr {($size - $stub_width) / 2}]
+    set stub_high [expr {($size + $stub_width) / 2}]
 
     load $cell
     cellname filepath $cell [file normalize $folder]
@@ -1089,10 +1096,10 @@ proc arr::cap_array {cell folder grid kinds dummy_net facing track_order exits} 
         set places [dict create]
         lassign [dict get $info stripes] left right
         if {$left ne ""} {
-            dict set places stripe_left [list $left [expr {$x0 + $plate_inset - $stripe_offset - $half}]]
+            dict set places stripe_left [list $left [expr {$x0 - $stripe_gap - $half}]]
         }
         if {$right ne ""} {
-            dict set places stripe_right [list $right [expr {$x0 + $size - $plate_inset + $stripe_offset + $half}]]
+            dict set places stripe_right [list $right [expr {$x0 + $size + $stripe_gap + $half}]]
         }
         set tracks [dict get $info tracks]
         set index 0
@@ -1173,10 +1180,11 @@ proc arr::cap_array {cell folder grid kinds dummy_net facing track_order exits} 
                     [expr {$x0 + $size + $bottom_rim}] [expr {$y0 + $size + $bottom_rim}]
             }
             arr::paint_box mimcap $x0 $y0 [expr {$x0 + $size}] [expr {$y0 + $size}]
-            arr::paint_box mimcc [expr {$x0 + $contact_inset}] [expr {$y0 + $contact_inset}] \
-                [expr {$x0 + $size - $contact_inset}] [expr {$y0 + $size - $contact_inset}]
-            arr::paint_box m4 [expr {$x0 + $plate_inset}] [expr {$y0 + $plate_inset}] \
-                [expr {$x0 + $size - $plate_inset}] [expr {$y0 + $size - $plate_inset}]
+            set c1 [expr {($size - $contact) / 2}]
+            set c2 [expr {($size + $contact) / 2}]
+            arr::paint_box mimcc [expr {$x0 + $c1}] [expr {$y0 + $c1}] [expr {$x0 + $c2}] [expr {$y0 + $c2}]
+            arr::paint_box m4 [expr {$x0 + $c1 - 1}] [expr {$y0 + $c1 - 1}] \
+                [expr {$x0 + $c2 + 1}] [expr {$y0 + $c2 + 1}]
             set via_at [expr {$y0 - $via_y}]
 
             if {$key eq "D"} {
@@ -1192,7 +1200,9 @@ proc arr::cap_array {cell folder grid kinds dummy_net facing track_order exits} 
                 }
                 arr::via3 $x $via_at
                 arr::paint_box m4 [expr {$x - 33}] [expr {$y0 - $tab_depth + 4}] [expr {$x + 33}] \
-                    [expr {$y0 + $plate_inset + 1}]
+                    [expr {$y0 + $stub_high}]
+                arr::paint_box m4 [expr {min($x - 33, $x0 + $c1)}] [expr {$y0 + $stub_low}] \
+                    [expr {max($x + 33, $x0 + $c2)}] [expr {$y0 + $stub_high}]
                 continue
             }
             lassign [dict get $kinds $key] top bottom
@@ -1216,9 +1226,9 @@ proc arr::cap_array {cell folder grid kinds dummy_net facing track_order exits} 
             set x [lindex [dict get $places stripe_$side] 1]
             if {$side eq "left"} {
                 arr::paint_box m4 [expr {$x - $half}] [expr {$y0 + $stub_low}] \
-                    [expr {$x0 + $plate_inset + 1}] [expr {$y0 + $stub_high}]
+                    [expr {$x0 + $c1}] [expr {$y0 + $stub_high}]
             } else {
-                arr::paint_box m4 [expr {$x0 + $size - $plate_inset - 1}] [expr {$y0 + $stub_low}] \
+                arr::paint_box m4 [expr {$x0 + $c2}] [expr {$y0 + $stub_low}] \
                     [expr {$x + $half}] [expr {$y0 + $stub_high}]
             }
             dict lappend reach $column,stripe_$side [expr {$y0 + $stub_low}] [expr {$y0 + $stub_high}]
