@@ -5,16 +5,28 @@ source [file join $here lib.tcl]
 
 # Read the netlist
 set folder [file join $arr::build dsm_frontend]
-lassign [arr::read_subckt [file join $arr::root build netlist dsm_frontend.spice] dsm_frontend] \
-    transistors capacitors instances
+set netlist [file join $arr::root build netlist dsm_frontend.spice]
+lassign [arr::read_subckt $netlist dsm_frontend] ports transistors capacitors instances
 set arr::devices $transistors
 arr::say "read [dict size $transistors] transistors, [dict size $capacitors] capacitors"
-set ports {VDD VSS INP INN P1 P1B P1E P1EB P2 P2B P2E P2EB VCM VCMI IBIAS CAL D DB OUTP OUTN}
+
+# Map the OTA's pins to the nets of its instance
+set ota_pins [lindex [arr::read_subckt $netlist dsm_ota1] 0]
+set instance [lindex [dict values $instances] 0]
+if {[dict size $instances] != 1 || [dict get $instance cell] ne "dsm_ota1" ||
+        [llength [dict get $instance nets]] != [llength $ota_pins]} {
+    error "arrtune: dsm_frontend must hold one dsm_ota1 and no other cell"
+}
+set ota_nets [dict create]
+foreach pin $ota_pins net [dict get $instance nets] {
+    dict set ota_nets $pin $net
+}
 
 # Cs1, Cf1 and the CMFB output capacitors
-# Every column holds one side's units only, but the middle one, which holds
-# Cs1 of both sides about a dummy. Each side's Cf1 fills four columns placed
-# about the axis with zero sum, and its CMFB units lie in the middle row.
+# Each column holds the units of one side, except the middle one, which holds
+# Cs1 of both sides about a dummy. The four Cf1 columns of a side lie at
+# offsets from the axis that sum to zero, with that side's CMFB units in the
+# middle row.
 set kinds {
     F {SUMN OUTP} G {SUMP OUTN} C {CMFB OUTP} K {CMFB OUTN}
     S {SP AP} T {SN AN} R {RGP ROP} Q {RGN RON} B {TP BP} N {TN BN}
@@ -30,8 +42,8 @@ for {set row 10} {$row >= 0} {incr row -1} {
 }
 
 # Bootstrap and CMFB refresh capacitors
-# Both bootstrap capacitors and both refresh capacitors keep the centroid of
-# the array; no arrangement of this size mirrors them as well.
+# Both bootstrap capacitors have the array's centroid, and the two refresh
+# units sit above and below it in the middle column.
 set small_grid {
     {D N Q B N}
     {B B D B N}
@@ -50,18 +62,19 @@ set drawn [dict create]
 foreach key [concat {*}$main_grid {*}$small_grid] {
     if {$key ne "D"} { dict incr drawn [dict get $kinds $key] }
 }
-dict for {pair count} $wanted {
-    if {![dict exists $drawn $pair] || [dict get $drawn $pair] != $count} {
-        error "arrtune: the arrays hold [expr {[dict exists $drawn $pair] ? [dict get $drawn $pair] : 0}] units on $pair, the netlist $count"
+foreach pair [lsort -unique [concat [dict keys $wanted] [dict keys $drawn]]] {
+    set have [expr {[dict exists $drawn $pair] ? [dict get $drawn $pair] : 0}]
+    set need [expr {[dict exists $wanted $pair] ? [dict get $wanted $pair] : 0}]
+    if {$have != $need} {
+        error "arrtune: the arrays hold $have units on $pair, the netlist $need"
     }
-}
-if {[dict size $drawn] != [dict size $wanted]} {
-    error "arrtune: the arrays hold units that the netlist lacks"
 }
 
 # Switch rows bottom to top
 # The summing-node switches sit next to the array and the logic furthest
-# from it. The bootstrap PMOS pairs sit in n-wells of their own on TP and TN.
+# from it. Their row stacks the summing nodes' tracks under a VSS track and
+# the clocks' tracks over it. The bootstrap PMOS pairs sit in n-wells of their
+# own on TP and TN.
 proc half {name fingers {flip 0}} {
     return [arr::unit [arr::device $name] $fingers {} $flip]
 }
@@ -77,16 +90,35 @@ set rows [list \
     [list inputs n VSS [concat [side {XBP2 XBP4 XBP6 XBP9 XBP10 XSIP XDNP}] \
         [list [half XLN 7] [half XLN 7 1]] [side {XDNN XSIN XBN10 XBN9 XBN6 XBN4 XBN2} 1]]] \
     [list dac p VDD [concat [side XDPP] [list [half XLP 7] [half XLP 7 1]] [side XDPN 1]]] \
-    [list logic_p p VDD [arr::mirror [arr::devices XBP8 XGPA1 XGPA2 XGNA1 XGNA2 XGC1 XGK1 XGK5 XRAP2 XRBP2 XRCP2 XRDP2] \
+    [list logic_p p VDD [arr::mirror \
+        [arr::devices XBP8 XGPA1 XGPA2 XGNA1 XGNA2 XGC1 XGK1 XGK5 XRAP2 XRBP2 XRCP2 XRDP2] \
         [arr::devices XBN8 XGPB1 XGPB2 XGNB1 XGNB2 XGK2 XGL1 XGL2 XGL5 XRAN2 XRBN2 XRCN2 XRDN2]]] \
-    [list logic_n n VSS [arr::mirror [arr::devices XGPA3 XGPA4 XGNA3 XGNA4 XGC2 XGK3 XGK4 XGK6 XRAP1 XRBP1 XRCP1 XRDP1] \
+    [list logic_n n VSS [arr::mirror \
+        [arr::devices XGPA3 XGPA4 XGNA3 XGNA4 XGC2 XGK3 XGK4 XGK6 XRAP1 XRBP1 XRCP1 XRDP1] \
         [arr::devices XGPB3 XGPB4 XGNB3 XGNB4 XGL3 XGL4 XGL6 XRAN1 XRBN1 XRCN1 XRDN1]]] \
     [list well_p p TP [side {XBP3 XBP5}]] \
     [list well_n p TN [side {XBN3 XBN5}]]]
 
+# Sort the nets that leave the rows
+# Nets shared with the main array or the OTA leave downwards, those of the
+# bootstrap array upwards, and the other ports get a labelled trunk.
+set row_nets {}
+dict for {name device} $transistors {
+    lappend row_nets {*}[dict values [dict filter $device key d g s b]]
+}
+set row_nets [lsort -unique $row_nets]
 set down {SP SN SUMN SUMP CMFB OUTP OUTN AP AN VDD VSS IBIAS}
 set up {TP TN BP BN RGP RGN ROP RON VSS}
-set labelled {INP INN P1 P1B P1E P2 P2B P2E VCM VCMI CAL D DB}
+set labelled {}
+set unused {}
+foreach port $ports {
+    if {$port in [dict values $ota_nets]} { continue }
+    if {$port in $row_nets} {
+        lappend labelled $port
+    } else {
+        lappend unused $port
+    }
+}
 set pairs {{SP SN} {SUMN SUMP} {AP AN} {OUTN OUTP} {INP INN} {DPA DPB} {DNA DNB}
     {GP GN} {XP XN} {BP BN} {TP TN} {RGP RGN} {ROP RON} {D DB} {NPA NPB} {QNA QNB}}
 set options [dict create exits [lsort -unique [concat $down $up $labelled]] \
@@ -148,6 +180,9 @@ dict for {net x} $trunks {
         lappend switch_labels [list $net $x $low]
     }
 }
+set widths [lmap row $placed {expr {[lindex [dict get $row ring] 2] - [lindex [dict get $row ring] 0]}}]
+arr::say "switch rows: [llength $placed] rows, [arr::to_um [tcl::mathfunc::max {*}$widths]] x\
+    [arr::to_um [expr {$switch_top - $switch_bottom}]] um"
 save
 
 # Place the OTA from its stream
@@ -158,8 +193,7 @@ gds read [file join $arr::build dsm_ota1.gds]
 load dsm_ota1
 select top cell
 erase labels
-set ota_pins [arr::pin_trunks [file join $arr::build dsm_ota1.gds] dsm_ota1 \
-    {OUTN IBIAS VDD VSS CMFB INP INN OUTP}]
+set ota_trunks [arr::pin_trunks [file join $arr::build dsm_ota1.gds] dsm_ota1 $ota_pins]
 load dsm_frontend
 cellname filepath dsm_frontend [file normalize $folder]
 snap internal
@@ -171,15 +205,15 @@ select clear
 
 # Bring the OTA pins to its top edge
 set c1_pins {}
-dict for {pin trunk} $ota_pins {
+dict for {pin trunk} $ota_trunks {
     lassign $trunk x low high
-    set net [string map {INP SUMP INN SUMN} $pin]
     arr::paint_box m4 [expr {$x - 33}] $high [expr {$x + 33}] $ota_y2
-    lappend c1_pins [list $net $x bottom m4]
+    lappend c1_pins [list [dict get $ota_nets $pin] $x bottom m4]
 }
 
-# Plan the channel under the array, with the supplies and bias leaving it
-# on the left for the corridor up to the switches
+# Plan the channel under the array
+# The supplies and the bias leave it on the left, up a corridor past the
+# array to the switch rows.
 set corridor {VDD VSS IBIAS}
 set main_left [dict get $main left]
 set corridor_x [dict create]
@@ -240,8 +274,11 @@ set small_y [expr {$switch_edge + [dict get $c3 height]}]
 arr::draw_channel $c3 $c3_pins $switch_edge $small_y
 box values 0 $small_y 0 $small_y
 getcell dsm_frontend_boot child 0 0
+arr::say "channels: [arr::to_um [dict get $c1 height]], [arr::to_um [dict get $c2 height]] and\
+    [arr::to_um [dict get $c3 height]] um high"
 
 # Label the ports on metal4
+# A port that reaches no device gets a stub of its own beside the switch rows.
 set places [dict create]
 foreach pin $c1_pins {
     lassign $pin net x side
@@ -251,10 +288,9 @@ foreach item $switch_labels {
     lassign $item net x y
     dict set places $net [list $x [expr {$y + $switch_offset}]]
 }
-set spare_x [expr {$ota_x1 + 400}]
 set spare_y [expr {$switch_offset + $switch_bottom + 400}]
-foreach net {P1EB P2EB} {
-    dict set places $net [list $spare_x $spare_y]
+foreach net $unused {
+    dict set places $net [list [expr {$ota_x1 + 400}] $spare_y]
     incr spare_y 400
 }
 set index 1

@@ -96,9 +96,9 @@ proc arr::parse_device {words} {
 }
 
 # Read one subcircuit of a netlist that also holds the cells it calls.
-# Returns {transistors capacitors instances}: transistors as read_netlist
-# gives them, capacitors as name -> {top bottom model w l}, and instances
-# of other subcircuits as name -> {cell nets}.
+# Returns {ports transistors capacitors instances}: transistors as
+# read_netlist gives them, capacitors as name -> {top bottom model w l}, and
+# instances of other subcircuits as name -> {cell nets}.
 proc arr::read_subckt {path cell} {
     set handle [open $path r]
     set text [read $handle]
@@ -110,12 +110,16 @@ proc arr::read_subckt {path cell} {
     set instances [dict create]
     set inside 0
     set found 0
+    set ports {}
     foreach line [split $text "\n"] {
         set words [regexp -all -inline {\S+} [string trim $line]]
         set first [string tolower [lindex $words 0]]
         if {$first eq ".subckt"} {
             set inside [expr {[lindex $words 1] eq $cell}]
-            incr found $inside
+            if {$inside} {
+                set ports [lrange $words 2 end]
+                incr found
+            }
             continue
         }
         if {$first eq ".ends"} {
@@ -145,7 +149,7 @@ proc arr::read_subckt {path cell} {
     if {$found != 1} {
         error "arrtune: $path holds $found subcircuits named $cell"
     }
-    return [list $transistors $capacitors $instances]
+    return [list $ports $transistors $capacitors $instances]
 }
 
 proc arr::spice_value {text} {
