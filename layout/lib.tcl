@@ -1139,7 +1139,7 @@ proc arr::cap_array {cell folder grid kinds dummy_net facing track_order exits} 
             error "arrtune: array $cell has no stripe, strip or track of $net to leave by"
         }
         if {$which eq "nearest"} {
-            set found [list [lindex [lsort -real -command {apply {{a b} {
+            set found [list [lindex [lsort -command {apply {{a b} {
                 expr {abs([lindex $a 2]) == abs([lindex $b 2]) ? [lindex $a 2] - [lindex $b 2] :
                     abs([lindex $a 2]) - abs([lindex $b 2])}
             }}} $found] 0]]
@@ -1239,9 +1239,19 @@ proc arr::cap_array {cell folder grid kinds dummy_net facing track_order exits} 
         }
 
         # Run each stripe and track over the span it serves
-        dict for {key place} $places {
-            if {![dict exists $reach $column,$key]} { continue }
+        foreach key [concat [dict keys $places] [expr {$strip ne "" ? "strip" : ""}]] {
+            if {![dict exists $reach $column,$key]} {
+                if {$key eq "strip"} {
+                    error "arrtune: array $cell leaves the strip of column $column unconnected"
+                }
+                continue
+            }
             set ys [dict get $reach $column,$key]
+            if {0 ni $ys && $top_edge ni $ys} {
+                error "arrtune: array $cell leaves the $key of column $column unconnected"
+            }
+            if {$key eq "strip"} { continue }
+            set place [dict get $places $key]
             set low [tcl::mathfunc::min {*}$ys]
             set high [tcl::mathfunc::max {*}$ys]
             if {[string match stripe_* $key]} {
