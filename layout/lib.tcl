@@ -991,8 +991,8 @@ proc arr::draw_pins {rows pins} {
 # top plate lies between them, which a pad over the whole plate turns into
 # 2.2 fF per unit, 4 % of the unit, that is not there.
 
-# Numbers of the arrays, in the array's own frame: the bottom exit edge is at
-# y 0 and the axis of the middle column at x 0.
+# Numbers of the arrays in internal units. In an array's own frame the
+# bottom exit edge is at y 0 and the axis of the middle column at x 0.
 proc arr::cap_numbers {} {
     return {size 1000 pitch_x 1300 pitch_y 1354 margin 300 bottom_rim 28
         contact 240 stripe_gap 50 stripe_width 60 stub_width 60
@@ -1040,7 +1040,7 @@ proc arr::cap_columns {grid kinds dummy_net facing track_order} {
         }
 
         # Turn the net that faces the axis towards it
-        set tops [lsort -command [list arr::facing_order $facing] $tops]
+        set tops [lsort -command [list arr::listed_order $facing] $tops]
         set side [expr {$column < $middle ? "left" : ($column > $middle ? "right" : "axis")}]
         if {[llength $tops] == 1} {
             set stripes [expr {$side eq "left" ? [list {} $tops] : [list $tops {}]}]
@@ -1056,7 +1056,7 @@ proc arr::cap_columns {grid kinds dummy_net facing track_order} {
             set tracks {}
         } else {
             set strip ""
-            set tracks [lsort -command [list arr::facing_order $track_order] \
+            set tracks [lsort -unique -command [list arr::listed_order $track_order] \
                 [concat $bottoms [expr {"D" in $units ? [list $dummy_net] : {}}]]]
         }
         lappend columns [dict create units $units stripes $stripes strip $strip tracks $tracks]
@@ -1065,7 +1065,7 @@ proc arr::cap_columns {grid kinds dummy_net facing track_order} {
 }
 
 # Order nets as listed, the others after them by name.
-proc arr::facing_order {listed first second} {
+proc arr::listed_order {listed first second} {
     set a [lsearch -exact $listed $first]
     set b [lsearch -exact $listed $second]
     if {$a < 0} { set a [llength $listed] }
@@ -1093,7 +1093,6 @@ proc arr::cap_array {cell folder grid kinds dummy_net facing track_order exits} 
     snap internal
 
     # Place the columns about the axis and find their stripes and tracks
-    set shapes {}
     for {set column 0} {$column < $count} {incr column} {
         set info [lindex $columns $column]
         set x0 [expr {($column - ($count - 1) / 2) * $pitch_x - $size / 2}]
