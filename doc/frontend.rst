@@ -16,8 +16,9 @@ Floorplan
 ~~~~~~~~~
 
 The blocks are stacked bottom to top, each centred on the axis of the OTA, so
-that the routes of SUMP and SUMN, SP and SN, AP and AN, and OUTP and OUTN are
-mirror images of one another.
+that the routes of SUMP and SUMN, SP and SN, AP and AN, and OUTP and OUTN
+mirror one another. The exception is where SUMP and SUMN meet the OTA, whose
+INP and INN trunks lie side by side 0.7 um apart, right of its axis.
 
 .. list-table::
    :header-rows: 1
