@@ -11,7 +11,7 @@ On a fresh machine of the project's kind you run two commands from the repositor
 | Command | What it does |
 |---|---|
 | `make` | Builds the gm/ID tables, the sizing, the netlists, the layouts and the RC netlists from source into build/. |
-| `make check` | Runs `signoff run signoff/dsm.toml` whole, then the project's tests. Its last line is `N passed, N failed`. |
+| `make check` | Runs the guard-ring rule and the device-stress check, then `signoff run signoff/dsm.toml` whole, then the project's tests. Its last line is `N passed, N failed`. |
 
 `.ci/run` installs what is missing, calls `make check` and prints signoff/pending.
 
@@ -24,7 +24,9 @@ The steps can also be run one at a time:
 | `bin/arrtune netlist` | build/netlist/*.spice, filled from templates/*.spice.in, and build/benches/*.sp, filled from benches/*.sp.in |
 | `bin/arrtune model ?point?` | the discrete-time model of the loop at a point of the sizing (tt_27 by default, `slowest` for the slowest), with SQNR, SNDR, SFDR and the integrator swings, build/model/bitstream.txt, and the swing of both integrators against their OTA's range at the nine points, each point where x1 uses more than 85 % of it named as a miss |
 | `make layout` | build/layout/*.gds from layout/*.tcl |
-| `make rc` | build/rc/dsm_ota1.spice and build/rc/dsm_comparator.spice, the reduced RC netlists that sign-off simulates: layout/extract_rc.tcl extracts each layout in Magic with and without resistance (build/rc/CELL/full.spice and cap.spice), and `bin/arrtune rc CELL` joins and reduces them, writing the unreduced network too (build/rc/CELL/unreduced.spice) |
+| `make rc` | build/rc/CELL.spice for dsm_ota1, dsm_comparator and dsm_frontend, the reduced RC netlists that sign-off simulates: layout/extract_rc.tcl extracts each layout in Magic with and without resistance (build/rc/CELL/full.spice and cap.spice), and `bin/arrtune rc CELL` joins and reduces them, writing the unreduced network too (build/rc/CELL/unreduced.spice) |
+| `bin/arrtune noise ?NETLIST?` (`make noise`) | build/noise/tt.tcl, ss.tcl and ff.tcl: the noise bench of dsm_frontend run on its RC netlist at the three corners, with the input-referred white noise per sample and the flicker coefficient that the modulator bench applies as trnoise sources |
+| `bin/arrtune stress ?NETLIST?` (`make stress`) | the short window of the settling bench at the nine process and temperature points on the RC netlist of dsm_frontend, with the largest gate-source, gate-drain and drain-source voltage of every device; it fails when any device sees more than 1.32 V |
 
 The number of parallel ngspice runs follows `nproc`, or ARRTUNE_JOBS when you set it. Each run uses one thread and its own folder.
 
@@ -34,7 +36,9 @@ The project needs `signoff`, the sign-off command installed on the machine (read
 
 While you work on a bench, `signoff sim signoff/dsm.toml ota1_ac --schematic --corner tt` runs one bench on the schematic netlist. Without `--schematic` it runs on the reduced RC netlist of `make rc`: both cells set `parasitics = "rc"` and name their netlist under `extracted`, which signoff matches against the schematic and holds to at least half of Magic's wire capacitance. The notes on RC extraction give the reduction, its agreement with signoff's full RC netlist and its cost.
 
-`make check` also runs the project's guard-ring rule, rules/guard_ring.py, on every drawn cell before the sign-off, because signoff does not judge guard rings. It reads the GDS and the cell's schematic netlist, and it fails when an NMOS group lacks a closed p+ ring, a PMOS group lacks a closed n+ ring, or a ring is not tied to the bulk net that the group's transistors have in the schematic. In dsm_ota1 and dsm_comparator that net is VSS for every NMOS and VDD for every PMOS. A PMOS whose n-well sits on another node, such as the boosted node of a bootstrapped switch, must have its ring on that node. The rule pairs each drawn transistor with its schematic transistor by model, W, L and its drain, gate and source nets, and any transistor left without a partner on either side fails the rule. A dummy (gate, source and drain on one net) takes the net of the ring that it shares with paired transistors, and MIM capacitors are skipped on both sides. To run it on one cell, you type `$PYTHON_EXE rules/guard_ring.py build/layout/dsm_ota1.gds --top dsm_ota1 --netlist build/netlist/dsm_ota1.spice`.
+`make check` also runs the device-stress check of dsm_frontend (`bin/arrtune stress`), because signoff does not judge the voltage across a device. It runs the first, short window of the settling bench at the nine points on the RC netlist, writes every device terminal with ngspice's wrdata, and fails on any device that sees more than 1.32 V between gate and source, gate and drain or drain and source, naming the device, the terminals, the time and the voltage.
+
+`make check` also runs the project's guard-ring rule, rules/guard_ring.py, on every drawn cell before the sign-off, because signoff does not judge guard rings. It reads the GDS and the cell's schematic netlist, and it fails when an NMOS group lacks a closed p+ ring, a PMOS group lacks a closed n+ ring, or a ring is not tied to the bulk net that the group's transistors have in the schematic. That net is VSS for every NMOS and VDD for most PMOS devices. A PMOS whose n-well sits on another node must have its ring on that node, as the bootstrapped input switches of dsm_frontend do: their charging and gate PMOS sit in wells on the boosted nodes TP and TN. The rule pairs each drawn transistor with its schematic transistor by model, W, L and its drain, gate and source nets, and any transistor left without a partner on either side fails the rule. A dummy (gate, source and drain on one net) takes the net of the ring that it shares with paired transistors, and MIM capacitors are skipped on both sides. To run it on one cell, you type `$PYTHON_EXE rules/guard_ring.py build/layout/dsm_ota1.gds --top dsm_ota1 --netlist build/netlist/dsm_ota1.spice`.
 
 ## Tools
 
@@ -45,7 +49,7 @@ arrtune uses tclsh 8.6 with tcltest, ngspice, Magic, netgen and KLayout with the
 | Folder | Contents |
 |---|---|
 | bin/ | the command line `arrtune` |
-| lib/arrtune/ | the Tcl package: gmid, size, comparator, netlist, check, fft, model, rc |
+| lib/arrtune/ | the Tcl package: gmid, size, frontend, comparator, netlist, check, fft, model, rc, noise, stress |
 | rules/ | the guard-ring rule deck |
 | tools/ | the numpy reading of a bitstream |
 | templates/ | hand-written SPICE templates of the cells |
@@ -53,4 +57,4 @@ arrtune uses tclsh 8.6 with tcltest, ngspice, Magic, netgen and KLayout with the
 | layout/ | Magic Tcl layout generators |
 | signoff/ | the sign-off configuration, the specification and the pending list |
 | tests/ | tcltest files, tests/cases for the project's own inputs, tests/fixtures for files from elsewhere, tests/faults for planted faults |
-| doc/ | the OTA, comparator and RC extraction notes and the design review table |
+| doc/ | the OTA, comparator, first integrator, noise and RC extraction notes and the design review table |
