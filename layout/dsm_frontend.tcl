@@ -22,32 +22,34 @@ foreach pin $ota_pins net [dict get $instance nets] {
     dict set ota_nets $pin $net
 }
 
-# Cs1, Cf1 and the CMFB output capacitors
-# Each column holds the units of one side, except the middle one, which holds
-# Cs1 of both sides about a dummy. The four Cf1 columns of a side lie at
-# offsets from the axis that sum to zero, with that side's CMFB units in the
-# middle row.
+# Cs1, Cf1, the CMFB output and the input plate capacitors
+# Each Cf1 column holds the units of one side. The middle column holds Cs1 of
+# both sides about a dummy, and the outer columns the input plate units of
+# both sides, mirrored. The four Cf1 columns of a side lie at offsets from the
+# axis that sum to zero, with that side's CMFB units in the middle row.
 set kinds {
     F {SUMN OUTP} G {SUMP OUTN} C {CMFB OUTP} K {CMFB OUTN}
-    S {SP AP} T {SN AN} R {RGP ROP} Q {RGN RON} B {TP BP} N {TN BN}
+    S {SP AP} T {SN AN} U {AP VSS} V {AN VSS}
+    R {RGP ROP} Q {RGN RON} B {TP BP} N {TN BN} X {XP VSS} Y {XN VSS}
 }
 set main_grid {}
 for {set row 10} {$row >= 0} {incr row -1} {
+    set outer [expr {$row in {0 5 10} ? "D" : ($row in {1 4 6 9} ? "U" : "V")}]
+    set mirror [dict get {D D U V V U} $outer]
     if {$row == 5} {
-        lappend main_grid {K C C K D C K K C}
+        lappend main_grid [list $outer K C C K D C K K C $mirror]
         continue
     }
     set middle [expr {$row in {0 2 6 8 9} ? "S" : "T"}]
-    lappend main_grid [list G F F G $middle F G G F]
+    lappend main_grid [list $outer G F F G $middle F G G F $mirror]
 }
 
-# Bootstrap and CMFB refresh capacitors
-# Both bootstrap capacitors have the array's centroid, and the two refresh
-# units sit above and below it in the middle column.
+# Bootstrap, refresh and X node capacitors
+# Two rows keep the array low. The bootstrap capacitors have the centroid of
+# the array, and each pair of single units lies about it.
 set small_grid {
-    {D N Q B N}
-    {B B D B N}
-    {N N R B D}
+    {N B N D Q Y B N B}
+    {B N B X R D N B N}
 }
 
 # Check the units against the netlist
@@ -73,11 +75,8 @@ foreach pair [lsort -unique [concat [dict keys $wanted] [dict keys $drawn]]] {
 # Switch rows bottom to top
 # The summing-node switches sit next to the array and the logic furthest
 # from it. Their row stacks the summing nodes' tracks under a VSS track and
-# the clocks' tracks over it. The bootstrap PMOS pairs sit in n-wells of their
-# own on TP and TN.
-proc half {name fingers {flip 0}} {
-    return [arr::unit [arr::device $name] $fingers {} $flip]
-}
+# the clocks' tracks over it. Devices of both sides are listed outside in,
+# and the shared logic meets on the axis.
 proc side {names {flip 0}} {
     set units {}
     foreach name $names {
@@ -87,28 +86,51 @@ proc side {names {flip 0}} {
 }
 set rows [list \
     [list summing n VSS [arr::mirror [arr::devices XSSP XSCP] [arr::devices XSSN XSCN]]] \
-    [list inputs n VSS [concat [side {XBP2 XBP4 XBP6 XBP9 XBP10 XSIP XDNP}] \
-        [list [half XLN 7] [half XLN 7 1]] [side {XDNN XSIN XBN10 XBN9 XBN6 XBN4 XBN2} 1]]] \
-    [list dac p VDD [concat [side XDPP] [list [half XLP 7] [half XLP 7 1]] [side XDPN 1]]] \
-    [list logic_p p VDD [arr::mirror \
-        [arr::devices XBP8 XGPA1 XGPA2 XGNA1 XGNA2 XGC1 XGK1 XGK5 XRAP2 XRBP2 XRCP2 XRDP2] \
-        [arr::devices XBN8 XGPB1 XGPB2 XGNB1 XGNB2 XGK2 XGL1 XGL2 XGL5 XRAN2 XRBN2 XRCN2 XRDN2]]] \
-    [list logic_n n VSS [arr::mirror \
-        [arr::devices XGPA3 XGPA4 XGNA3 XGNA4 XGC2 XGK3 XGK4 XGK6 XRAP1 XRBP1 XRCP1 XRDP1] \
-        [arr::devices XGPB3 XGPB4 XGNB3 XGNB4 XGL3 XGL4 XGL6 XRAN1 XRBN1 XRCN1 XRDN1]]] \
-    [list well_p p TP [side {XBP3 XBP5}]] \
-    [list well_n p TN [side {XBN3 XBN5}]]]
+    [list inputs n VSS [arr::mirror \
+        [arr::devices XBP4 XBP2 XBP9 XBP10 XBP6 XSIP XDNP XLNP] \
+        [arr::devices XBN4 XBN2 XBN9 XBN10 XBN6 XSIN XDNN XLNN]]] \
+    [list plates p VDD [arr::mirror \
+        [arr::devices XBP8 XGPA1 XGNA1 XGQA3 XGQA2 XRAP2 XRBP2 XRCP2 XRDP2 XDPP XLPP \
+            XGK9 XGK8 XGK7 XGK4 XGK2] \
+        [arr::devices XBN8 XGPB1 XGNB1 XGQB3 XGQB2 XRAN2 XRBN2 XRCN2 XRDN2 XDPN XLPN \
+            XGC1 XGL6 XGL4 XGL3 XGL2]]] \
+    [list logic n VSS [arr::mirror \
+        [arr::devices XGPA2 XGNA2 XGQA1 XRAP1 XRBP1 XRCP1 XRDP1 XGK10 XGK6 XGK5 XGK3 XGK1] \
+        [arr::devices XGPB2 XGNB2 XGQB1 XRAN1 XRBN1 XRCN1 XRDN1 XGC2 XGL7 XGL5 XGL1]]]]
+
+# The bootstrap PMOS pairs sit beside the bootstrap array in n-wells of their
+# own on TP and TN.
+set wells [list \
+    [list well_p TP [side {XBP3 XBP5}] -1] \
+    [list well_n TN [side {XBN3 XBN5} 1] 1]]
+
+# Check that every transistor is drawn once
+set placed_names {}
+foreach row $rows {
+    lappend placed_names {*}[lmap unit [lindex $row 3] {dict get $unit name}]
+}
+foreach well $wells {
+    lappend placed_names {*}[lmap unit [lindex $well 2] {dict get $unit name}]
+}
+if {[lsort $placed_names] ne [lsort [dict keys $transistors]]} {
+    error "arrtune: the rows do not hold each transistor once"
+}
 
 # Sort the nets that leave the rows
 # Nets shared with the main array or the OTA leave downwards, those of the
-# bootstrap array upwards, and the other ports get a labelled trunk.
+# bootstrap array and wells upwards, and the other ports get a labelled trunk.
 set row_nets {}
-dict for {name device} $transistors {
-    lappend row_nets {*}[dict values [dict filter $device key d g s b]]
+foreach row $rows {
+    foreach unit [lindex $row 3] {
+        lappend row_nets {*}[dict values [dict get $unit nets]]
+    }
+}
+foreach name [dict keys $transistors] {
+    lappend row_nets [dict get $transistors $name b]
 }
 set row_nets [lsort -unique $row_nets]
 set down {SP SN SUMN SUMP CMFB OUTP OUTN AP AN VDD VSS IBIAS}
-set up {TP TN BP BN RGP RGN ROP RON VSS}
+set up {TP TN BP BN RGP RGN ROP RON XP XN GP GN VDD VSS}
 set labelled {}
 set unused {}
 foreach port $ports {
@@ -120,7 +142,7 @@ foreach port $ports {
     }
 }
 set pairs {{SP SN} {SUMN SUMP} {AP AN} {OUTN OUTP} {INP INN} {DPA DPB} {DNA DNB}
-    {GP GN} {XP XN} {BP BN} {TP TN} {RGP RGN} {ROP RON} {D DB} {NPA NPB} {QNA QNB}}
+    {GP GN} {XP XN} {BP BN} {TP TN} {RGP RGN} {ROP RON} {D DB} {QNA QNB}}
 set options [dict create exits [lsort -unique [concat $down $up $labelled]] \
     tiers {summing {SP 0 SN 0 SUMN 0 SUMP 0 VSS 1 VCMI 2 P1E 2 P2E 2}}]
 
@@ -128,16 +150,16 @@ set options [dict create exits [lsort -unique [concat $down $up $labelled]] \
 arr::start $folder
 arr::say "drawing arrays"
 set main [arr::cap_array dsm_frontend_caps $folder $main_grid $kinds VSS \
-    {SP SN SUMN SUMP} {AP VSS AN} {
+    {SP SN SUMN SUMP AP} {AP VSS AN} {
         {SUMN bottom all} {SUMP bottom all} {CMFB bottom all} {OUTP bottom all}
         {OUTN bottom all} {VSS bottom all} {SP top all} {SN top all} {AP top all}
         {AN top all} {SUMN top nearest} {SUMP top nearest} {CMFB top nearest}
-        {OUTP top nearest} {OUTN top nearest}}]
+        {OUTP top nearest} {OUTN top nearest}} {{AP AN}}]
 set small [arr::cap_array dsm_frontend_boot $folder $small_grid $kinds VSS \
     {TP TN RGP RGN} {BP ROP VSS RON BN} {
         {TP bottom all} {TN bottom all} {RGP bottom all} {RGN bottom all}
         {BP bottom all} {BN bottom all} {ROP bottom all} {RON bottom all}
-        {VSS bottom all}}]
+        {XP bottom all} {XN bottom all} {VSS bottom all}} {{TP TN}}]
 
 # Draw the switch rows
 arr::say "drawing switches"
@@ -184,6 +206,35 @@ set widths [lmap row $placed {expr {[lindex [dict get $row ring] 2] - [lindex [d
 arr::say "switch rows: [llength $placed] rows, [arr::to_um [tcl::mathfunc::max {*}$widths]] x\
     [arr::to_um [expr {$switch_top - $switch_bottom}]] um"
 save
+
+# Draw the bootstrap PMOS wells
+# Each is a row of its own whose trunks run down to its bottom edge.
+set well_blocks [dict create]
+foreach well $wells {
+    lassign $well name rail units side
+    set nets [lsort -unique [concat $rail {*}[lmap unit $units {dict values [dict get $unit nets]}]]]
+    lassign [arr::plan [list [list $name p $rail $units]] $folder {} [dict create exits $nets]] \
+        well_rows well_trunks
+    set cell dsm_frontend_$name
+    load $cell
+    cellname filepath $cell [file normalize $folder]
+    snap internal
+    set row [lindex $well_rows 0]
+    arr::draw_row $row
+    arr::draw_wells $well_rows
+    arr::draw_trunks $well_rows $well_trunks
+    lassign [dict get $row ring] x1 y1 x2 y2
+    set edge [expr {$y1 - $arr::well_margin}]
+    set pins {}
+    dict for {net x} $well_trunks {
+        arr::paint_box m4 [expr {$x - 30}] $edge [expr {$x + 30}] [dict get [dict get $row levels] $net]
+        lappend pins [list $net $x]
+    }
+    save
+    dict set well_blocks $name [dict create cell $cell side $side pins $pins bottom $edge \
+        left [expr {$x1 - $arr::well_margin}] right [expr {$x2 + $arr::well_margin}] \
+        top [expr {max($y2, [dict get $row track_top]) + $arr::well_margin}]]
+}
 
 # Place the OTA from its stream
 # Its labels are dropped: Magic's resistance extraction of the flattened cell
@@ -259,7 +310,8 @@ box values 0 $switch_offset 0 $switch_offset
 getcell dsm_frontend_switches child 0 0
 set switch_edge [expr {$switch_offset + $switch_top}]
 
-# Plan the channel to the bootstrap array
+# Plan the channel to the bootstrap array and wells
+# The wells keep 1 um from the array on either side.
 set c3_pins {}
 foreach pin $switch_pins {
     lassign $pin net x side
@@ -269,11 +321,30 @@ foreach pin [dict get $small pins] {
     lassign $pin net x side layer
     lappend c3_pins [list $net $x top $layer]
 }
+set well_offsets [dict create]
+dict for {name block} $well_blocks {
+    if {[dict get $block side] < 0} {
+        set dx [expr {[dict get $small left] - 200 - [dict get $block right]}]
+    } else {
+        set dx [expr {[dict get $small right] + 200 - [dict get $block left]}]
+    }
+    dict set well_offsets $name $dx
+    foreach pin [dict get $block pins] {
+        lassign $pin net x
+        lappend c3_pins [list $net [expr {$x + $dx}] top m4]
+    }
+}
 set c3 [arr::plan_channel $c3_pins $pairs]
 set small_y [expr {$switch_edge + [dict get $c3 height]}]
 arr::draw_channel $c3 $c3_pins $switch_edge $small_y
 box values 0 $small_y 0 $small_y
 getcell dsm_frontend_boot child 0 0
+dict for {name block} $well_blocks {
+    set dx [dict get $well_offsets $name]
+    set dy [expr {$small_y - [dict get $block bottom]}]
+    box values $dx $dy $dx $dy
+    getcell [dict get $block cell] child 0 0
+}
 arr::say "channels: [arr::to_um [dict get $c1 height]], [arr::to_um [dict get $c2 height]] and\
     [arr::to_um [dict get $c3 height]] um high"
 
@@ -303,6 +374,43 @@ foreach net $ports {
     if {$net eq "VDD"} { port use power }
     if {$net eq "VSS"} { port use ground }
     incr index
+}
+
+# Label the inner nets on metal4
+# Each label sits on a channel's drop just off a block edge: the summing
+# nodes and CMFB at the OTA, the plates at the switch rows, and the bootstrap
+# nodes at the switch rows or the wells. They are no ports, but the RC
+# extraction keeps them as nodes of their names.
+set inner {SUMP SUMN CMFB AP AN SP SN BP BN TP TN XP XN}
+set inner_places [dict create]
+foreach pin $c1_pins {
+    lassign $pin net x side
+    if {$side eq "bottom" && $net in $inner} {
+        dict set inner_places $net [list $x [expr {$ota_y2 + 30}]]
+    }
+}
+foreach pin $c2_pins {
+    lassign $pin net x side
+    if {$side eq "top" && $net in $inner && ![dict exists $inner_places $net]} {
+        dict set inner_places $net [list $x [expr {$switch_y - 30}]]
+    }
+}
+foreach pin $c3_pins {
+    lassign $pin net x side
+    if {$net ni $inner || [dict exists $inner_places $net]} { continue }
+    if {$side eq "bottom"} {
+        dict set inner_places $net [list $x [expr {$switch_edge + 30}]]
+    } elseif {abs($x) > [dict get $small right]} {
+        dict set inner_places $net [list $x [expr {$small_y - 30}]]
+    }
+}
+foreach net $inner {
+    if {![dict exists $inner_places $net]} {
+        error "arrtune: no place found for the label of $net"
+    }
+    lassign [dict get $inner_places $net] x y
+    box values [expr {$x - 30}] [expr {$y - 24}] [expr {$x + 30}] [expr {$y + 24}]
+    label $net c metal4
 }
 save
 

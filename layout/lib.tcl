@@ -1003,7 +1003,18 @@ proc arr::cap_numbers {} {
 # Find what each column of an array carries.
 # grid lists the inner rows top first, each a list of unit keys; kinds maps a
 # key to {top bottom}; the key D is a dummy. The ring of dummies is added here.
-proc arr::cap_columns {grid kinds dummy_net facing track_order} {
+# Right of the axis, a net listed in pairs faces the axis where its partner
+# would on the left, so that a mirrored pair of columns mirrors its stripes.
+proc arr::cap_columns {grid kinds dummy_net facing track_order {pairs {}}} {
+    set partners [dict create]
+    foreach pair $pairs {
+        lassign $pair first second
+        dict set partners $first $second
+        dict set partners $second $first
+    }
+    set facing_right [lmap net $facing {
+        expr {[dict exists $partners $net] ? [dict get $partners $net] : $net}
+    }]
     set rows [llength $grid]
     set inner [llength [lindex $grid 0]]
     if {$inner % 2 == 0} {
@@ -1040,8 +1051,9 @@ proc arr::cap_columns {grid kinds dummy_net facing track_order} {
         }
 
         # Turn the net that faces the axis towards it
-        set tops [lsort -command [list arr::listed_order $facing] $tops]
         set side [expr {$column < $middle ? "left" : ($column > $middle ? "right" : "axis")}]
+        set order [expr {$side eq "right" ? $facing_right : $facing}]
+        set tops [lsort -command [list arr::listed_order $order] $tops]
         if {[llength $tops] == 1} {
             set stripes [expr {$side eq "left" ? [list {} $tops] : [list $tops {}]}]
         } elseif {$side eq "left"} {
@@ -1076,9 +1088,10 @@ proc arr::listed_order {listed first second} {
 
 # Draw an array into its own cell and return its exits and size.
 # exits lists {net side which}: side is bottom or top, and which is all or
-# nearest, the stripe, strip or track of the net nearest the axis.
-proc arr::cap_array {cell folder grid kinds dummy_net facing track_order exits} {
-    set columns [arr::cap_columns $grid $kinds $dummy_net $facing $track_order]
+# nearest, the stripe, strip or track of the net nearest the axis. pairs
+# lists mirrored top-plate nets (see cap_columns).
+proc arr::cap_array {cell folder grid kinds dummy_net facing track_order exits {pairs {}}} {
+    set columns [arr::cap_columns $grid $kinds $dummy_net $facing $track_order $pairs]
     set numbers [arr::cap_numbers]
     dict with numbers {}
     set count [llength $columns]
