@@ -75,8 +75,10 @@ foreach pair [lsort -unique [concat [dict keys $wanted] [dict keys $drawn]]] {
 # Switch rows bottom to top
 # The summing-node switches sit next to the array and the logic furthest
 # from it. Their row stacks the summing nodes' tracks under a VSS track and
-# the clocks' tracks over it. Devices of both sides are listed outside in,
-# and the shared logic meets on the axis.
+# the clocks' tracks over it. Each row lists the P side from its left end
+# inwards and the N side in the same order, which arr::mirror draws as the
+# mirror image, and the shared logic meets on the axis. The order within a
+# side was picked by trial for the fewest tracks in the rows and channels.
 proc side {names {flip 0}} {
     set units {}
     foreach name $names {
@@ -87,16 +89,16 @@ proc side {names {flip 0}} {
 set rows [list \
     [list summing n VSS [arr::mirror [arr::devices XSSP XSCP] [arr::devices XSSN XSCN]]] \
     [list inputs n VSS [arr::mirror \
-        [arr::devices XBP4 XBP2 XBP9 XBP10 XBP6 XSIP XDNP XLNP] \
-        [arr::devices XBN4 XBN2 XBN9 XBN10 XBN6 XSIN XDNN XLNN]]] \
-    [list plates p VDD [arr::mirror \
-        [arr::devices XBP8 XGPA1 XGNA1 XGQA3 XGQA2 XRAP2 XRBP2 XRCP2 XRDP2 XDPP XLPP \
-            XGK9 XGK8 XGK7 XGK4 XGK2] \
-        [arr::devices XBN8 XGPB1 XGNB1 XGQB3 XGQB2 XRAN2 XRBN2 XRCN2 XRDN2 XDPN XLPN \
-            XGC1 XGL6 XGL4 XGL3 XGL2]]] \
+        [arr::devices XBP10 XSIP XBP9 XBP6 XBP2 XRBP1 XBP4 XRAP1 XDNP XLNP] \
+        [arr::devices XBN10 XSIN XBN9 XBN6 XBN2 XRBN1 XBN4 XRAN1 XDNN XLNN]]] \
+    [list pmos p VDD [arr::mirror \
+        [arr::devices XRCP2 XGNA1 XLPP XRDP2 XGQA3 XDPP XGPA1 XGQA2 XRAP2 XBP8 XRBP2 \
+            XGK4 XGK2 XGK9 XGK8 XGK7] \
+        [arr::devices XRCN2 XGNB1 XLPN XRDN2 XGQB3 XDPN XGPB1 XGQB2 XRAN2 XBN8 XRBN2 \
+            XGL4 XGL2 XGC1 XGL3 XGL6]]] \
     [list logic n VSS [arr::mirror \
-        [arr::devices XGPA2 XGNA2 XGQA1 XRAP1 XRBP1 XRCP1 XRDP1 XGK10 XGK6 XGK5 XGK3 XGK1] \
-        [arr::devices XGPB2 XGNB2 XGQB1 XRAN1 XRBN1 XRCN1 XRDN1 XGC2 XGL7 XGL5 XGL1]]]]
+        [arr::devices XGPA2 XRDP1 XRCP1 XGNA2 XGQA1 XGK3 XGK5 XGK1 XGK10] \
+        [arr::devices XGPB2 XRDN1 XRCN1 XGNB2 XGQB1 XGL7 XGL1 XGC2 XGL5 XGK6]]]]
 
 # The bootstrap PMOS pairs sit beside the bootstrap array in n-wells of their
 # own on TP and TN.
@@ -144,7 +146,7 @@ foreach port $ports {
 set pairs {{SP SN} {SUMN SUMP} {AP AN} {OUTN OUTP} {INP INN} {DPA DPB} {DNA DNB}
     {GP GN} {XP XN} {BP BN} {TP TN} {RGP RGN} {ROP RON} {D DB} {QNA QNB}}
 set options [dict create exits [lsort -unique [concat $down $up $labelled]] \
-    tiers {summing {SP 0 SN 0 SUMN 0 SUMP 0 VSS 1 VCMI 2 P1E 2 P2E 2}}]
+    row_tiers {summing {SP 0 SN 0 SUMN 0 SUMP 0 VSS 1 VCMI 2 P1E 2 P2E 2}} unpaired nearest]
 
 # Draw the arrays
 arr::start $folder
@@ -280,7 +282,7 @@ foreach pin [dict get $main pins] {
 foreach net $corridor {
     lappend c1_pins [list $net [dict get $corridor_x $net] top m4]
 }
-set c1 [arr::plan_channel $c1_pins $pairs]
+set c1 [arr::plan_channel $c1_pins $pairs any]
 set main_y [expr {$ota_y2 + [dict get $c1 height]}]
 arr::draw_channel $c1 $c1_pins $ota_y2 $main_y
 box values 0 $main_y 0 $main_y
@@ -302,7 +304,7 @@ foreach pin $switch_pins {
     lassign $pin net x side
     if {$side eq "bottom"} { lappend c2_pins [list $net $x top m4] }
 }
-set c2 [arr::plan_channel $c2_pins $pairs]
+set c2 [arr::plan_channel $c2_pins $pairs any]
 set switch_y [expr {$main_top + [dict get $c2 height]}]
 arr::draw_channel $c2 $c2_pins $main_top $switch_y
 set switch_offset [expr {$switch_y - $switch_bottom}]
@@ -334,7 +336,7 @@ dict for {name block} $well_blocks {
         lappend c3_pins [list $net [expr {$x + $dx}] top m4]
     }
 }
-set c3 [arr::plan_channel $c3_pins $pairs]
+set c3 [arr::plan_channel $c3_pins $pairs any]
 set small_y [expr {$switch_edge + [dict get $c3 height]}]
 arr::draw_channel $c3 $c3_pins $switch_edge $small_y
 box values 0 $small_y 0 $small_y

@@ -629,8 +629,9 @@ proc arr::pack_tracks {spans {pairs {}} {tiers {}}} {
 # listed in exits. Given pairs of mirrored nets, place each pair symmetrically
 # about x 0, a net listed alone on the axis, and the other nets outside the
 # pairs, alternately left and right, since no more than one net can sit on the
-# axis.
-proc arr::place_trunks {rows {pairs {}} {exits {}}} {
+# axis. With unpaired set to nearest, the other nets take instead the free
+# places nearest their terminals once the pairs are placed.
+proc arr::place_trunks {rows {pairs {}} {exits {}} {unpaired outside}} {
     variable trunk_pitch
     set seen [dict create]
     set sums [dict create]
@@ -679,6 +680,10 @@ proc arr::place_trunks {rows {pairs {}} {exits {}}} {
         }
         lappend wanted [list $net [expr {2 * round($mean / 2)}]]
     }
+    if {$unpaired eq "nearest"} {
+        set loose $outside
+        set outside {}
+    }
     set index 0
     foreach net [lsort $outside] {
         set step [expr {($index / 2 + 1) * $trunk_pitch}]
@@ -720,19 +725,53 @@ proc arr::place_trunks {rows {pairs {}} {exits {}}} {
             incr start $trunk_pitch
         }
     }
+    if {$unpaired eq "nearest"} {
+        arr::place_loose trunks [lmap net $loose {
+            list $net [dict get $means $net] [llength [dict get $sums $net]]
+        }]
+    }
     return $trunks
 }
 
+# Put each loose net's trunk at the free place nearest its mean, nets with
+# the most terminals first. Each item of nets is {net mean terminals}.
+proc arr::place_loose {trunks_name nets} {
+    upvar 1 $trunks_name trunks
+    variable trunk_pitch
+    set order [lsort -command {apply {{a b} {
+        expr {[lindex $a 2] != [lindex $b 2] ? [lindex $b 2] - [lindex $a 2] :
+            [string compare [lindex $a 0] [lindex $b 0]]}
+    }}} $nets]
+    foreach item $order {
+        lassign $item net mean
+        set centre [expr {2 * round($mean / 2)}]
+        for {set step 0} {1} {incr step 2} {
+            set found ""
+            foreach x [list [expr {$centre - $step}] [expr {$centre + $step}]] {
+                set free 1
+                foreach taken [dict values $trunks] {
+                    if {abs($x - $taken) < $trunk_pitch} { set free 0; break }
+                }
+                if {$free} { set found $x; break }
+            }
+            if {$found ne ""} { break }
+        }
+        dict set trunks $net $found
+    }
+}
+
 # Stack rows bottom to top, centred on x 0, and give each its tracks.
-# Options: exits, nets that get a trunk even in one row, and tiers, the
-# track tier of each net (see pack_tracks).
+# Options: exits, nets that get a trunk even in one row, tiers, the track
+# tier of each net (see pack_tracks), row_tiers, tiers that replace those in
+# the rows named, and unpaired, where the trunks of nets outside the pairs go
+# (see place_trunks).
 proc arr::stack_rows {rows {pairs {}} {options {}}} {
     variable segment_min
     variable track_pitch
     variable row_gap_same
     variable row_gap_mixed
     variable row_gap_well
-    set options [dict merge {exits {} tiers {}} $options]
+    set options [dict merge {exits {} tiers {} row_tiers {} unpaired outside} $options]
 
     # Centre each row
     set centred {}
@@ -740,7 +779,8 @@ proc arr::stack_rows {rows {pairs {}} {options {}}} {
         lassign [dict get $row ring] x1 y1 x2 y2
         lappend centred [arr::shift_row $row [arr::even [expr {-($x1 + $x2) / 2}]] 0]
     }
-    set trunks [arr::place_trunks $centred $pairs [dict get $options exits]]
+    set trunks [arr::place_trunks $centred $pairs [dict get $options exits] \
+        [dict get $options unpaired]]
 
     set placed {}
     set previous ""
@@ -773,7 +813,11 @@ proc arr::stack_rows {rows {pairs {}} {options {}}} {
             dict set spans $first [list $low $high]
             dict set spans $second [list [expr {-$high}] [expr {-$low}]]
         }
-        lassign [arr::pack_tracks $spans $pairs [dict get $options tiers]] tracks count
+        set tiers [dict get $options tiers]
+        if {[dict exists $options row_tiers [dict get $row name]]} {
+            set tiers [dict get $options row_tiers [dict get $row name]]
+        }
+        lassign [arr::pack_tracks $spans $pairs $tiers] tracks count
 
         # Clear the row below and its tracks
         lassign [dict get $row ring] x1 y1 x2 y2
@@ -1293,8 +1337,10 @@ proc arr::cap_array {cell folder grid kinds dummy_net facing track_order exits {
 # metal4 and drops onto its net's track. A pin from the top that lies over a
 # pin of another net from the bottom needs its track above that net's track.
 # Each pair of mirrored nets shares a track where their spans do not meet.
-# Returns {levels height}, levels as net -> track index.
-proc arr::plan_channel {pins {pairs {}}} {
+# With share set to any, every other net that is free to go there joins a
+# track its span does not meet too. Returns {levels height}, levels as
+# net -> track index.
+proc arr::plan_channel {pins {pairs {}} {share pairs}} {
     variable track_pitch
     variable track_space
     set nets [lsort -unique [lmap pin $pins {lindex $pin 0}]]
@@ -1357,11 +1403,50 @@ proc arr::plan_channel {pins {pairs {}}} {
                 dict set levels $other $count
             }
         }
+        if {$share eq "any"} {
+            arr::share_track levels $count $ready $spans
+        }
         incr count
     }
 
     set height [expr {2 * 120 + ($count - 1) * $track_pitch}]
     return [dict create levels $levels height $height]
+}
+
+# Put the ready nets on a track wherever their drawn metal keeps its spacing
+# from the metal already there.
+proc arr::share_track {levels_name level ready spans} {
+    upvar 1 $levels_name levels
+    set taken {}
+    dict for {net index} $levels {
+        if {$index == $level} { lappend taken [arr::track_extent [dict get $spans $net]] }
+    }
+    foreach net $ready {
+        if {[dict exists $levels $net]} { continue }
+        lassign [arr::track_extent [dict get $spans $net]] low high
+        set free 1
+        foreach extent $taken {
+            lassign $extent other_low other_high
+            if {$low < $other_high + 66 && $other_low < $high + 66} { set free 0 }
+        }
+        if {$free} {
+            dict set levels $net $level
+            lappend taken [list $low $high]
+        }
+    }
+}
+
+# The x extent of the metal3 track that draw_channel lays over pins at xs.
+proc arr::track_extent {xs} {
+    variable segment_min
+    set low [tcl::mathfunc::min {*}$xs]
+    set high [tcl::mathfunc::max {*}$xs]
+    if {$high - $low < $segment_min} {
+        set middle [arr::even [expr {($low + $high) / 2}]]
+        set low [expr {$middle - $segment_min / 2}]
+        set high [expr {$middle + $segment_min / 2}]
+    }
+    return [list [expr {$low - 42}] [expr {$high + 42}]]
 }
 
 # Draw a planned channel whose bottom edge is at y_low and top edge at y_high.
