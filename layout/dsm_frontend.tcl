@@ -155,8 +155,8 @@ set main [arr::cap_array dsm_frontend_caps $folder $main_grid $kinds VSS \
     {SP SN SUMN SUMP AP} {AP VSS AN} {
         {SUMN bottom all} {SUMP bottom all} {CMFB bottom all} {OUTP bottom all}
         {OUTN bottom all} {VSS bottom all} {SP top all} {SN top all} {AP top all}
-        {AN top all} {SUMN top nearest} {SUMP top nearest} {CMFB top nearest}
-        {OUTP top nearest} {OUTN top nearest}} {{AP AN}}]
+        {AN top all} {SUMN top left} {SUMP top right} {CMFB top nearest}
+        {OUTP top left} {OUTN top right}} {{AP AN}}]
 set small [arr::cap_array dsm_frontend_boot $folder $small_grid $kinds VSS \
     {TP TN RGP RGN} {BP ROP VSS RON BN} {
         {TP bottom all} {TN bottom all} {RGP bottom all} {RGN bottom all}

@@ -1131,9 +1131,10 @@ proc arr::listed_order {listed first second} {
 }
 
 # Draw an array into its own cell and return its exits and size.
-# exits lists {net side which}: side is bottom or top, and which is all or
-# nearest, the stripe, strip or track of the net nearest the axis. pairs
-# lists mirrored top-plate nets (see cap_columns).
+# exits lists {net side which}: side is bottom or top, and which is all,
+# nearest, the stripe, strip or track of the net nearest the axis, or left or
+# right, the one nearest the axis on that side. pairs lists mirrored
+# top-plate nets (see cap_columns).
 proc arr::cap_array {cell folder grid kinds dummy_net facing track_order exits {pairs {}}} {
     set columns [arr::cap_columns $grid $kinds $dummy_net $facing $track_order $pairs]
     set numbers [arr::cap_numbers]
@@ -1194,7 +1195,17 @@ proc arr::cap_array {cell folder grid kinds dummy_net facing track_order exits {
         if {[llength $found] == 0} {
             error "arrtune: array $cell has no stripe, strip or track of $net to leave by"
         }
-        if {$which eq "nearest"} {
+        if {$which in {left right}} {
+            set kept {}
+            foreach item $found {
+                if {($which eq "left") == ([lindex $item 2] < 0)} { lappend kept $item }
+            }
+            set found $kept
+            if {[llength $found] == 0} {
+                error "arrtune: array $cell has no exit of $net on the $which"
+            }
+        }
+        if {$which ne "all"} {
             set found [list [lindex [lsort -command {apply {{a b} {
                 expr {abs([lindex $a 2]) == abs([lindex $b 2]) ? [lindex $a 2] - [lindex $b 2] :
                     abs([lindex $a 2]) - abs([lindex $b 2])}
@@ -1404,7 +1415,7 @@ proc arr::plan_channel {pins {pairs {}} {share pairs}} {
             }
         }
         if {$share eq "any"} {
-            arr::share_track levels $count $ready $spans
+            arr::share_track levels $count $ready $spans $partners
         }
         incr count
     }
@@ -1414,8 +1425,9 @@ proc arr::plan_channel {pins {pairs {}} {share pairs}} {
 }
 
 # Put the ready nets on a track wherever their drawn metal keeps its spacing
-# from the metal already there.
-proc arr::share_track {levels_name level ready spans} {
+# from the metal already there. A net whose mirrored partner has no track yet
+# joins only together with it, so that the pair stays on one track.
+proc arr::share_track {levels_name level ready spans partners} {
     upvar 1 $levels_name levels
     set taken {}
     dict for {net index} $levels {
@@ -1423,17 +1435,32 @@ proc arr::share_track {levels_name level ready spans} {
     }
     foreach net $ready {
         if {[dict exists $levels $net]} { continue }
-        lassign [arr::track_extent [dict get $spans $net]] low high
-        set free 1
-        foreach extent $taken {
-            lassign $extent other_low other_high
-            if {$low < $other_high + 66 && $other_low < $high + 66} { set free 0 }
+        set group [list $net]
+        if {[dict exists $partners $net] && ![dict exists $levels [dict get $partners $net]]} {
+            if {[dict get $partners $net] ni $ready} { continue }
+            lappend group [dict get $partners $net]
+        }
+        set extents [lmap member $group {arr::track_extent [dict get $spans $member]}]
+        set free [expr {[llength $extents] == 1 || ![arr::extents_meet {*}$extents]}]
+        foreach extent $extents {
+            foreach other $taken {
+                if {[arr::extents_meet $extent $other]} { set free 0 }
+            }
         }
         if {$free} {
-            dict set levels $net $level
-            lappend taken [list $low $high]
+            foreach member $group extent $extents {
+                dict set levels $member $level
+                lappend taken $extent
+            }
         }
     }
+}
+
+# Two track extents closer than the metal3 spacing
+proc arr::extents_meet {first second} {
+    lassign $first low high
+    lassign $second other_low other_high
+    return [expr {$low < $other_high + 66 && $other_low < $high + 66}]
 }
 
 # The x extent of the metal3 track that draw_channel lays over pins at xs.
