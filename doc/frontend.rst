@@ -8,17 +8,22 @@ layout/dsm_frontend.tcl draws the cell in Magic from the netlist
 build/netlist/dsm_frontend.spice and writes build/layout/dsm_frontend.gds. You
 build it with ``make build/layout/dsm_frontend.gds``, which first builds
 dsm_ota1, because the OTA is placed from its own stream as a subcell and is
-not drawn again. The script takes a few seconds. Each capacitor array, the
-switch rows and every device are cells of their own, saved in
-build/layout/dsm_frontend.
+not drawn again. The script takes about 5 s. Each capacitor array, the switch
+rows, the two bootstrap wells and every device are cells of their own, saved
+in build/layout/dsm_frontend.
+
+The script stops when the arrays do not hold the capacitors of the netlist
+or the rows do not hold each of its transistors once, so you change the grids
+and row lists below together with the template.
 
 Floorplan
 ~~~~~~~~~
 
-The blocks are stacked bottom to top, each centred on the axis of the OTA, so
-that the routes of SUMP and SUMN, SP and SN, AP and AN, and OUTP and OUTN
-mirror one another. The exception is where SUMP and SUMN meet the OTA, whose
-INP and INN trunks lie side by side 0.7 um apart, right of its axis.
+The blocks are stacked bottom to top, each centred on the axis of the OTA.
+Outside the capacitor arrays, the P side of every mirrored pair lies on the
+left and the N side on the right, so that the routes of SUMP and SUMN, SP and SN, AP and AN, and OUTP and
+OUTN mirror one another. The exception is where SUMP and SUMN meet the OTA,
+whose INP and INN trunks lie side by side 0.7 um apart, right of its axis.
 
 .. list-table::
    :header-rows: 1
@@ -33,25 +38,25 @@ INP and INN trunks lie side by side 0.7 um apart, right of its axis.
      - Metal3 tracks that join the OTA to the bottom of the main array, and
        take VDD, VSS and IBIAS to a metal4 corridor on the left of the array.
    * - Main array
-     - Cs1, Cf1 and the CMFB output capacitors (XCCP, XCCN).
+     - Cs1, Cf1, the CMFB output capacitors (XCCP, XCCN) and the input plate
+       capacitors (XCAP, XCAN).
    * - Channel
      - SP, SN, AP, AN, SUMP, SUMN, CMFB, OUTP and OUTN from the top of the
        array, and the corridor, to the switch rows.
    * - Switch rows
-     - Seven rows of switches, bootstrap devices, logic and the SC CMFB
+     - Four rows of switches, bootstrap devices, logic and the SC CMFB
        switches.
    * - Channel
-     - The bootstrap and refresh nodes up to the bootstrap array.
+     - The bootstrap, refresh and X nodes up to the bootstrap array, and GP,
+       GN, XP, XN and VDD to the bootstrap wells.
    * - Bootstrap array
-     - The bootstrap capacitors (XCBP, XCBN) and the CMFB refresh capacitors
-       (XCRP, XCRN).
+     - The bootstrap capacitors (XCBP, XCBN), the CMFB refresh capacitors
+       (XCRP, XCRN) and the X node capacitors (XCXP, XCXN). The two bootstrap
+       wells sit on either side of it, 1 um away.
 
-The summing-node switches XSSP, XSCP, XSCN and XSSN form the row next to the
-array, and the logic rows lie furthest from it. No clock, logic or bootstrap
-net enters the main array or the channels on either side of it. In the
-summing-node row, the tracks of SP, SN, SUMP and SUMN lie at the bottom, a VSS
-track spanning the row lies over them, and the tracks of P1E, P2E and VCMI lie
-above it.
+No clock, logic or bootstrap net enters the main array or the channels on
+either side of it. In a channel, nets whose tracks do not meet share one
+track, and a mirrored pair shares one track or takes two.
 
 Capacitor arrays
 ~~~~~~~~~~~~~~~~
@@ -72,25 +77,27 @@ pad of 1.2 um in its middle. A pad over the whole plate would add 2.2 fF per
 unit in Magic's extraction, which counts metal4 over metal3 as wiring
 capacitance even where the MIM plate lies between them.
 
-The inner part of the main array is 9 columns by 11 rows. Every column but the
-middle one holds the units of one side only. The P-side Cf1 columns lie at
-offsets -3, -2, +1 and +4 from the axis and the N-side columns at -4, -1, +2
-and +3, and the middle row holds the CMFB units in those columns. Cs1 of both
-sides lies in the middle column about a dummy. Top row first:
+The inner part of the main array is 11 columns by 11 rows. The P-side Cf1
+columns lie at offsets -3, -2, +1 and +4 from the axis and the N-side columns
+at -4, -1, +2 and +3, and the middle row holds the CMFB units in those
+columns. Cs1 of both sides lies in the middle column about a dummy. The input
+plate units of both sides share the two outer columns, which mirror each
+other with the sides exchanged, and each outer column turns the stripe of its
+own side towards the axis. Top row first:
 
 .. code-block:: text
 
-   G F F G T F G G F
-   G F F G S F G G F
-   G F F G S F G G F
-   G F F G T F G G F
-   G F F G S F G G F
-   K C C K D C K K C
-   G F F G T F G G F
-   G F F G T F G G F
-   G F F G S F G G F
-   G F F G T F G G F
-   G F F G S F G G F
+   D G F F G T F G G F D
+   U G F F G S F G G F V
+   V G F F G S F G G F U
+   V G F F G T F G G F U
+   U G F F G S F G G F V
+   D K C C K D C K K C D
+   U G F F G T F G G F V
+   V G F F G T F G G F U
+   V G F F G S F G G F U
+   U G F F G T F G G F V
+   D G F F G S F G G F D
 
 .. list-table::
    :header-rows: 1
@@ -112,43 +119,140 @@ sides lies in the middle column about a dummy. Top row first:
      - CMFB
      - OUTP, OUTN
      - XCCP, XCCN
+   * - U, V
+     - AP, AN
+     - VSS
+     - XCAP, XCAN
    * - D
      - its bottom plate
      - VSS, or the strip of its column
      - dummy
 
-Each of Cf1, Cs1 and the CMFB output capacitors has both sides exactly on the
-centroid of the array. The bootstrap array has 5 columns by 3 rows inside its
-ring, and both bootstrap capacitors have their centroid on its centre. The two
-refresh units lie above and below the centre in its middle column.
+Cf1, Cs1, the CMFB output capacitors and the input plate capacitors each have
+both sides exactly on the centroid of the array. SUMP, SUMN, OUTP and OUTN
+leave the top of the array from the column nearest the axis on the side of
+their switches, so each of these pairs shares one track in the channel above.
+
+The bootstrap array has two rows of 9 units inside its ring, which keeps it
+low. Top row first:
+
+.. code-block:: text
+
+   N B N D Q Y B N B
+   B N B X R D N B N
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 44
+
+   * - Unit
+     - Top plate
+     - Bottom plate
+     - Devices
+   * - B, N
+     - TP, TN
+     - BP, BN
+     - XCBP, XCBN
+   * - R, Q
+     - RGP, RGN
+     - ROP, RON
+     - XCRP, XCRN
+   * - X, Y
+     - XP, XN
+     - VSS
+     - XCXP, XCXN
+
+Both bootstrap capacitors have their centroid on the centre of the array,
+and their units in each row mirror one another with the sides exchanged. The refresh units lie
+in the middle column, one in each row, and the two X node units diagonally
+about the centre, so each of these pairs has its centroid on the centre too.
+
+Switch rows
+~~~~~~~~~~~
+
+Each row is mirrored about the axis: the P-side devices on the left, the
+N-side devices in the same order on the right, and the logic shared by both
+sides meets on the axis. The order of the devices within a side was picked
+by trial, for the fewest tracks in the rows and the channels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 70
+
+   * - Row
+     - Ring
+     - Devices
+   * - summing
+     - p+, VSS
+     - XSSP, XSCP, XSCN, XSSN
+   * - inputs
+     - p+, VSS
+     - XSIP, XDNP, XLNP, the bootstrap NMOS XBP2, XBP4, XBP6, XBP9 and
+       XBP10, the refresh switches XRAP1 and XRBP1, and the same on the N
+       side
+   * - pmos
+     - n+, VDD
+     - XDPP, XLPP, XBP8, the PMOS of the DAC gate drive (XGQA2, XGQA3,
+       XGNA1, XGPA1), the PMOS of the CMFB switches (XRAP2 to XRDP2), the
+       same on the N side, and the shared XGK2, XGK4, XGK7, XGK8, XGK9,
+       XGL2, XGL3, XGL4, XGL6 and XGC1
+   * - logic
+     - p+, VSS
+     - XGQA1, XGNA2, XGPA2, XRCP1, XRDP1, the same on the N side, and the
+       shared XGK1, XGK3, XGK5, XGK6, XGK10, XGL1, XGL5, XGL7 and XGC2
+
+The summing row lies next to the main array and the logic row furthest from
+it. In the summing row, the tracks of SP, SN, SUMP and SUMN lie at the bottom,
+a VSS track spanning the row lies over them, and the tracks of P2E, VCMI and
+P1E lie above it. A net found in more than one row runs between them on a
+metal4 trunk. The trunks of mirrored nets are placed symmetrically about the
+axis, and every other trunk at the free place nearest the terminals of its
+net.
 
 Guard rings and wells
 ~~~~~~~~~~~~~~~~~~~~~
 
-Every NMOS row sits in a p+ ring tied to VSS and every PMOS row in an n+ ring
-tied to VDD, except the two rows of the bootstrap PMOS devices. XBP3 and XBP5
-sit in an n-well of their own with their ring on TP, and XBN3 and XBN5 in
-another on TN. The rows on different wells are kept 1.9 um apart, so that
-their n-wells keep their spacing.
+Every NMOS row sits in a p+ ring tied to VSS and the PMOS row in an n+ ring
+tied to VDD. The bootstrap PMOS devices have their bulk on the boosted node,
+so XBP3 and XBP5 sit in an n-well of their own with their ring on TP, left of
+the bootstrap array, and XBN3 and XBN5 in another on TN, right of it. Each
+well is a one-row block whose trunks run down into the channel under the
+bootstrap array.
 
-Pins
-~~~~
+Pins and inner nets
+~~~~~~~~~~~~~~~~~~~
 
-Every port is labelled on metal4. P1EB and P2EB reach no device, so their
-labels sit on stubs of their own to the left of the switch rows. SUMP, SUMN
-and CMFB carry no label, because the RC extraction of layout/extract_rc.tcl
-turns every label into a port and ``bin/arrtune rc`` refuses a port that the
-schematic lacks. For the same reason the labels of the OTA are dropped inside
-dsm_frontend: a net with a port of the OTA and a port of dsm_frontend stops
-Magic's resistance extraction of the flattened cell. The drawn layers of the
-OTA are unchanged.
+Every port is labelled on metal4. P2EB reaches no device, so its label sits
+on a stub of its own to the left of the switch rows. The inner nets below
+carry labels of dsm_frontend, which are not ports. The RC extraction keeps each
+of them as a node of its name, so that a testbench reaches it as xdut.sump
+and so on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Nets
+     - Label
+   * - SUMP, SUMN, CMFB
+     - on the OTA's pin, just above the top edge of dsm_ota1
+   * - SP, SN, AP, AN
+     - on the trunk, just below the bottom edge of the switch rows
+   * - BP, BN, XP, XN
+     - on the trunk, just above the top edge of the switch rows
+   * - TP, TN
+     - on the well's trunk, just below the bootstrap array
+
+The labels of the OTA are dropped inside dsm_frontend, because a net that
+carries a label of the OTA and one of dsm_frontend stops Magic's resistance
+extraction of the flattened cell. The drawn layers of the OTA are unchanged.
 
 Area
 ~~~~
 
 From ``make build/layout/dsm_frontend.gds`` on the commit that brought in
-this section. The cell is 90.95 um by 305.04 um, which is 27,743 um2, and
-``signoff run`` gives dsm_frontend.area_um2 = 27,739. The width is set by
+this section. Magic gives the cell as 90.95 um by 277.59 um, and
+``signoff run`` gives dsm_frontend.area_um2 = 25,243. The width is set by
 dsm_ota1.
 
 .. list-table::
@@ -162,38 +266,46 @@ dsm_ota1.
    * - dsm_ota1
      - 90.94 by 114.48
      - 10,411
-     - 38 %
-   * - Main array, 11 by 13 units
-     - 70.28 by 89.24
-     - 6,272
-     - 23 %
-   * - Bootstrap array, 7 by 5 units
-     - 44.28 by 35.08
-     - 1,553
-     - 6 %
+     - 41 %
+   * - Main array, 13 by 13 units
+     - 83.28 by 89.24
+     - 7,432
+     - 29 %
    * - Switch rows
-     - 43.48 by 46.53
-     - 2,023
-     - 7 %
+     - 75.83 by 27.25
+     - 2,066
+     - 8 %
+   * - Bootstrap array, 11 by 4 units
+     - 70.28 by 28.31
+     - 1,990
+     - 8 %
+   * - Bootstrap wells, two
+     - 4.37 by 5.85
+     - 51
+     - 0.2 %
    * - Three channels across the cell
-     - 6.10, 8.20 and 5.40 high
-     - 1,792
-     - 6 %
+     - 6.10, 5.40 and 6.80 high
+     - 1,664
+     - 7 %
    * - Space beside the arrays and rows
      -
-     - 5,692
-     - 21 %
+     - 1,629
+     - 6 %
 
 A unit with its spacing takes 44 um2 for 25 um2 of plate, so the main array
 alone is larger than the 3,800 um2 planned for Cs1 and Cf1 with dummies. The
-bootstrap array sits above the switch rows rather than beside them, because
-beside them it would move the switch rows off the axis of the summing nodes.
+input plate units fill two more columns of the main array, which the width of
+the OTA leaves room for, and so add no height. The switch rows are set by
+their tracks rather than their devices. The bootstrap array sits above the
+switch rows rather than beside them, because beside them it would move the
+switch rows off the axis of the summing nodes.
 
 Checks
 ~~~~~~
 
-To run DRC and LVS, you copy signoff/dsm.toml to build/cmp/frontend.toml and
-add a cell to the copy:
+To run DRC and LVS before dsm_frontend is in signoff/dsm.toml, you copy
+signoff/dsm.toml to build/cmp/frontend.toml, drop the extracted lines, and add
+the cell to the copy:
 
 .. code-block:: toml
 
@@ -214,11 +326,12 @@ section.
    * - Command
      - Result
    * - ``signoff run build/cmp/frontend.toml --only drc,lvs``
-     - DRC: no violation in the kit's deck or Magic's full rules. LVS: 210
+     - DRC: no violation in the kit's deck or Magic's full rules. LVS: 235
        devices and 20 ports match.
    * - ``$PYTHON_EXE rules/guard_ring.py build/layout/dsm_frontend.gds --top dsm_frontend --netlist build/netlist/dsm_frontend.spice``
-     - 97 NMOS and 82 PMOS devices in closed rings, 0 faults, the bootstrap
+     - 97 NMOS and 85 PMOS devices in closed rings, 0 faults, the bootstrap
        PMOS rings on TP and TN.
    * - ``make build/rc/dsm_frontend.spice``
-     - 135,052 resistors on 83,401 nodes reduced to 21,070 on 5,861, with
-       3,852 fF of wiring capacitance, in 47 s.
+     - 135,361 resistors on 83,713 nodes reduced to 2,685 on 2,750, with
+       4,004 fF of wiring capacitance and the 13 inner nets above kept by
+       name, in 35 s.

@@ -1195,6 +1195,9 @@ proc arr::cap_array {cell folder grid kinds dummy_net facing track_order exits {
         if {[llength $found] == 0} {
             error "arrtune: array $cell has no stripe, strip or track of $net to leave by"
         }
+        if {$which ni {all nearest left right}} {
+            error "arrtune: array $cell has an exit of $net by $which"
+        }
         if {$which in {left right}} {
             set kept {}
             foreach item $found {
