@@ -122,13 +122,8 @@ if {[lsort $placed_names] ne [lsort [dict keys $transistors]]} {
 # Nets shared with the main array or the OTA leave downwards, those of the
 # bootstrap array and wells upwards, and the other ports get a labelled trunk.
 set row_nets {}
-foreach row $rows {
-    foreach unit [lindex $row 3] {
-        lappend row_nets {*}[dict values [dict get $unit nets]]
-    }
-}
-foreach name [dict keys $transistors] {
-    lappend row_nets [dict get $transistors $name b]
+dict for {name device} $transistors {
+    lappend row_nets {*}[dict values [dict filter $device key d g s b]]
 }
 set row_nets [lsort -unique $row_nets]
 set down {SP SN SUMN SUMP CMFB OUTP OUTN AP AN VDD VSS IBIAS}
