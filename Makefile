@@ -15,7 +15,7 @@ build/tables/.done: lib/arrtune/gmid.tcl
 	touch $@
 
 size: build/size/dsm.tcl
-build/size/dsm.tcl: build/tables/.done lib/arrtune/size.tcl lib/arrtune/comparator.tcl
+build/size/dsm.tcl: build/tables/.done lib/arrtune/size.tcl lib/arrtune/frontend.tcl lib/arrtune/comparator.tcl
 	bin/arrtune size
 
 netlist: build/netlist/.done

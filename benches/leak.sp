@@ -45,7 +45,6 @@ RDLN DLN xdut.sump {rloop}
 .ic v(xdut.sump)={sump} v(xdut.sumn)={sumn} v(outp)={outp} v(outn)={outn} v(xdut.cmfb)={gate}
 
 .option reltol=1e-5
-.option klu
 
 .control
 set num_threads=1

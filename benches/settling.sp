@@ -52,7 +52,10 @@ RDLN DLN xdut.sump {rloop}
 .ic v(xdut.sump)={sump} v(xdut.sumn)={sumn} v(outp)={outp} v(outn)={outn} v(xdut.cmfb)={gate}
 
 .option reltol=1e-4
-.option klu
+
+* No KLU here: on the RC netlist of this cell it found an operating point
+* with an inverter's output 80 mV under VDD, where the default solver finds
+* VDD.
 
 .control
 set num_threads=1

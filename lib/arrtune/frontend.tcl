@@ -19,6 +19,7 @@ namespace eval arrtune::size {
         logic_n 1.0
         logic_p 1.0
         logic_p_length 0.5
+        pull 0.5
         bootstrap_n 1.0
         bootstrap_p 4.0
         bootstrap_in 0.5
@@ -162,6 +163,7 @@ proc arrtune::size::frontend {capacitors ota_sizes} {
         # Logic, bootstrap and CMFB devices of fixed size
         dict set sizes W_GN $logic_n
         dict set sizes W_GP $logic_p
+        dict set sizes W_PU $pull
         dict set sizes L_GP $logic_p_length
         dict set sizes W_BN $bootstrap_n
         dict set sizes W_BP $bootstrap_p
