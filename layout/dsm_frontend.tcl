@@ -140,8 +140,32 @@ foreach port $ports {
 }
 set pairs {{SP SN} {SUMN SUMP} {AP AN} {OUTN OUTP} {INP INN} {DPA DPB} {DNA DNB}
     {GP GN} {XP XN} {BP BN} {TP TN} {RGP RGN} {ROP RON} {D DB} {QNA QNB}}
+
+# Tier the tracks of the rows
+# A net not listed goes to the tier given for the rest of the row.
+proc tiers {rows name listed rest} {
+    set tiers $listed
+    foreach unit [lindex [lsearch -inline -index 0 $rows $name] 3] {
+        foreach net [dict values [dict get $unit nets]] {
+            if {![dict exists $tiers $net]} { dict set tiers $net $rest }
+        }
+    }
+    return $tiers
+}
+
+# The outputs of the DAC gate multiplexers and inverters are held by devices
+# of 1 um. Beside the clock tracks, the edges of p2 kicked the gate-source
+# voltage of XGNA1 past 1.32 V at ff, 125 C, where the schematic reaches
+# 1.315 V. Those nets lie between supply or reference tracks, and the input
+# plates between the VSS track of the inputs row and VDD.
+set quiet {DNA 2 DNB 2 QNA 2 QNB 2}
 set options [dict create exits [lsort -unique [concat $down $up $labelled]] \
-    row_tiers {summing {SP 0 SN 0 SUMN 0 SUMP 0 VSS 1 VCMI 2 P1E 2 P2E 2}} unpaired nearest]
+    row_tiers [dict create \
+        summing {SP 0 SN 0 SUMN 0 SUMP 0 VSS 1 VCMI 2 P1E 2 P2E 2} \
+        inputs {VSS 1} \
+        pmos [tiers $rows pmos [dict merge {AP 0 AN 0 VDD 1 VCM 3} $quiet] 4] \
+        logic [tiers $rows logic [dict merge {VSS 1} $quiet] 0]] \
+    unpaired nearest]
 
 # Draw the arrays
 arr::start $folder
