@@ -21,9 +21,10 @@ Floorplan
 
 The blocks are stacked bottom to top, each centred on the axis of the OTA.
 Outside the capacitor arrays, the P side of every mirrored pair lies on the
-left and the N side on the right, so that the routes of SUMP and SUMN, SP and SN, AP and AN, and OUTP and
-OUTN mirror one another. The exception is where SUMP and SUMN meet the OTA,
-whose INP and INN trunks lie side by side 0.7 um apart, right of its axis.
+left and the N side on the right, so that the routes of SUMP and SUMN, SP and
+SN, AP and AN, and OUTP and OUTN mirror one another. The exception is where
+SUMP and SUMN meet the OTA, whose INP and INN trunks lie side by side 0.7 um
+apart, right of its axis.
 
 .. list-table::
    :header-rows: 1
@@ -55,8 +56,8 @@ whose INP and INN trunks lie side by side 0.7 um apart, right of its axis.
        wells sit on either side of it, 1 um away.
 
 No clock, logic or bootstrap net enters the main array or the channels on
-either side of it. In a channel, nets whose tracks do not meet share one
-track, and a mirrored pair shares one track or takes two.
+either side of it. In a channel, nets whose spans do not overlap can share
+a track, and a mirrored pair shares one track or takes two.
 
 Capacitor arrays
 ~~~~~~~~~~~~~~~~
@@ -163,9 +164,10 @@ low. Top row first:
      - XCXP, XCXN
 
 Both bootstrap capacitors have their centroid on the centre of the array,
-and their units in each row mirror one another with the sides exchanged. The refresh units lie
-in the middle column, one in each row, and the two X node units diagonally
-about the centre, so each of these pairs has its centroid on the centre too.
+and their units in each row mirror one another with the sides exchanged. The
+refresh units lie in the middle column, one in each row, and the two X node
+units diagonally about the centre, so each of these pairs has its centroid on
+the centre too.
 
 Switch rows
 ~~~~~~~~~~~
@@ -202,12 +204,38 @@ by trial, for the fewest tracks in the rows and the channels.
        shared XGK1, XGK3, XGK5, XGK6, XGK10, XGL1, XGL5, XGL7 and XGC2
 
 The summing row lies next to the main array and the logic row furthest from
-it. In the summing row, the tracks of SP, SN, SUMP and SUMN lie at the bottom,
-a VSS track spanning the row lies over them, and the tracks of P2E, VCMI and
-P1E lie above it. A net found in more than one row runs between them on a
-metal4 trunk. The trunks of mirrored nets are placed symmetrically about the
-axis, and every other trunk at the free place nearest the terminals of its
-net.
+it. A net found in more than one row runs between them on a metal4 trunk. The
+trunks of mirrored nets are placed symmetrically about the axis, and every
+other trunk at the free place nearest the terminals of its net.
+
+The metal3 tracks over each row are stacked in tiers, bottom to top, so that
+the nets which must stay quiet lie next to supply or reference tracks rather
+than next to clocks:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Row
+     - Tracks, bottom to top
+   * - summing
+     - SP, SN, SUMP and SUMN, then VSS, then P2E, VCMI and P1E
+   * - inputs
+     - the other nets, then VSS
+   * - pmos
+     - AP and AN, then VDD, then DNA, DNB, QNA and QNB, then VCM, then the
+       other nets
+   * - logic
+     - the other nets, then VSS, then DNA, DNB, QNA and QNB
+
+The input plates thus lie between the VSS track of the inputs row and VDD.
+DNA, DNB, QNA and QNB are held by devices of 1 um. Before the tiers were
+added, DNA ran beside the P2B track across the pmos row, and
+``bin/arrtune stress`` on that layout found 1.321 V between the gate and the
+output of XGNA1 at ff, 125 C at the rise of p2, over the limit of 1.32 V. On
+the schematic the same check finds at most 1.315 V, on XGPA2 at ff, -40 C.
+The tiers of the inputs, pmos and logic rows make the switch rows 2.1 um
+higher.
 
 Guard rings and wells
 ~~~~~~~~~~~~~~~~~~~~~
@@ -241,7 +269,7 @@ and so on.
    * - BP, BN, XP, XN
      - on the trunk, just above the top edge of the switch rows
    * - TP, TN
-     - on the well's trunk, just below the bootstrap array
+     - on the well's trunk, just below the well
 
 The labels of the OTA are dropped inside dsm_frontend, because a net that
 carries a label of the OTA and one of dsm_frontend stops Magic's resistance
@@ -251,8 +279,8 @@ Area
 ~~~~
 
 From ``make build/layout/dsm_frontend.gds`` on the commit that brought in
-this section. Magic gives the cell as 90.95 um by 277.59 um, and
-``signoff run`` gives dsm_frontend.area_um2 = 25,243. The width is set by
+this section. Magic gives the cell as 90.95 um by 279.69 um, and
+``signoff run`` gives dsm_frontend.area_um2 = 25,434. The width is set by
 dsm_ota1.
 
 .. list-table::
@@ -272,9 +300,9 @@ dsm_ota1.
      - 7,432
      - 29 %
    * - Switch rows
-     - 75.83 by 27.25
-     - 2,066
-     - 8 %
+     - 75.83 by 29.35
+     - 2,226
+     - 9 %
    * - Bootstrap array, 11 by 4 units
      - 70.28 by 28.31
      - 1,990
@@ -289,8 +317,8 @@ dsm_ota1.
      - 7 %
    * - Space beside the arrays and rows
      -
-     - 1,629
-     - 6 %
+     - 1,660
+     - 7 %
 
 A unit with its spacing takes 44 um2 for 25 um2 of plate, so the main array
 alone is larger than the 3,800 um2 planned for Cs1 and Cf1 with dummies. The
@@ -332,6 +360,11 @@ section.
      - 97 NMOS and 85 PMOS devices in closed rings, 0 faults, the bootstrap
        PMOS rings on TP and TN.
    * - ``make build/rc/dsm_frontend.spice``
-     - 135,361 resistors on 83,713 nodes reduced to 2,685 on 2,750, with
-       4,004 fF of wiring capacitance and the 13 inner nets above kept by
-       name, in 35 s.
+     - 135,405 resistors on 83,741 nodes reduced to 2,683 on 2,748, with
+       3,999 fF of wiring capacitance and the 13 inner nets above kept by
+       name, in 37 s.
+   * - ``bin/arrtune stress build/rc/dsm_frontend.spice``
+     - Largest device voltage 1.311 V, gate to drain of XGPA1 at ff,
+       -40 C, and none over 1.32 V at the nine points, in 2 min 22 s.
+   * - ``make noise``
+     - The noise bench runs at the three corners on the RC netlist, in 73 s.

@@ -154,10 +154,10 @@ proc tiers {rows name listed rest} {
 }
 
 # The outputs of the DAC gate multiplexers and inverters are held by devices
-# of 1 um. Beside the clock tracks, the edges of p2 kicked the gate-source
-# voltage of XGNA1 past 1.32 V at ff, 125 C, where the schematic reaches
-# 1.315 V. Those nets lie between supply or reference tracks, and the input
-# plates between the VSS track of the inputs row and VDD.
+# of 1 um. Beside the P2B track, the rise of p2 took XGNA1 past 1.32 V
+# between gate and drain at ff, 125 C, so these nets lie between supply or
+# reference tracks. The input plates lie between the VSS track of the inputs
+# row and VDD.
 set quiet {DNA 2 DNB 2 QNA 2 QNB 2}
 set options [dict create exits [lsort -unique [concat $down $up $labelled]] \
     row_tiers [dict create \
