@@ -323,17 +323,18 @@ dsm_ota1.
 A unit with its spacing takes 44 um2 for 25 um2 of plate, so the main array
 alone is larger than the 3,800 um2 planned for Cs1 and Cf1 with dummies. The
 input plate units fill two more columns of the main array, which the width of
-the OTA leaves room for, and so add no height. The switch rows are set by
-their tracks rather than their devices. The bootstrap array sits above the
-switch rows rather than beside them, because beside them it would move the
-switch rows off the axis of the summing nodes.
+the OTA leaves room for, and so add no height. The height of the switch rows
+is set by their tracks rather than their devices. The bootstrap array sits
+above the switch rows rather than beside them, because beside them it would
+move the switch rows off the axis of the summing nodes.
 
 Checks
 ~~~~~~
 
-To run DRC and LVS before dsm_frontend is in signoff/dsm.toml, you copy
-signoff/dsm.toml to build/cmp/frontend.toml, drop the extracted lines, and add
-the cell to the copy:
+To run DRC and LVS of the layout alone, you can use a scratch configuration,
+build/cmp/frontend.toml, which includes signoff/dsm.limits.toml and lists
+dsm_ota1, dsm_comparator and dsm_frontend with no extracted netlist and no
+bench. Its entry for dsm_frontend is:
 
 .. code-block:: toml
 
