@@ -1,6 +1,211 @@
 First integrator dsm_frontend
 =============================
 
+dsm_frontend is the first integrator of the modulator. It samples the input
+differentially on Cs1 in p1, integrates the input less the DAC reference into
+Cf1 in p2, and holds its output x1 for the second integrator and the comparator.
+The trim array of the offset calibration is not in the cell yet.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.2 V supply and ground. They are also the DAC references.
+   * - INP, INN
+     - input
+     - Differential input, common mode VDD/2. Full scale is plus and minus VDD
+       differential.
+   * - P1, P1B, P1E, P1EB
+     - input
+     - Phase 1, its early version and their complements. Input switches and the
+       CMFB refresh work in p1, the top-plate switches to VCMI in p1e. P1E must
+       fall at least 1 ns before P1.
+   * - P2, P2B, P2E, P2EB
+     - input
+     - Phase 2, its early version and their complements. DAC switches work in
+       p2, the switches from the top plates to the OTA's inputs in p2e. P2E
+       must fall at least 1 ns before P2. P2EB is not used inside the cell.
+   * - VCM, VCMI
+     - input
+     - VDD/2, the output common mode, and VDD/4, the OTA's input common mode.
+   * - IBIAS
+     - input
+     - 2 uA sunk into the cell. Its voltage is also the CMFB's refresh level.
+   * - CAL
+     - input
+     - High: the input switches stay open and both input plates are tied to
+       VCM in p1, so the cell integrates a zero input. The plates were at
+       opposite rails after p2, so VCM gives up no net charge.
+   * - D, DB
+     - input
+     - The decision and its complement, valid from the end of p1 to the end of
+       the next p2. D high pulls the plate of INP to VDD and the plate of INN
+       to VSS in p2.
+   * - OUTP, OUTN
+     - output
+     - x1, the integrator output, common mode VCM. OUTP - OUTN follows
+       INP - INN.
+
+Circuit
+-------
+
+Each half has Cs1 (5 units of cap_mim_m3_1, 5 um by 5 um) with its input plate
+on the switch side and its top plate on the OTA side, and Cf1 (40 units) from
+the OTA's input to its output, so a1 = b1 = 1/8. The input plate is sampled in
+p1 through a bootstrapped NMOS switch. Its gate rides VDD above the input while
+CKIN is high. The bootstrap capacitor (5 units) is charged to VDD in the other
+phase. The charging PMOS and the gate PMOS sit in an n-well of their own on the
+boosted node T, and their guard ring is tied to T.
+
+The bootstrap is sequenced so that no device sees more than 1.32 V between two
+of its terminals. CKINB follows P1E and releases the capacitor's bottom plate B
+after CKIN has pulled X down to it. At the end of p1, CKINB rises first and a
+wide NMOS pulls B near ground while the gate still holds the input device on,
+so the boosted gate comes down to VDD. Only then does CKIN fall and discharge
+the gate into its own inverter.
+
+The top plates go to VCMI in p1e and to the OTA's inputs in p2e, which is
+bottom-plate sampling. The DAC switches connect each input plate to a rail in
+p2, a PMOS to VDD and an NMOS to VSS, chosen by D. Their gates are driven by
+inverters from pass-gate multiplexers instead of NAND and NOR gates, because
+the inner node of a stack floats and a clock edge kicks it past the rail. The
+pass gates and the pull devices of the multiplexers are small (1 um and
+0.5 um), because their channel charge lands on an inverter's input. In
+calibration each input plate has a transmission gate of its own to VCM, so
+no device sits between two plates that can be at opposite rails.
+
+Between p2 and p1 an input plate and its top plate both float, held only by
+junctions. The charge of an opening DAC switch, or the gate edge of a
+top-plate switch, would then lift the plate well past the rail. Eight units
+from each input plate to VSS keep these kicks to some tens of millivolts. The
+node X of each bootstrap carries one unit for the same reason.
+
+The SC CMFB of OTA1 is in this cell. Four units per side (Cc) tie each output
+to the CMFB gate. One unit per side (Cr) is refreshed between VCM and IBIAS in
+p1 and placed across the output and the CMFB gate in p2. Every switch of the
+CMFB is a transmission gate, because VCM, IBIAS and the CMFB gate sit near
+mid-rail.
+
+Every transistor is an nfet_01v8_lvt or a pfet_01v8_lvt with L of at least
+0.35 um. Logic PMOS devices, the DAC PMOS and the bootstrap's charging PMOS
+have L = 0.5 um, because an off pfet_01v8_lvt at L = 0.35 um leaks 0.41 uA
+per um at ff, 125 C.
+
+Sizing
+------
+
+``arrtune size`` sizes the switches after OTA1, with the one settling budget
+of OTA1 and the switches in series with Cs1. The DAC and summing-node switches
+start from 400 ohm (NMOS DAC), 1500 ohm (PMOS DAC) and 700 ohm (summing node)
+at the worst of the nine points, read from the gm/ID tables at 25 mV across
+the switch. The settling model then adds their resistance times Cs1 to OTA1's
+time constant, with the CMFB capacitors and 0.15 pF of wiring as the load in
+p2. The second integrator samples x1 in p1 only, so it does not load p2. The
+shares shrink until every point settles within 0.05 %.
+The bootstrap capacitor is the least number of units that keeps the boosted
+gate at 85 % of VDD against the gates it drives. The sizing writes its choices
+and the predicted settling error, time constant, slewing time and switch
+resistances at each point to build/size/dsm.tcl under dsm_frontend.
+
+Testbenches
+-----------
+
+Every testbench of the cell is a plain ngspice deck that signoff runs on the
+reduced RC netlist at its corners, and that the project's own checks run
+through ``arrtune::check::bench_deck``. The summing nodes and the CMFB gate
+connect to capacitors alone, so each deck first finds its operating point with
+both loops of OTA1 closed through bench resistors and behavioural sources,
+which reach the inner nets as xdut.sump, xdut.sumn and xdut.cmfb, and then
+starts the transient from that point with the loops open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Bench
+     - Prints
+     - Run by
+   * - settling
+     - error_pct, step_v, cycles and the CPU time
+     - signoff at tt, ss and ff, each at -40, 27 and 125 C (settling row),
+       ``arrtune stress``, tests/frontend.test
+   * - noise
+     - input_noise_uv and its white and flicker parts
+     - signoff at tt, ss and ff (input_noise stretch row), ``arrtune noise``
+   * - leak
+     - leak, the loss of the held state per period
+     - tests/frontend.test on the schematic at tt, 27 C
+
+Settling
+~~~~~~~~
+
+The settling bench opens in p2, which the operating point holds, samples
+INP = VDD/4 and INN = 3 VDD/4 in p1, and integrates with D high, so that the
+plate of INP steps from VDD/4 to VDD and the plate of INN from 3 VDD/4 to VSS.
+That is the largest plate step of the loop at -6 dBFS, 0.9 V per side at
+1.2 V. The integration window runs from the rise of p2 to the fall of p2e and
+is 47.25 ns long: the short half of a clock at 45 % duty less three times the
+fast corner's non-overlap and early edge. The phases are ideal sources with
+0.5 ns edges. The output is read 20 ns after p2e falls, in the next p1, when
+the summing nodes are open. A second run repeats the step with a 250 ns window,
+and error_pct is the difference of the two outputs as a share of the step.
+Reading the output 55 ns after p2e instead, at the end of the next p1, moved
+the figure at ss, -40 C on the schematic from 0.0775 % to 0.0792 %, so the
+error is held in the charge and is not a transient of the read.
+
+The bench runs at reltol = 1e-4 with a maximum step of 0.5 ns and KLU. Against
+a run at reltol = 1e-5 and 0.1 ns on the schematic, the figure moved by
+0.0004 % at tt, 27 C and by 0.0003 % at ss, -40 C, far inside a tenth of the
+row's limit (0.01 %).
+
+Leak
+~~~~
+
+With CAL high the input plates sample VCM, and D alternates every period, so
+the integrator adds plus and minus a1 in turn and its held state decays only
+through OTA1's finite gain. The bench starts from a held state of +0.2 V and of
+-0.2 V and takes the difference of the two runs, in which offsets and charge
+injection cancel, over 24 periods. On the schematic at tt, 27 C it measured
+2.26e-4 a period. The model's pole, 1 - Cs1/(A Cf1), gives 2.04e-4 with the
+AC bench's gain of 55.75 dB (11 % low) and 1.87e-4 with the sizing's
+predicted 56.49 dB (17 % low).
+
+Device stress
+~~~~~~~~~~~~~
+
+``arrtune stress`` runs the short window of the settling bench at all nine
+points, writes every terminal of every transistor of the cell with wrdata, and
+fails when any device sees more than 1.32 V between gate and source, gate and
+drain or drain and source. Three parts of the circuit exist for this check:
+the sequenced bootstrap discharge, the pass-gate drive of the DAC and
+bootstrap gates, and the capacitors on the input plates and on X. Without them
+the bootstrap's gate discharge device saw 1.55 V, the calibration short
+between the two input plates 1.50 V, and the inner nodes of the NAND and NOR
+stacks and the input plates overshot the rails by 0.1 to 0.24 V at ff.
+
+Fault
+~~~~~
+
+tail_current_cut (tests/faults/tail_current_cut.patch) writes OTA1's tail
+device at a third of the width that the sizing chose, with as many fingers as
+before, so the layouts keep their floorplan. Its build remakes the sizing, the
+netlists, the layouts and the RC netlists, and signoff holds the settling row
+to fail. On the RC netlist of the patched copy the bench gave 0.73 % at tt,
+27 C (``arrtune::check::bench_figures`` on a scratch copy, 2026-12-23), seven
+times the limit. A first version cut the finger count instead, and the layout
+of dsm_frontend then failed to find OTA1's IBIAS trunk, because OTA1 took
+another floorplan.
+
+@RESULTS@
+
 Layout
 ------
 
