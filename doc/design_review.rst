@@ -42,8 +42,9 @@ so that you know which part has to close the finding.
      - ``arrtune size`` sizes dsm_ota1 from the charge to be moved in the
        52 ns window with the switch resistance, at the slowest of the nine
        process and temperature points, and writes its checks to
-       build/size/dsm.tcl. The settling row on the extracted dsm_frontend at
-       the largest step, not built yet, will cover the drawn circuit.
+       build/size/dsm.tcl. The settling row holds the RC-extracted
+       dsm_frontend at the largest plate step (0.9 V per side) at every corner
+       and temperature.
    * - DR3
      - At 40 % clock duty the integration window shrank to about 45 ns, and at
        ss, 125 C the gm/ID of the input pair fell from 19.6 to 15.3. An OTA1
@@ -55,8 +56,9 @@ so that you know which part has to close the finding.
        125 C ("arrtune architecture", Clocking and Sizing).
      - ``arrtune tables`` generates the gm/ID tables at all nine points, and
        ``arrtune size`` sizes dsm_ota1 in the 52 ns window at the slowest of
-       them. The settling row at 45 % duty at -40, 27 and 125 C at every
-       corner, on the extracted dsm_frontend, is not built yet.
+       them. The settling row holds the RC-extracted dsm_frontend in the
+       47.25 ns window (45 % duty, see DR12) at -40, 27 and 125 C at every
+       corner.
    * - DR4
      - A divider of four diode-connected pfet_01v8_lvt devices for VCM and
        VCMI drew 2 uA at tt but 136 uA at ff, 125 C. At ss, -40 C it drew
@@ -119,8 +121,9 @@ so that you know which part has to close the finding.
        the white variance per sample and adds the in-band 1/f part. The white
        part is checked once against 4kT/Cs1 ("arrtune architecture", Netlists
        and benches).
-     - The input_noise row on dsm_frontend and a hand-calculation test, not
-       built yet.
+     - The input_noise row on the RC-extracted dsm_frontend, and
+       tests/noise.test, which holds the sampled white part of p1 to 2kT/Cs1
+       by hand.
    * - DR9
      - Switches sized for 8 time constants on their own left 13.8 kOhm in
        series with Cs1. With OTA1 the slowest time constant was 9.1 ns and
@@ -130,9 +133,9 @@ so that you know which part has to close the finding.
      - One settling budget covers the switches and OTA1, and the settling row
        is measured on the extracted front end with its drawn switches
        ("arrtune architecture", OTAs).
-     - ``arrtune size`` includes the switch resistance in the sizing of
-       dsm_ota1. The settling row on the extracted dsm_frontend with its drawn
-       switches is not built yet.
+     - ``arrtune size`` sizes the DAC and summing-node switches of
+       dsm_frontend in series with Cs1 together with OTA1, and the settling row
+       holds the RC-extracted dsm_frontend with its drawn switches.
    * - DR10
      - A trim reach of the mean plus 3.5 sigma failed offset_untrimmed in 18 %
        of draws of sign-off's 40 samples, and in 28 % with a 0.3 sigma mean
@@ -240,5 +243,6 @@ CI prints.
      - Rule fixed: rules/guard_ring.py pairs the drawn devices with the
        schematic and reads each ring's net and its devices' bulk.
        tests/test_guard_ring.py has a PMOS in its own well tied to BOOST
-       (passes) and tied to VDD (fails). The run on dsm_frontend waits for
-       that cell (pending row arrtune:case:DR16).
+       (passes) and tied to VDD (fails). On dsm_frontend, ``make check`` runs
+       the rule, and the charging and gate PMOS devices of both bootstrapped
+       switches sit in their own wells with rings on TP and TN.

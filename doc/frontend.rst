@@ -61,7 +61,7 @@ Each half has Cs1 (5 units of cap_mim_m3_1, 5 um by 5 um) with its input plate
 on the switch side and its top plate on the OTA side, and Cf1 (40 units) from
 the OTA's input to its output, so a1 = b1 = 1/8. The input plate is sampled in
 p1 through a bootstrapped NMOS switch. Its gate rides VDD above the input while
-CKIN is high. The bootstrap capacitor (5 units) is charged to VDD in the other
+CKIN is high. The bootstrap capacitor (6 units) is charged to VDD in the other
 phase. The charging PMOS and the gate PMOS sit in an n-well of their own on the
 boosted node T, and their guard ring is tied to T.
 
@@ -204,7 +204,169 @@ times the limit. A first version cut the finger count instead, and the layout
 of dsm_frontend then failed to find OTA1's IBIAS trunk, because OTA1 took
 another floorplan.
 
-@RESULTS@
+Results
+-------
+
+The figures below come from ``signoff run signoff/dsm.toml`` of 2026-12-23 on
+the reduced RC netlist (build/rc/dsm_frontend.spice), with the kit's
+resistor and capacitor corners, and the predictions from build/size/dsm.tcl
+of the same build.
+
+.. list-table:: Settling error at the largest plate step in 47.25 ns
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Point
+     - Bench, %
+     - Predicted, %
+     - Predicted tau, ns
+     - Row
+   * - tt, -40 C
+     - 0.0072
+     - 0.0007
+     - 3.94
+     - met
+   * - tt, 27 C
+     - 0.0056
+     - 0.0011
+     - 4.11
+     - met
+   * - tt, 125 C
+     - 0.0056
+     - 0.0031
+     - 4.55
+     - met
+   * - ss, -40 C
+     - 0.0553
+     - 0.0036
+     - 4.57
+     - met
+   * - ss, 27 C
+     - 0.0040
+     - 0.0031
+     - 4.53
+     - met
+   * - ss, 125 C
+     - 0.0543
+     - 0.0066
+     - 4.91
+     - met
+   * - ff, -40 C
+     - 0.0059
+     - 0.0002
+     - 3.53
+     - met
+   * - ff, 27 C
+     - 0.0068
+     - 0.0004
+     - 3.81
+     - met
+   * - ff, 125 C
+     - 0.0054
+     - 0.0013
+     - 4.20
+     - met
+
+Every point meets the settling row (at most 0.1 %), the worst with 45 % of the
+limit to spare. The prediction misses the bench by more than a factor of 1.6
+at every point but ss, 27 C, so tests/frontend.test lists 5.1 to 5.3 as known
+misses. On the schematic the bench gave 0.0013 % at tt, 27 C, so most of the
+gap is OTA1's wiring. At ss the error is dominated by a common-mode recovery
+of some 40 ns after the plate step. The CMFB gate carries about 13 pF of the
+folding sources against 0.21 pF of Cc per side, so the continuous part of the
+common-mode loop is slow, and the outputs' common mode drags the differential
+output while it recovers. The sizing's model has no such term.
+
+The reduced netlist was compared once with signoff's full RC netlist of the
+same layout (``signoff extract``, 183,410 resistors) in the settling bench at
+tt, 27 C. With KLU, on the layout of an earlier state of the floorplan, the
+full netlist gave 0.0049 % and the reduced one 0.0014 %, which differ by
+0.0035 %, inside a tenth of the row's limit (0.01 %). The full netlist took
+384 s of analysis CPU against 26 s.
+
+.. list-table:: Input noise (noise bench on the RC netlist)
+   :header-rows: 1
+   :widths: 16 16 16 16 16 20
+
+   * - Corner
+     - White p1, uV a sample
+     - White p2, uV a sample
+     - White in band, uV
+     - Flicker in band, uV
+     - input_noise_uv
+   * - tt
+     - 147.0
+     - 168.9
+     - 19.8
+     - 6.3
+     - 20.8
+   * - ss
+     - 120.9
+     - 144.8
+     - 16.7
+     - 6.2
+     - 17.8
+   * - ff
+     - 180.9
+     - 201.7
+     - 23.9
+     - 6.6
+     - 24.8
+
+By hand, 2kT/Cs1 for both sides at 27 C is 2 x 1.380649e-23 x 300.15 /
+265.2 fF, 3.13e-8 V2 or 176.8 uV a sample. The p1 figure at tt is 0.83 of it,
+because the switches' junctions sit across Cs1 and the bench integrates to ten
+times the bandwidth only. The noise notes give the method and the hand check
+of tests/noise.test.
+
+The leak of the held state is 2.26e-4 a period on the schematic at tt, 27 C,
+against 2.04e-4 from the model's pole with the AC bench's gain and 1.87e-4
+with the sizing's gain (see Leak above).
+
+``arrtune stress`` on the RC netlist found the largest device voltage at
+1.318 V (a bootstrap switch device, gate to drain, at ff, -40 C), under the
+1.32 V limit at all nine points. The margin is a few millivolts at ff, where
+VDD is 1.26 V.
+
+The cell is 90.94 um by 279.68 um, 25,434 um2 (signoff's dsm_frontend.area_um2),
+of which dsm_ota1 takes 10,411 um2. The architecture's area budget gives
+24,300 um2 to the whole modulator, so this cell alone is over it, and the
+specification's 40,000 um2 for dsm_top leaves 14,566 um2 for the second
+integrator, the comparator, the clock generator, the trim arrays and the
+reference ladder.
+
+.. list-table:: Cost of the benches (signoff run, one thread a run)
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Bench
+     - Cycles a run
+     - Analysis CPU a run
+     - CPU a cycle
+   * - settling, RC netlist
+     - 3.9
+     - 32 to 44 s
+     - 8 to 11 s
+   * - settling, schematic
+     - 3.9
+     - 0.66 s
+     - 0.17 s
+   * - noise, RC netlist
+     - 0
+     - 35 to 44 s
+     - (no transient)
+   * - leak, schematic, before the record was cut to 32 periods a run
+     - 129 (two runs of 64)
+     - 28.6 s
+     - 0.22 s
+
+The front-end loop's target is 0.02 s a cycle, so the settling bench misses it
+by some 500 times on the RC netlist and 8 times on the schematic (pending row
+arrtune:extraction:cpu_per_cycle). The fingers of OTA1 set the cost: the RC
+extraction notes show that merging them would bring OTA1 to 0.03 s a cycle,
+but the kit's corner models treat a merged device differently. KLU, which
+halves the analysis time, found an operating point with an inverter's output
+80 mV under VDD on this netlist, so the benches of this cell do without it.
 
 Layout
 ------

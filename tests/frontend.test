@@ -56,10 +56,10 @@ test frontend-3.1 {the DAC NMOS resistance of the sizing is within 5 % of ngspic
     puts $channel ".control\nset num_threads=1\nop\nlet ohm = 0.025 / abs(i(vd))\nprint ohm\n.endc\n.end"
     close $channel
     arrtune::check::spiceinit $folder
-    set simulated [dict get [arrtune::check::figures [arrtune::check::run_deck [file join $folder switch.sp] ohm] ohm] ohm]
-    set predicted [expr {[arrtune::size::switch_ohm_um nfet_01v8_lvt tt 27 1.2 0.0] / $width}]
-    puts "frontend-3.1: DAC NMOS [format %.1f $predicted] ohm from the tables, [format %.1f $simulated] ohm in ngspice"
-    expr {abs($predicted - $simulated) / $simulated <= 0.05}
+    set ngspice_ohm [dict get [arrtune::check::figures [arrtune::check::run_deck [file join $folder switch.sp] ohm] ohm] ohm]
+    set table_ohm [expr {[arrtune::size::switch_ohm_um nfet_01v8_lvt tt 27 1.2 0.0] / $width}]
+    puts "frontend-3.1: DAC NMOS [format %.1f $table_ohm] ohm from the tables, [format %.1f $ngspice_ohm] ohm in ngspice"
+    expr {abs($table_ohm - $ngspice_ohm) / $ngspice_ohm <= 0.05}
 } -result 1
 
 # Integrator leak against the model's pole
@@ -98,11 +98,11 @@ test frontend-4.2 {the leak is within 15 % of the model's 1 - pole, which takes 
 proc settling_against {point} {
     global sizing extracted work
     lassign [dict get $arrtune::size::points $point] corner temperature vdd
-    set simulated [dict get [arrtune::check::bench_figures benches/settling.sp $extracted \
+    set bench_pct [dict get [arrtune::check::bench_figures benches/settling.sp $extracted \
         [file join $work settling_$point] $corner $temperature $vdd error_pct] error_pct]
-    set predicted [dict get $sizing dsm_frontend.check.$point.settle_pct]
-    puts "frontend: settling at $point predicted [format %.4g $predicted] %, simulated [format %.4g $simulated] %"
-    arrtune::check::within_factor $predicted $simulated
+    set predicted_pct [dict get $sizing dsm_frontend.check.$point.settle_pct]
+    puts "frontend: settling at $point predicted [format %.4g $predicted_pct] %, simulated [format %.4g $bench_pct] %"
+    arrtune::check::within_factor $predicted_pct $bench_pct
 }
 
 # The RC netlist settles several times slower than the sizing predicts, from
