@@ -282,7 +282,10 @@ same layout (``signoff extract``, 183,410 resistors) in the settling bench at
 tt, 27 C. With KLU, on the layout of an earlier state of the floorplan, the
 full netlist gave 0.0049 % and the reduced one 0.0014 %, which differ by
 0.0035 %, inside a tenth of the row's limit (0.01 %). The full netlist took
-384 s of analysis CPU against 26 s.
+384 s of analysis CPU against 26 s. KLU later proved unsafe on this cell (see
+the cost below), and with the default solver on the final layout the full
+netlist reached 14 ns of the bench's 491 ns in 38 CPU minutes and was stopped,
+so that comparison stays open (pending row arrtune:extraction:full_frontend).
 
 .. list-table:: Input noise (noise bench on the RC netlist)
    :header-rows: 1
