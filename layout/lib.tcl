@@ -91,6 +91,20 @@ proc arr::parse_device {words} {
             error "arrtune: $name has no $key"
         }
     }
+
+    # Draw m fingers of one finger's width
+    # The netlist writes a device of N fingers as w of one finger with
+    # m=N mult=N; the layout works on the total width and nf.
+    if {[dict exists $device m] || [dict exists $device mult]} {
+        set count [expr {[dict exists $device m] ? [dict get $device m] : 1}]
+        if {![dict exists $device mult] || [dict get $device mult] != $count || [dict get $device nf] != 1} {
+            error "arrtune: $name needs m and mult equal and no nf"
+        }
+        dict set device w [expr {[dict get $device w] * $count}]
+        dict set device nf $count
+        dict unset device m
+        dict unset device mult
+    }
     dict set device nf [expr {int(round([dict get $device nf]))}]
     return $device
 }

@@ -236,7 +236,13 @@ class SchematicReader(db.NetlistSpiceReaderDelegate):
             device.connect_terminal(terminal, net)
 
         # Take W as the width of all fingers, which is how drawn fingers are summed
-        multiplier = parameters.get("M", 1.0) * parameters.get("MULT", 1.0)
+        # A device of N fingers is W of one finger with m=N mult=N. Only m
+        # multiplies the device; mult divides its mismatch, so it must equal m.
+        multiplier = parameters.get("M", 1.0)
+        if parameters.get("MULT", multiplier) != multiplier:
+            self.problems.append(f"X{name} ({model}) has m={multiplier:g} and "
+                                 f"mult={parameters['MULT']:g}, which must be equal")
+            return True
         device.set_parameter("W", parameters["W"] * multiplier)
         device.set_parameter("L", parameters["L"])
         return True

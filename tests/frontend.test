@@ -52,7 +52,7 @@ test frontend-3.1 {the DAC NMOS resistance of the sizing is within 5 % of ngspic
     file mkdir $folder
     set channel [open [file join $folder switch.sp] w]
     puts $channel "* DAC NMOS resistance\n[arrtune::check::corner_lines tt 27 1.2]"
-    puts $channel "VG G 0 1.2\nVD D 0 0.025\nXM D G 0 0 sky130_fd_pr__nfet_01v8_lvt W=$width L=0.35 nf=$fingers"
+    puts $channel "VG G 0 1.2\nVD D 0 0.025\nXM D G 0 0 sky130_fd_pr__nfet_01v8_lvt W=[dict get $sizing dsm_frontend.WF_DN] L=0.35 m=$fingers mult=$fingers"
     puts $channel ".control\nset num_threads=1\nop\nlet ohm = 0.025 / abs(i(vd))\nprint ohm\n.endc\n.end"
     close $channel
     arrtune::check::spiceinit $folder

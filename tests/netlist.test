@@ -9,7 +9,7 @@ set template [file join $cases cell.spice.in]
 test netlist-1.1 {read_sizing reads every value of the sizing file} -body {
     set values [arrtune::netlist::read_sizing $sizing]
     lsort -stride 2 $values
-} -result {other_cell.W_IN 9 other_cell.parameters {W_IN L_IN NF_IN W_LOAD} test_cell.L_IN 0.5 test_cell.NF_IN 2 test_cell.W_IN 4.5 test_cell.W_LOAD 1.25 test_cell.parameters {W_IN L_IN NF_IN W_LOAD tail_ua} test_cell.tail_ua 20.0}
+} -result {other_cell.W_IN 9 other_cell.parameters {W_IN WF_IN L_IN NF_IN W_LOAD} test_cell.L_IN 0.5 test_cell.NF_IN 2 test_cell.WF_IN 2.25 test_cell.W_IN 4.5 test_cell.W_LOAD 1.25 test_cell.parameters {W_IN WF_IN L_IN NF_IN W_LOAD tail_ua} test_cell.tail_ua 20.0}
 
 test netlist-1.2 {a missing sizing file fails naming the file} -body {
     arrtune::netlist::read_sizing [file join $cases absent.sizing.tcl]
@@ -31,7 +31,7 @@ test netlist-2.1 {a good fill replaces every placeholder} -body {
 } -result {* test_cell, a small template for tests/netlist.test
 
 .subckt test_cell VDD VSS INP OUT
-XM1 OUT INP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4.5 L=0.5 nf=2
+XM1 OUT INP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2.25 L=0.5 m=2 mult=2
 XM2 OUT OUT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.25 L=0.5 nf=1
 .ends test_cell
 }
@@ -42,7 +42,7 @@ test netlist-2.2 {a missing value fails naming the placeholder and the cell} -bo
 
 test netlist-2.3 {a value of another cell does not fill the placeholder} -body {
     arrtune::netlist::fill $template other_cell $values
-} -returnCodes error -match glob -result {*no value for L_IN, NF_IN, W_LOAD in the sizing of other_cell}
+} -returnCodes error -match glob -result {*no value for L_IN, NF_IN, WF_IN, W_LOAD in the sizing of other_cell}
 
 test netlist-2.4 {a placeholder without its closing @ is caught} -body {
     arrtune::netlist::fill [file join $cases unclosed.spice.in] test_cell $values
@@ -56,19 +56,51 @@ test netlist-2.9 {a cell whose sizing declares no parameters fails} -body {
     arrtune::netlist::fill $template test_cell [dict remove $values test_cell.parameters]
 } -returnCodes error -match glob -result {*unknown placeholder *, which the sizing does not declare}
 
-test netlist-2.10 {a continued instance line with m= is refused} -setup {
-    set continued [makeFile "* continued instance\nXM1 OUT INP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=@W_IN@\n+ L=@L_IN@ m=2\n" continued.spice.in]
+test netlist-2.10 {a continued instance line of an own cell with m= is refused} -setup {
+    set continued [makeFile "* continued instance\nXU1 VDD VSS INP\n+ OUT test_inner m=2\n" continued.spice.in]
 } -body {
     arrtune::netlist::fill $continued test_cell $values
-} -returnCodes error -match glob -result {*an instance carries m=*}
+} -returnCodes error -match glob -result {*an instance of test_inner carries m= or mult=*}
 
-test netlist-2.6 {an instance with m= is refused} -body {
+test netlist-2.6 {an instance of an own cell with m= is refused} -body {
     arrtune::netlist::fill [file join $cases multiplier.spice.in] test_cell $values
-} -returnCodes error -match glob -result {*an instance carries m=*}
+} -returnCodes error -match glob -result {*an instance of test_inner carries m= or mult=*}
 
-test netlist-2.7 {an instance with M= is refused} -body {
+test netlist-2.7 {an instance of an own cell with M= is refused} -body {
     arrtune::netlist::fill [file join $cases multiplier_upper.spice.in] test_cell $values
-} -returnCodes error -match glob -result {*an instance carries m=*}
+} -returnCodes error -match glob -result {*an instance of test_inner carries m= or mult=*}
+
+test netlist-2.11 {a transistor of two fingers at its total width is refused} -body {
+    arrtune::netlist::fill [file join $cases total_width.spice.in] test_cell $values
+} -returnCodes error -match glob -result {*a transistor of nf=2 is written at its total width*}
+
+test netlist-2.12 {a kit transistor with m= and mult= unequal or alone is refused} -body {
+    set results {}
+    foreach words {{m=2 mult=3} {m=3 mult=2} {m=2} {mult=2}} {
+        lappend results [catch {arrtune::netlist::check_multiplier test \
+            "XM1 D G S B sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 $words"} message] $message
+    }
+    set results
+} -result {1 {netlist: test: m=2 and mult=3 differ: XM1 D G S B sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 m=2 mult=3} 1 {netlist: test: m=3 and mult=2 differ: XM1 D G S B sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 m=3 mult=2} 1 {netlist: test: m=2 and mult=1 differ: XM1 D G S B sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 m=2} 1 {netlist: test: m=1 and mult=2 differ: XM1 D G S B sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 mult=2}}
+
+test netlist-2.13 {a garbled or zero count is refused} -body {
+    set results {}
+    foreach words {{m=two mult=two} {m=0 mult=0} {m=2.5 mult=2.5} {nf=x}} {
+        lappend results [catch {arrtune::netlist::check_multiplier test \
+            "XM1 D G S B sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 $words"}]
+    }
+    set results
+} -result {1 1 1 1}
+
+test netlist-2.14 {a MIM unit with m= is refused, since units are repeated} -body {
+    arrtune::netlist::check_multiplier test "XC1 A B sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=2"
+} -returnCodes error -match glob -result {*an instance of sky130_fd_pr__cap_mim_m3_1 carries m= or mult=*}
+
+test netlist-2.15 {a kit transistor with m=N mult=N, nf=1 or neither passes} -body {
+    list [arrtune::netlist::check_multiplier test "XM1 D G S B sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 m=198 mult=198"] \
+        [arrtune::netlist::check_multiplier test "XM1 D G S B sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1"] \
+        [arrtune::netlist::check_multiplier test "XM1 D G S B sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5"]
+} -result {{} {} {}}
 
 test netlist-2.8 {a bench template names the cell in its placeholders} -body {
     arrtune::netlist::fill [file join $cases bench.sp.in] "" $values
@@ -78,8 +110,6 @@ xdut vdd 0 inp out test_cell
 .param w_in=4.5 tail_ua=20.0
 .end
 }
-
-finish
 
 # Repeated instances
 test netlist-3.1 {a repeat of three writes three numbered instances} -body {
@@ -136,3 +166,15 @@ test netlist-4.2 {every element of dsm_frontend is a kit lvt device with L of at
     }
     set wrong
 } -result {}
+
+test netlist-4.3 {OTA1's input pair is one instance a side at one finger's width with m and mult of its fingers} -body {
+    set values [arrtune::netlist::read_sizing build/size/dsm.tcl]
+    set text [arrtune::netlist::fill templates/dsm_ota1.spice.in dsm_ota1 $values]
+    regexp -line {^XM1 .*$} $text line
+    set fingers [dict get $values dsm_ota1.NF_IN]
+    list [regexp -all {\mnf=} $line] [regexp -inline {W=\S+} $line] \
+        [expr {[regexp -inline {m=\S+} $line] eq "m=$fingers"}] [expr {[regexp -inline {mult=\S+} $line] eq "mult=$fingers"}] \
+        [expr {abs([dict get $values dsm_ota1.WF_IN] * $fingers - [dict get $values dsm_ota1.W_IN]) < 1e-6}]
+} -result {0 W=2 1 1 1}
+
+finish

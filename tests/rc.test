@@ -263,13 +263,13 @@ test rc-8.4 {the written netlist carries the plain name of a labelled net} -setu
 } -result {N N__n2 N__t0 N__t0}
 
 # Finger merge
-test rc-9.1 {two fingers on the same nodes merge with summed w, nf, ad, as, pd, ps} -body {
+test rc-9.1 {two fingers on the same nodes merge at one finger's width with m=2 mult=2 and their mean areas} -body {
     dict get [reduced fingers] devices
-} -result {{X0 {D G S VSS} {sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.58 as=0.87 ps=6.87 w=4 l=0.5 nf=2}}}
+} -result {{X0 {D G S VSS} {sky130_fd_pr__nfet_01v8_lvt ad=0.29 pd=2.29 as=0.435 ps=3.435 w=2 l=0.5 m=2 mult=2}}}
 
 test rc-9.2 {a finger with drain and source swapped merges, its ad going to as} -body {
     dict get [reduced swapped] devices
-} -result {{X0 {D G S VSS} {sky130_fd_pr__nfet_01v8_lvt ad=0.49 pd=4.29 as=0.68 ps=5.58 w=4 l=0.5 nf=2}}}
+} -result {{X0 {D G S VSS} {sky130_fd_pr__nfet_01v8_lvt ad=0.245 pd=2.145 as=0.34 ps=2.79 w=2 l=0.5 m=2 mult=2}}}
 
 test rc-9.3 {fingers of another l, model, gate node or width, and MIM capacitors, stay apart} -body {
     set netlist [arrtune::rc::read [file join $rc apart.spice]]
@@ -281,7 +281,7 @@ test rc-9.4 {three fingers give the same instance in either order} -body {
     set forward [arrtune::rc::merge [dict get $netlist devices]]
     set backward [arrtune::rc::merge [lreverse [dict get $netlist devices]]]
     list [expr {$forward eq $backward}] $forward
-} -result {1 {{X7 {D G S VSS} {sky130_fd_pr__nfet_01v8_lvt ad=1 pd=4 as=1.1 ps=4.1 w=6 l=0.5 nf=3}}}}
+} -result {1 {{X7 {D G S VSS} {sky130_fd_pr__nfet_01v8_lvt ad=0.333333 pd=1.33333 as=0.366667 ps=1.36667 w=2 l=0.5 m=3 mult=3}}}}
 
 test rc-9.5 {a garbled w fails} -body {
     reduced garbled_w
@@ -299,7 +299,7 @@ test rc-9.7 {with merge off the fingers stay apart} -body {
 test rc-10.1 {join_ohm just above a resistor joins its kept ends, and the fingers merge} -body {
     set small [reduced join join_ohm 100.01]
     list [dict get $small devices] [dict get $small resistors] [femtofarads $small]
-} -result {{{X0 {A G VSS VSS} {sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.58 as=0.58 ps=4.58 w=4 l=0.5 nf=2}}} {} {{A VSS 3}}}
+} -result {{{X0 {A G VSS VSS} {sky130_fd_pr__nfet_01v8_lvt ad=0.29 pd=2.29 as=0.29 ps=2.29 w=2 l=0.5 m=2 mult=2}}} {} {{A VSS 3}}}
 
 test rc-10.2 {join_ohm just below a resistor leaves it, and the fingers stay apart} -body {
     set small [reduced join join_ohm 99.99]

@@ -113,6 +113,7 @@ def test_skipped_capacitors_and_nested_subcircuits_pass(name, tmp_path):
 # Schematic W of the 1 um NMOS against the 0.1 % tolerance
 WIDTHS = [
     ("good_nmos_w0p9995", 0),
+    ("good_nmos_m2", 0),
     ("good_nmos_w1p0005", 0),
     ("good_nmos_w0p9985", 1),
     ("good_nmos_w1p0015", 1),
@@ -185,6 +186,8 @@ REFUSED = [
     ("good_unknown_subcircuit", "XBUF calls BUFFER"),
     ("good_resistor", "R1 (no model) is no device the rule knows"),
     ("good_three_nets", "has 3 nets instead of d g s b"),
+    ("good_nmos_m2_mult3", "has m=2 and mult=3, which must be equal"),
+    ("good_nmos_mult_only", "has m=1 and mult=2, which must be equal"),
 ]
 
 

@@ -226,6 +226,14 @@ proc arrtune::size::frontend_entries {sizes results slow} {
         }
         lappend lines [list set sizing(dsm_frontend.$key) $value]
         lappend parameters $key
+
+        # Give the width of one finger too, which the template writes with m=NF
+        set name [string range $key 2 end]
+        if {[string match W_* $key] && [dict exists $sizes NF_$name]} {
+            set finger [format %.4g [expr {[dict get $sizes $key] / [dict get $sizes NF_$name]}]]
+            lappend lines [list set sizing(dsm_frontend.WF_$name) $finger]
+            lappend parameters WF_$name
+        }
     }
     lappend lines [list set sizing(dsm_frontend.slowest) $slow]
     lappend lines [list set sizing(dsm_frontend.parameters) $parameters]

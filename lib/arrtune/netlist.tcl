@@ -7,6 +7,7 @@ namespace eval arrtune::netlist {
     # Cells that instance others carry their definitions in the same file
     variable children {dsm_frontend dsm_ota1}
     variable benches benches
+    variable transistors {sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8_lvt}
 }
 
 # Read a sizing file into a dict
@@ -77,11 +78,50 @@ proc arrtune::netlist::fill {template cell values} {
     }
     regsub -all {\n\+} $filled " " joined
     foreach line [split $joined \n] {
-        if {[regexp -nocase {^\s*x\S*\s.*\mm\s*=} $line]} {
-            error "netlist: $template: an instance carries m=: [string trim $line]"
+        if {[regexp -nocase {^\s*x} $line]} {
+            check_multiplier $template [string trim $line]
         }
     }
     return [repeat $template $filled]
+}
+
+# Hold an instance line to the one device form
+# A kit transistor of N fingers is one instance at one finger's width with
+# m=N mult=N: m multiplies the current and mult divides the mismatch. Any
+# other instance, such as a cell of the project's own, carries no m=, because
+# ngspice can drop it there without a word.
+proc arrtune::netlist::check_multiplier {template line} {
+    variable transistors
+    set words [regexp -all -inline {\S+} $line]
+    set values [dict create]
+    set model ""
+    foreach word [lrange $words 1 end] {
+        if {[regexp {^([^=]+)=(.*)$} $word -> key value]} {
+            dict set values [string tolower $key] $value
+        } else {
+            set model [string tolower $word]
+        }
+    }
+    set kit [expr {$model in $transistors}]
+    if {!$kit} {
+        if {[dict exists $values m] || [dict exists $values mult]} {
+            error "netlist: $template: an instance of $model carries m= or mult=, which only a kit transistor may: $line"
+        }
+        return
+    }
+    foreach key {m mult nf} {
+        if {[dict exists $values $key] && (![string is integer -strict [dict get $values $key]] || [dict get $values $key] < 1)} {
+            error "netlist: $template: $key=[dict get $values $key] is not a count of one or more: $line"
+        }
+    }
+    if {[dict exists $values nf] && [dict get $values nf] != 1} {
+        error "netlist: $template: a transistor of nf=[dict get $values nf] is written at its total width; give one finger's width with m= and mult=: $line"
+    }
+    set m [expr {[dict exists $values m] ? [dict get $values m] : 1}]
+    set mult [expr {[dict exists $values mult] ? [dict get $values mult] : 1}]
+    if {$m != $mult} {
+        error "netlist: $template: m=$m and mult=$mult differ: $line"
+    }
 }
 
 # Repeat instances written as XNAME[count]

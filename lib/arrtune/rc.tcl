@@ -27,7 +27,7 @@
 #     resistors between its ends is below path_fraction of its value; the
 #     conductance between its ends falls by less than that fraction.
 #  7. With merge on, the fingers of a transistor that end on the same four
-#     nodes become one instance with their summed w, nf, ad, as, pd and ps.
+#     nodes become one instance at one finger's width with m=N mult=N.
 #
 # A resistor network that joins two ports is refused: it is a short in the
 # layout, not a parasitic.
@@ -43,11 +43,6 @@ namespace eval arrtune::rc {
     variable anchors 4
 
     # Settings of each cell over the defaults
-    # At a join of 300 ohm the fingers of dsm_ota1 come onto shared nodes and
-    # merge, and the merged devices take the kit's corner shift of threshold
-    # for their total width, which moved ota1_ac past the extraction
-    # tolerances at ss, 125 C. dsm_frontend holds dsm_ota1 flattened, so it
-    # takes the same join.
     variable cells {
         dsm_ota1 {join_ohm 100}
         dsm_frontend {join_ohm 100}
@@ -412,8 +407,9 @@ proc arrtune::rc::reduce {netlist args} {
 # Fingers merge when they have the same model, l, width per finger, other
 # parameters and nodes, with drain and source in either order. The merged
 # instance takes the name and orientation of the finger whose name sorts first,
-# and the sums of w, nf, ad, as, pd and ps. A device of other than four pins,
-# such as a MIM capacitor, is left as it is.
+# one finger's width, the mean of ad, as, pd and ps over the fingers, and
+# m=N mult=N for its N fingers. A device of other than four pins, such as a
+# MIM capacitor, is left as it is.
 proc arrtune::rc::merge {devices} {
     set summed {w nf ad as pd ps}
     set opposite {ad as as ad pd ps ps pd}
@@ -505,21 +501,23 @@ proc arrtune::rc::merge {devices} {
             }
         }
 
-        # Write the sums over the first finger's parameters
+        # Write one finger's width and areas, with m and mult of the count
+        # m multiplies the device and mult divides its mismatch, so the
+        # instance keeps the corner shift and the mismatch of its fingers.
+        set count [dict get $total nf]
+        set width [expr {[dict get [lindex $fingers 0 3] w] / [dict get [lindex $fingers 0 3] nf]}]
         set words [list [lindex $rest 0]]
-        set written {}
         foreach word [lrange $rest 1 end] {
             regexp {^([^=]+)=} $word -> key
             set key [string tolower $key]
-            if {$key in $summed} {
-                set word $key=[format %.6g [dict get $total $key]]
-                lappend written $key
+            switch -- $key {
+                nf { continue }
+                w { set word w=[format %.6g $width] }
+                ad - as - pd - ps { set word $key=[format %.6g [expr {[dict get $total $key] / $count}]] }
             }
             lappend words $word
         }
-        if {"nf" ni $written} {
-            lappend words nf=[format %.6g [dict get $total nf]]
-        }
+        lappend words m=[format %.6g $count] mult=[format %.6g $count]
         lappend merged [list $name $pins $words]
     }
     return $merged

@@ -806,8 +806,14 @@ proc arrtune::size::entries {cell sizes results slow} {
     set lines {}
     dict for {key value} $sizes {
         if {[string match W_* $key]} {
-            set fingers [expr {[dict exists $sizes NF_[string range $key 2 end]] ? [dict get $sizes NF_[string range $key 2 end]] : 1}]
-            set value [format %.6g [expr {$fingers * round(100.0 * $value / $fingers) / 100.0}]]
+            set name [string range $key 2 end]
+            set fingers [expr {[dict exists $sizes NF_$name] ? [dict get $sizes NF_$name] : 1}]
+            set finger [expr {round(100.0 * $value / $fingers) / 100.0}]
+            set value [format %.6g [expr {$fingers * $finger}]]
+            # Give the width of one finger too, which the templates write with m=NF
+            if {[dict exists $sizes NF_$name]} {
+                lappend lines [list set sizing($cell.WF_$name) [format %.6g $finger]]
+            }
         } elseif {[string is upper -strict [string index $key 0]]} {
             set value [format %.4g $value]
         } elseif {$key in {l_ncas l_pcas}} {
