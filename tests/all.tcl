@@ -33,7 +33,7 @@ if {$broken > 0} {
 # Run the pytest files of the rule deck
 # pytest's own summary is read for its counts; a run that prints none counts as one failure.
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
-set pytest_files [glob -nocomplain -directory [file dirname [file normalize [info script]]] test_*.py]
+set pytest_files [glob -nocomplain -directory [configure -testdir] test_*.py]
 if {[llength $pytest_files] > 0} {
     puts "all.tcl: running pytest on [llength $pytest_files] file(s)"
     flush stdout
@@ -57,5 +57,37 @@ if {[info exists scratch]} {
 }
 
 puts [format "Tests took %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
-puts "$passed passed, $failed failed, $totals(Skipped) skipped"
+
+# Sum up the known misses
+# They stay out of the counts, but a broken declaration or an unknown outcome is a
+# failure. The work is done in a proc to keep clear of the test files' globals.
+proc summarize_misses {} {
+    set outcomes [expr {[info exists ::misses::outcomes] ? $::misses::outcomes : {}}]
+    set named [dict create passes {} fails {} errored {} broken {}]
+    foreach outcome $outcomes {
+        lassign $outcome name state
+        if {$state ni {passes fails errored}} {
+            set state broken
+        }
+        dict lappend named $state $name
+    }
+    dict with named {
+        set ran [expr {[llength $passes] + [llength $fails] + [llength $errored]}]
+        puts "Known misses: $ran ran, [expr {[llength $fails] + [llength $errored]}] still fail, [llength $passes] pass"
+        if {[llength $errored] > 0} {
+            puts "Known misses that errored: [join $errored {, }]"
+        }
+        if {[llength $passes] > 0} {
+            puts "Known misses that pass and should be promoted: [join $passes {, }]"
+        }
+        if {[llength $broken] > 0} {
+            puts "Known misses that are broken, counted as failures: [join $broken {, }]"
+        }
+    }
+    return [llength [dict get $named broken]]
+}
+incr failed [summarize_misses]
+
+puts "$totals(Skipped) skipped"
+puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -33,7 +33,7 @@ test comparator-3.1 {the input pair width follows the offset aim} -body {
 # Sizing end to end
 # Every size in the search misses the 20 ns aim at ss_-40 (22.3 ns or more), so
 # this stays in as a listed miss until the pair or the wiring changes.
-test comparator-4.1 {the comparator sizes within the delay aim at every point} -constraints knownMiss -body {
+miss comparator-4.1 {the comparator sizes within the delay aim at every point} -body {
     lassign [arrtune::size::comparator $capacitors $ota] sizes results slow
     expr {[dict get $results $slow delay_ns] <= [dict get $arrtune::size::comparator_plan delay_aim_ns]}
 } -result 1

@@ -86,7 +86,7 @@ test frontend-4.1 {the leak is within 15 % of 1 - pole with the AC bench's gain}
     expr {abs($leak - $model) / $model <= 0.15}
 } -result 1
 
-test frontend-4.2 {the leak is within 15 % of the model's 1 - pole, which takes the sizing's gain} -constraints knownMiss -body {
+miss frontend-4.2 {the leak is within 15 % of the model's 1 - pole, which takes the sizing's gain} -body {
     leak_figures
     set gain [dict get $sizing dsm_ota1.check.tt_27.gain_db]
     set model [arrtune::check::model_leak $sizing $gain]
@@ -107,16 +107,16 @@ proc settling_against {point} {
 
 # The RC netlist settles several times slower than the sizing predicts, from
 # OTA1's own parasitics, so 5.1 and 5.2 are listed misses with 5.3.
-test frontend-5.1 {the predicted settling error at tt, 27 C is within a factor of 1.6 of the bench} -constraints knownMiss -body {
+miss frontend-5.1 {the predicted settling error at tt, 27 C is within a factor of 1.6 of the bench} -body {
     settling_against tt_27
 } -result 1
 
-test frontend-5.2 {the predicted settling error at the sizing's slowest point is within a factor of 1.6 of the bench} -constraints knownMiss -body {
+miss frontend-5.2 {the predicted settling error at the sizing's slowest point is within a factor of 1.6 of the bench} -body {
     settling_against [dict get $sizing dsm_frontend.slowest]
 } -result 1
 
-test frontend-5.3 {the predicted settling error at ss, -40 C is within a factor of 1.6 of the bench} -constraints knownMiss -body {
+miss frontend-5.3 {the predicted settling error at ss, -40 C is within a factor of 1.6 of the bench} -body {
     settling_against ss_-40
 } -result 1
 
-cleanupTests
+finish

@@ -200,7 +200,7 @@ test noise-4.2 {white p1 at tt, 27 C is within 15 % of the hand figure in uV rms
     list [expr {$ratio > 0.85 && $ratio < 1.15}] [format %.3f $ratio]
 } -match glob -result {1 *}
 
-test noise-4.3 {white p1 at tt, 27 C is within 15 % of the hand figure in V2} -constraints knownMiss -body {
+miss noise-4.3 {white p1 at tt, 27 C is within 15 % of the hand figure in V2} -body {
     set tt [arrtune::noise::read_figures [file join $folder tt.tcl]]
     set ratio [expr {[dict get $tt white_p1_v] ** 2 / ($hand * $kept)}]
     list [expr {$ratio > 0.85 && $ratio < 1.15}] [format %.3f $ratio]

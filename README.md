@@ -13,6 +13,8 @@ On a fresh machine of the project's kind you run two commands from the repositor
 | `make` | Builds the gm/ID tables, the sizing, the netlists, the layouts and the RC netlists from source into build/. |
 | `make check` | Runs the guard-ring rule and the device-stress check, then `signoff run signoff/dsm.toml` whole, then the project's tests. Its last line is `N passed, N failed`. |
 
+The tests run with `tclsh tests/all.tcl`, or with `-file NAME.test` added for one file. A case known to fail is declared with `miss` (tests/setup.tcl) in place of `test`, and it runs in every run with its outcome printed but stays out of the counts. The summary above the last line counts the known misses and names every one that now passes, to be promoted to an ordinary test.
+
 `.ci/run` installs what is missing, calls `make check` and prints signoff/pending.
 
 The steps can also be run one at a time:
