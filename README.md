@@ -49,7 +49,7 @@ arrtune uses tclsh 8.6 with tcltest, ngspice, Magic, netgen and KLayout with the
 | Folder | Contents |
 |---|---|
 | bin/ | the command line `arrtune` |
-| lib/arrtune/ | the Tcl package: gmid, size, frontend, comparator, netlist, check, fft, model, rc, noise, stress |
+| lib/arrtune/ | the Tcl package: gmid, size, frontend, comparator, netlist, check, fingers, fft, model, rc, noise, stress |
 | rules/ | the guard-ring rule deck |
 | tools/ | the numpy reading of a bitstream |
 | templates/ | hand-written SPICE templates of the cells |
