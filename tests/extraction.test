@@ -34,6 +34,22 @@ test extraction-1.6 {delay just over and under 2 %, kickback just over and under
         [llength [arrtune::check::extraction_misses {kickback_mv 2.0} {kickback_mv 1.901}]]
 } -result {1 0 1 0}
 
+test extraction-1.10 {settling error just over and under 0.01 % apart, both ways} -body {
+    list [llength [arrtune::check::extraction_misses {error_pct 0.050} {error_pct 0.0601}]] \
+        [llength [arrtune::check::extraction_misses {error_pct 0.0601} {error_pct 0.050}]] \
+        [llength [arrtune::check::extraction_misses {error_pct 0.050} {error_pct 0.0599}]]
+} -result {1 1 0}
+
+test extraction-1.11 {noise figures just over and under 2 %, both ways} -body {
+    set results {}
+    foreach name {input_noise_uv white_p1_uv white_p2_uv flicker_uv} {
+        lappend results [llength [arrtune::check::extraction_misses [list $name 20.0] [list $name 20.41]]] \
+            [llength [arrtune::check::extraction_misses [list $name 20.41] [list $name 20.0]]] \
+            [llength [arrtune::check::extraction_misses [list $name 20.0] [list $name 19.61]]]
+    }
+    set results
+} -result {1 1 0 1 1 0 1 1 0 1 1 0}
+
 test extraction-1.7 {a figure on only one netlist fails} -body {
     arrtune::check::extraction_misses {delay_ns 6.0 kickback_mv 2} {delay_ns 6.0}
 } -returnCodes error -result {check: kickback_mv is measured on only one of the two netlists}

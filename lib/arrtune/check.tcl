@@ -214,6 +214,10 @@ namespace eval arrtune::check {
         delay_ns {relative 0.02}
         kickback_mv {relative 0.05}
         error_pct {absolute 0.01}
+        input_noise_uv {relative 0.02}
+        white_p1_uv {relative 0.02}
+        white_p2_uv {relative 0.02}
+        flicker_uv {relative 0.02}
     }
 }
 
