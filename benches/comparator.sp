@@ -37,6 +37,8 @@ meas tran t_flip when v(outp)={vdd/2} rise=1 td=250n
 let edge = floor(t_flip / 125n) * 125n
 let offset_mv = 1000 * (-0.024 + 0.048 * edge / 12u - 0.0005 / 2)
 print offset_mv
+let span = vecmax(time)
+set ran = $&span
 
 * decision time for 1 mV beyond the offset, alternating sign each cycle
 let center_v = offset_mv / 1000
@@ -50,6 +52,11 @@ let delay_rise = t_rise - floor(t_rise / 125n) * 125n - 0.25n
 let delay_fall = t_fall - floor(t_fall / 125n) * 125n - 0.25n
 let delay_ns = 1e9 * ((delay_rise gt delay_fall) * delay_rise + (delay_rise le delay_fall) * delay_fall)
 print delay_ns
-echo "cycles = 108"
-rusage time
+
+* report the periods run and the CPU of the whole run
+* ngspice's own timers restart at every reset, so the CPU is read from /proc
+* for the ngspice process above the shell.
+let periods_run = ($ran + vecmax(time)) / 125n
+echo "periods = $&periods_run"
+shell python3 -c "import os; stat = lambda pid: open('/proc/%d/stat' % pid).read(); parent = stat(os.getppid()); spice = parent if '(ngspice' in parent else stat(int(parent.rsplit(')', 1)[1].split()[1])); fields = spice.rsplit(')', 1)[1].split(); print(chr(10) + 'cpu_s', '=', '%.2f' % ((int(fields[11]) + int(fields[12])) / os.sysconf('SC_CLK_TCK'))) if '(ngspice' in spice else print('cpu_s: no ngspice above the shell')"
 .endc

@@ -52,6 +52,7 @@ set num_threads=1
 * held state of +x0, then of -x0
 * The difference of the two runs keeps the part that scales with the state;
 * offsets and charge injection, the same in both, drop out.
+set ran = 0
 foreach start 0.2 -0.2
   alterparam x0=$start
   alterparam rloop=1k
@@ -73,6 +74,8 @@ foreach start 0.2 -0.2
   let out = v(outp) - v(outn)
   meas tran early find out at=1.05u
   meas tran late find out at=4.05u
+  let span = $ran + vecmax(time)
+  set ran = $&span
   if $start > 0
     set early_high = $&early
     set late_high = $&late
@@ -87,7 +90,12 @@ let span_start = $early_high - $early_low
 let span_end = $late_high - $late_low
 let leak = 1 - (span_end / span_start) ^ (1 / 24)
 print span_start span_end leak
-echo "cycles = 65"
-rusage time
+
+* report the periods run and the CPU of the whole run
+* ngspice's own timers restart at every reset, so the CPU is read from /proc
+* for the ngspice process above the shell.
+let periods_run = $ran / 125n
+echo "periods = $&periods_run"
+shell python3 -c "import os; stat = lambda pid: open('/proc/%d/stat' % pid).read(); parent = stat(os.getppid()); spice = parent if '(ngspice' in parent else stat(int(parent.rsplit(')', 1)[1].split()[1])); fields = spice.rsplit(')', 1)[1].split(); print(chr(10) + 'cpu_s', '=', '%.2f' % ((int(fields[11]) + int(fields[12])) / os.sysconf('SC_CLK_TCK'))) if '(ngspice' in spice else print('cpu_s: no ngspice above the shell')"
 .endc
 .end

@@ -151,7 +151,11 @@ print bandwidth_p1_mhz bandwidth_p2_mhz a1
 print white_p1_uv white_p2_uv white_p2_out_uv white_inband_uv
 print flicker_uv flicker_k
 print input_noise_uv
-echo "cycles = 0"
-rusage time
+
+* report the periods run and the CPU of the whole run
+* ngspice's own timers restart at every reset, so the CPU is read from /proc
+* for the ngspice process above the shell.
+echo "periods = 0"
+shell python3 -c "import os; stat = lambda pid: open('/proc/%d/stat' % pid).read(); parent = stat(os.getppid()); spice = parent if '(ngspice' in parent else stat(int(parent.rsplit(')', 1)[1].split()[1])); fields = spice.rsplit(')', 1)[1].split(); print(chr(10) + 'cpu_s', '=', '%.2f' % ((int(fields[11]) + int(fields[12])) / os.sysconf('SC_CLK_TCK'))) if '(ngspice' in spice else print('cpu_s: no ngspice above the shell')"
 .endc
 .end

@@ -46,5 +46,10 @@ op
 let out_cm = (v(outp) + v(outn)) / 2
 let cmfb_v = v(cmfb)
 print out_cm cmfb_v
-rusage time
+
+* report the periods run and the CPU of the whole run
+* ngspice's own timers restart at every reset, so the CPU is read from /proc
+* for the ngspice process above the shell.
+echo "periods = 0"
+shell python3 -c "import os; stat = lambda pid: open('/proc/%d/stat' % pid).read(); parent = stat(os.getppid()); spice = parent if '(ngspice' in parent else stat(int(parent.rsplit(')', 1)[1].split()[1])); fields = spice.rsplit(')', 1)[1].split(); print(chr(10) + 'cpu_s', '=', '%.2f' % ((int(fields[11]) + int(fields[12])) / os.sysconf('SC_CLK_TCK'))) if '(ngspice' in spice else print('cpu_s: no ngspice above the shell')"
 .endc

@@ -67,8 +67,13 @@ meas tran out_cm avg voc from=27u to=28u
 meas tran cmfb_v avg v(cmfb) from=27u to=28u
 let tran_gain = (vod_high - vod_low) / (vin_high - vin_low)
 let tran_gain_db = db(tran_gain)
-let cycles = 28u / 125n
-print tran_gain_db out_cm cmfb_v cycles
-rusage time
+print tran_gain_db out_cm cmfb_v
+
+* report the periods run and the CPU of the whole run
+* ngspice's own timers restart at every reset, so the CPU is read from /proc
+* for the ngspice process above the shell.
+let periods_run = vecmax(time) / 125n
+echo "periods = $&periods_run"
+shell python3 -c "import os; stat = lambda pid: open('/proc/%d/stat' % pid).read(); parent = stat(os.getppid()); spice = parent if '(ngspice' in parent else stat(int(parent.rsplit(')', 1)[1].split()[1])); fields = spice.rsplit(')', 1)[1].split(); print(chr(10) + 'cpu_s', '=', '%.2f' % ((int(fields[11]) + int(fields[12])) / os.sysconf('SC_CLK_TCK'))) if '(ngspice' in spice else print('cpu_s: no ngspice above the shell')"
 .endc
 .end

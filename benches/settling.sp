@@ -84,6 +84,8 @@ meas tran before find out at=75n
 meas tran short find out at=143.25n
 set before_v = $&before
 set short_v = $&short
+let span = vecmax(time)
+set ran = $&span
 
 * long window
 alterparam window=250n
@@ -95,7 +97,12 @@ meas tran settled find out at=346n
 let error_pct = 100 * abs($short_v - settled) / abs(settled - $before_v)
 let step_v = settled - $before_v
 print step_v error_pct
-echo "cycles = 3.9"
-rusage time
+
+* report the periods run and the CPU of the whole run
+* ngspice's own timers restart at every reset, so the CPU is read from /proc
+* for the ngspice process above the shell.
+let periods_run = ($ran + vecmax(time)) / 125n
+echo "periods = $&periods_run"
+shell python3 -c "import os; stat = lambda pid: open('/proc/%d/stat' % pid).read(); parent = stat(os.getppid()); spice = parent if '(ngspice' in parent else stat(int(parent.rsplit(')', 1)[1].split()[1])); fields = spice.rsplit(')', 1)[1].split(); print(chr(10) + 'cpu_s', '=', '%.2f' % ((int(fields[11]) + int(fields[12])) / os.sysconf('SC_CLK_TCK'))) if '(ngspice' in spice else print('cpu_s: no ngspice above the shell')"
 .endc
 .end

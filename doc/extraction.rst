@@ -644,6 +644,12 @@ to keep a looser figure. ota1_ac is a small-signal analysis with no time step.
 Cost
 ----
 
+The CPU figures on this page are ngspice's total analysis time, as the benches
+printed it then. ngspice restarts that time at every ``reset``, so for the
+comparator bench, which runs two transients, it counts the second alone. The
+benches now print ``cpu_s``, the CPU of the whole ngspice process, and
+``periods`` (see the README).
+
 .. list-table::
    :header-rows: 1
 

@@ -134,7 +134,7 @@ starts the transient from that point with the loops open.
      - Prints
      - Run by
    * - settling
-     - error_pct, step_v, cycles and the CPU time
+     - error_pct and step_v
      - signoff at tt, ss and ff, each at -40, 27 and 125 C (settling row),
        ``arrtune stress``, tests/frontend.test
    * - noise
@@ -143,6 +143,13 @@ starts the transient from that point with the loops open.
    * - leak
      - leak, the loss of the held state per period
      - tests/frontend.test on the schematic at tt, 27 C
+   * - clocked
+     - x1 at the end of every period and its drift per period
+     - tests/clocked.test on the RC netlist at tt, 27 C (three periods)
+
+Like every bench of the project, each also prints ``periods``, the 8 MHz
+periods that its transients simulated (0 for the noise bench, which has
+none), and ``cpu_s``, the user and system CPU of the whole ngspice process.
 
 Settling
 ~~~~~~~~
@@ -177,6 +184,121 @@ injection cancel, over 24 periods. On the schematic at tt, 27 C it measured
 2.26e-4 a period. The model's pole, 1 - Cs1/(A Cf1), gives 2.04e-4 with the
 AC bench's gain of 55.75 dB (11 % low) and 1.87e-4 with the sizing's
 predicted 56.49 dB (17 % low).
+
+Clocked
+~~~~~~~
+
+The clocked bench runs the cell as the calibration and modulator benches will
+use it, for many periods in a row. CAL is high and D alternates every period,
+so the input plates sample VCM and x1 falls by Cs1/Cf1 times VDD (0.15 V) in
+each period with D high and rises by as much with D low. The phases are ideal
+sources with p1 first in each period. The bench starts from an operating point
+with both loops closed, as the settling bench does, and reads x1 at the end of
+each fall of p2, 1 ns after p2e has opened the summing nodes.
+
+It prints x1_0 (the start) to x1_N for N periods, and drift_uv, the change per
+period of the mean of two neighbouring periods, one with each decision. With a
+zero input the drift is b1 times the input-referred offset of the integrator.
+You set the run in .param lines, and the tolerance in the one .option line:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 64
+
+   * - Setting
+     - Default
+     - Meaning
+   * - periods
+     - 32
+     - periods simulated
+   * - period, duty
+     - 125n, 0.5
+     - clock period and the share of it given to p1
+   * - gap, edge, early
+     - 2n, 0.5n, 1n
+     - non-overlap, edge time, and how far p1e and p2e fall before p1 and p2
+   * - tstep, maxstep
+     - 0.1n, 5n
+     - tstep and maximum step of the transient
+   * - reltol
+     - 1e-4
+     - in ``.option reltol``
+
+The step is given explicitly because without it ngspice caps the step at the
+smaller of tstep and a fiftieth of the run. The bench does without KLU for the
+reason given under Results.
+
+The defaults were chosen from the runs below (2026-12-23, 32 periods at tt,
+27 C, one thread a run and two runs at a time). They ran on a netlist with
+every resistor joined and the fingers merged (``arrtune::rc::reduce`` with
+``join_ohm`` 1000: 106 transistors, no resistors, 869 capacitors), where a
+period costs little enough to compare settings. The merge writes each merged
+transistor with its summed w and nf. CPU per period is cpu_s over the
+periods of two runs of each deck, so it contains the models, the operating
+point and the reset, which took 4.4 to 8.5 s in three runs of the bench cut
+after the reset (5.9 to 7.8 s on the schematic). The CPU moved by up to a
+third between the two runs with the load of the machine, while x1 and the
+time points were the same. x1 is compared with the tight run at the end of
+each of the 32 periods.
+
+.. list-table:: Clocked bench on the merged netlist
+   :header-rows: 1
+   :widths: 22 13 22 23 20
+
+   * - Settings
+     - CPU per period
+     - Largest difference of x1
+     - Growth of the difference
+     - Time points per period, accepted and rejected
+   * - reltol 1e-5, 0.1 ns, KLU (reference)
+     - 1.61 to 2.01 s
+     -
+     -
+     - 1413 and 67
+   * - reltol 1e-5, 0.1 ns
+     - 2.39 s, stopped at 30.5 periods (one run)
+     - 0.0007 mV over 30 periods
+     - none
+     - 1412 and 67
+   * - reltol 1e-4, 0.5 ns
+     - 0.66 to 0.86 s
+     - 0.007 mV
+     - 0.003 mV in the first 8 periods, 0.007 mV in the last 8
+     - 387 and 52
+   * - reltol 1e-4, 5 ns (default)
+     - 0.47 to 0.70 s
+     - 0.035 mV
+     - 0.021 mV in the first 8 periods, 0.035 mV in the last 8
+     - 208 and 51
+   * - reltol 1e-3, 5 ns
+     - 0.31 to 0.34 s
+     - 0.230 mV
+     - 6.8 uV a period throughout
+     - 117 and 14
+   * - reltol 1e-3, 5 ns, KLU
+     - 0.30 to 0.31 s
+     - 0.230 mV
+     - 6.8 uV a period throughout
+     - 117 and 14
+   * - schematic, reltol 1e-3, 5 ns
+     - 0.26 to 0.27 s
+     - (another circuit)
+     -
+     - 119 and 12
+
+The tight run with ngspice's default solver stopped with "Timestep too small"
+at the fall of p1e in period 31, also with ``itl4=100`` or ``abstol=1e-10``,
+so the reference is the same run with KLU. Over the 30 periods that both
+finished they agree within 0.7 uV. On this netlist the drift is 71.7 uV a
+period in the reference (17.3 uV on the schematic), so the error of 6.8 uV a period at reltol 1e-3 would take a tenth off
+an offset read from the drift. At reltol 1e-4 and 5 ns the error stays under
+0.035 mV for 1.5 to 2 times the CPU, which is why the bench takes these
+defaults. KLU costs the same as the default solver on this small netlist.
+
+On the RC netlist of ``make rc`` (``join_ohm`` 100, fingers not merged) the
+bench costs much more: 60.9 s of CPU for 4 periods at the defaults, 40.7 s for
+4 periods at reltol 1e-3, of which some 11 s are the models and the operating
+point.
 
 Device stress
 ~~~~~~~~~~~~~
@@ -362,6 +484,12 @@ reference ladder.
      - 129 (two runs of 64)
      - 28.6 s
      - 0.22 s
+
+The analysis CPU in this table is ngspice's analysis time as the benches
+printed it then, which ngspice restarts at every reset. For the settling bench
+it covers the long window alone (2.8 of the 3.9 cycles) and leaves out the
+models and the operating point. The whole run of the settling bench on the
+schematic at tt, 27 C took 7.1 s of CPU (cpu_s, 2026-12-23).
 
 The front-end loop's target is 0.02 s a cycle, so the settling bench misses it
 by some 500 times on the RC netlist and 8 times on the schematic (pending row

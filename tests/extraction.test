@@ -68,16 +68,14 @@ set started [clock milliseconds]
 set failure [catch {arrtune::run_parallel $jobs} message]
 puts "extraction: the runs took [expr {([clock milliseconds] - $started) / 1000}] s"
 
-# Read one run's figures and CPU seconds
+# Read one run's figures and its CPU
 proc run_figures {folder names} {
     set channel [open [file join $folder run.log]]
     set text [read $channel]
     close $channel
     set figures [arrtune::check::figures $text $names]
-    if {![regexp {Total analysis time \(seconds\) = (\S+)} $text -> seconds]} {
-        error "check: $folder/run.log has no CPU time"
-    }
-    puts "extraction: [file tail $folder]: $figures, $seconds s"
+    set cost [arrtune::check::cost $text]
+    puts "extraction: [file tail $folder]: $figures, [dict get $cost cpu_s] s of CPU"
     return $figures
 }
 

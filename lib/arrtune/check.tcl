@@ -57,6 +57,59 @@ proc arrtune::check::figures {text names} {
     return $found
 }
 
+# Read the cost of a bench run: the CPU of the whole run and the periods simulated
+proc arrtune::check::cost {text} {
+    set found [figures $text {cpu_s periods}]
+    dict for {name value} $found {
+        if {![Finite $value]} {
+            error "check: $name = $value is not a number"
+        }
+    }
+    if {[dict get $found cpu_s] <= 0} {
+        error "check: cpu_s = [dict get $found cpu_s] is not above zero"
+    }
+    if {[dict get $found periods] < 0} {
+        error "check: periods = [dict get $found periods] is negative"
+    }
+    return $found
+}
+
+# Read the clocked bench: x1 at the start and after each of count periods
+# Returns x1 as a list of count + 1 values with the cost of the run.
+proc arrtune::check::clocked_figures {text count} {
+    if {![string is integer -strict $count] || $count < 1} {
+        error "check: '$count' is not a number of periods"
+    }
+    set names {}
+    for {set period 0} {$period <= $count} {incr period} {
+        lappend names x1_$period
+    }
+    set values [dict values [figures $text $names]]
+    foreach name $names value $values {
+        if {![Finite $value]} {
+            error "check: $name = $value is not a number"
+        }
+    }
+    return [dict merge [dict create x1 $values] [cost $text]]
+}
+
+# Give the direction of each step of x1: -1 down, 1 up, 0 for none
+proc arrtune::check::decision_steps {x1} {
+    if {[llength $x1] < 2} {
+        error "check: a step needs two values of x1, got [llength $x1]"
+    }
+    foreach value $x1 {
+        if {![Finite $value]} {
+            error "check: x1 = '$value' is not a number"
+        }
+    }
+    set steps {}
+    foreach before [lrange $x1 0 end-1] after [lrange $x1 1 end] {
+        lappend steps [expr {$after > $before ? 1 : ($after < $before ? -1 : 0)}]
+    }
+    return $steps
+}
+
 # Give the lines of a deck that set the kit's corner, the temperature and VDD
 proc arrtune::check::corner_lines {section temperature vdd} {
     return ".lib [arrtune::model_library] $section\n.temp $temperature\n.param vdd=$vdd"
@@ -84,7 +137,13 @@ proc arrtune::check::ota1_deck {folder section temperature vdd lines {seed ""} {
     }
     set circuit [string range $bench [string first \n $bench] [lindex $start 0]]
     set control [string range $bench [lindex $start 1] [lindex $end 0]]
-    set control [string map {"rusage time" ""} $control]
+
+    # Drop the cost report, which would read the CPU before the other lines run
+    set cut [string first "\n* report the periods run" $control]
+    if {$cut < 0} {
+        error "check: benches/ota1_ac.sp has no cost report to cut"
+    }
+    set control [string range $control 0 $cut]
 
     file mkdir $folder
     set channel [open [file join $folder ota1.sp] w]

@@ -36,6 +36,8 @@ The project needs `signoff`, the sign-off command installed on the machine (read
 
 While you work on a bench, `signoff sim signoff/dsm.toml ota1_ac --schematic --corner tt` runs one bench on the schematic netlist. Without `--schematic` it runs on the reduced RC netlist of `make rc`: both cells set `parasitics = "rc"` and name their netlist under `extracted`, which signoff matches against the schematic and holds to at least half of Magic's wire capacitance. The notes on RC extraction give the reduction, its agreement with signoff's full RC netlist and its cost.
 
+Every bench under benches/ prints the cost of its run: `periods`, the 8 MHz periods that its transients simulated (0 for a bench without a transient), and `cpu_s`, the user and system CPU of the whole ngspice process. ngspice restarts its own analysis time at every `reset`, and its `rusage totalcputime` gives wall time, so the last line of each deck reads the CPU from /proc for the ngspice process above its `shell` call. That line needs python3 on the PATH, and a run in which it finds no ngspice prints no cpu_s, which fails the project's readers (`arrtune::check::cost`).
+
 `make check` also runs the device-stress check of dsm_frontend (`bin/arrtune stress`), because signoff does not judge the voltage across a device. It runs the first, short window of the settling bench at the nine points on the RC netlist, writes every device terminal with ngspice's wrdata, and fails on any device that sees more than 1.32 V between gate and source, gate and drain or drain and source, naming the device, the terminals, the time and the voltage.
 
 `make check` also runs the project's guard-ring rule, rules/guard_ring.py, on every drawn cell before the sign-off, because signoff does not judge guard rings. It reads the GDS and the cell's schematic netlist, and it fails when an NMOS group lacks a closed p+ ring, a PMOS group lacks a closed n+ ring, or a ring is not tied to the bulk net that the group's transistors have in the schematic. That net is VSS for every NMOS and VDD for most PMOS devices. A PMOS whose n-well sits on another node must have its ring on that node, as the bootstrapped input switches of dsm_frontend do: their charging and gate PMOS sit in wells on the boosted nodes TP and TN. The rule pairs each drawn transistor with its schematic transistor by model, W, L and its drain, gate and source nets, and any transistor left without a partner on either side fails the rule. A dummy (gate, source and drain on one net) takes the net of the ring that it shares with paired transistors, and MIM capacitors are skipped on both sides. To run it on one cell, you type `$PYTHON_EXE rules/guard_ring.py build/layout/dsm_ota1.gds --top dsm_ota1 --netlist build/netlist/dsm_ota1.spice`.
