@@ -50,8 +50,8 @@ RDLN DLN xdut.sump {rloop}
 * length of the run, time step and tolerance
 * tstep matters beyond the output grid: without a maximum step ngspice caps
 * the step at the smaller of tstep and a fiftieth of the run. At reltol 1e-5
-* and a 0.1 ns step the default solver stopped on a timestep too small at a
-* fall of p1e after 30 periods, where KLU ran through.
+* and a 0.1 ns step the trapezoidal rule stopped on a timestep too small at a
+* fall of p1e after 18 periods, with KLU and without, where Gear ran through.
 .param periods=32 tstep=0.1n maxstep=5n
 .option reltol=1e-4
 .csparam periods={periods}
@@ -60,8 +60,8 @@ RDLN DLN xdut.sump {rloop}
 .csparam tstep={tstep}
 .csparam maxstep={maxstep}
 
-* No KLU here, as in the settling bench: on the RC netlist of this cell it
-* found an operating point with an inverter's output 80 mV under VDD.
+* No KLU here, as in the settling bench: on an earlier RC netlist of this
+* cell it found an operating point with an inverter's output 80 mV under VDD.
 
 .control
 set num_threads=1

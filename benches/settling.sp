@@ -53,7 +53,7 @@ RDLN DLN xdut.sump {rloop}
 
 .option reltol=1e-4
 
-* No KLU here: on the RC netlist of this cell it found an operating point
+* No KLU here: on an earlier RC netlist of this cell it found an operating point
 * with an inverter's output 80 mV under VDD, where the default solver finds
 * VDD.
 

@@ -246,3 +246,99 @@ CI prints.
        (passes) and tied to VDD (fails). On dsm_frontend, ``make check`` runs
        the rule, and the charging and gate PMOS devices of both bootstrapped
        switches sit in their own wells with rings on TP and TN.
+
+Review of the cost
+------------------
+
+The review of the first integrator measured the cost of a clocked period on
+the drawn front end and read the next five pieces of work with those figures,
+which found DR17 to DR25. Each case held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Status and covering test or run
+   * - DR17
+     - The CMFB pin of OTA1 drives the whole folding sources, about 13 pF,
+       against 0.265 pF of Cc and Cr. No share of the same device gives more
+       than 61 uS of common-mode transconductance, where recovery within the
+       window needs about 91 uS.
+     - high
+     - A controlled device of its own on the CMFB pin, short for a high
+       gm/Cgg, with its gate capacitance near Cc.
+     - Not built yet (pending row arrtune:case:DR17).
+   * - DR18
+     - The kit's continuous models scale each corner's threshold shift by the
+       instance's total w, so a transistor written at its total width with nf
+       drew 3 to 7 % more current at ss, -40 C than its drawn fingers, while
+       leaving the fingers apart cost 14.8 s of CPU a period.
+     - high
+     - Every transistor of N fingers is one instance at one finger's width
+       with m=N mult=N, in the schematic and in the RC netlists.
+     - Fixed. The templates, the netlist writer and ``arrtune rc`` write that
+       form. tests/fingers.test holds an m=N instance to N times one finger's
+       current within 1e-9 at ss, -40 C and ff, 125 C, and its mismatch to
+       400 copies of separate fingers; a form with m= or mult= dropped fails
+       it. The RC extraction notes give the join chosen for each cell.
+   * - DR19
+     - The calibration bench counted four windows at three supplies for 40
+       samples, some 4 to 12 CPU hours.
+     - high
+     - The 40-sample bench reads offsets by the drift of x1, and the real
+       bitstream is counted only at the corners and once at the largest
+       sample.
+     - Not built yet (pending row arrtune:case:DR19). benches/clocked.sp is
+       the clocked bench that it will build on.
+   * - DR20
+     - Benches printed ngspice's analysis time, which restarts at every
+       ``reset``, so the settling bench left out its operating point and
+       first window.
+     - medium
+     - Every bench prints the CPU of its whole run and the periods that it
+       simulated.
+     - Fixed. Every deck under benches/ prints ``cpu_s`` and ``periods``;
+       tests/clocked.test holds cpu_s within 10 % of the CPU that the test
+       reads from /proc.
+   * - DR21
+     - dsm_frontend takes 25,434 um2, and with budgets for the rest dsm_top
+       comes to about 38,800 um2 against the 40,000 um2 row.
+     - high
+     - The sizing forecasts dsm_top's area, and OTA1's area is studied
+       against its offset split.
+     - Not built yet (pending row arrtune:case:DR21).
+   * - DR22
+     - A CAL transmission gate passed 10.9 uA into VCM at ff, 1.26 V, 125 C,
+       which would lift VCM by some 160 mV on a switched-capacitor ladder.
+     - high
+     - Every switch to VCM or VCMI whose far side reaches a rail is a
+       T-switch, and the ladder is sized from the currents drawn at ff.
+     - Not built yet (pending row arrtune:case:DR22).
+   * - DR23
+     - At the measured cost a period, calibration_applied, its faults and the
+       modulator records took the total past the 200 CPU minute ceiling.
+     - high
+     - The budget is recounted at measured cost, the modulator bench stops an
+       overloaded record, and 2048-point records run where the model shows
+       their spread under 1 dB.
+     - Partly built: the benches print their cost, and the RC netlists of
+       dsm_ota1 and dsm_frontend now cost a fraction of a second a period.
+       The modulator bench is not built yet (pending row arrtune:case:DR23).
+   * - DR24
+     - The drift reading includes OTA1's finite gain times the mean of x1,
+       1.9 mV per volt, which a bench started off centre would hide.
+     - medium
+     - The drift bench centres x1 on zero or takes the difference of two
+       readings with opposite first decisions.
+     - Not built yet (pending row arrtune:case:DR24).
+   * - DR25
+     - OTA1 drew 98.6 uA at ff, 125 C, and its tail spread from 29.8 to
+       47.4 uA from a fixed IBIAS, which puts dsm_top near 158 uA.
+     - high
+     - The tail's mirror chain tracks IBIAS within 10 %, and the sizing
+       forecasts dsm_top's supply current.
+     - Not built yet (pending row arrtune:case:DR25).

@@ -168,7 +168,8 @@ Reading the output 55 ns after p2e instead, at the end of the next p1, moved
 the figure at ss, -40 C on the schematic from 0.0775 % to 0.0792 %, so the
 error is held in the charge and is not a transient of the read.
 
-The bench runs at reltol = 1e-4 with a maximum step of 0.5 ns and KLU. Against
+The bench runs at reltol = 1e-4 with a maximum step of 0.5 ns and the default
+solver. Against
 a run at reltol = 1e-5 and 0.1 ns on the schematic, the figure moved by
 0.0004 % at tt, 27 C and by 0.0003 % at ss, -40 C, far inside a tenth of the
 row's limit (0.01 %).
@@ -228,77 +229,76 @@ The step is given explicitly because without it ngspice caps the step at the
 smaller of tstep and a fiftieth of the run. The bench does without KLU for the
 reason given under Results.
 
-The defaults were chosen from the runs below (2026-12-23, 32 periods at tt,
-27 C, one thread a run and two runs at a time). They ran on a netlist with
-every resistor joined and the fingers merged (``arrtune::rc::reduce`` with
-``join_ohm`` 1000: 106 transistors, no resistors, 869 capacitors), where a
-period costs little enough to compare settings. The merge writes each merged
-transistor with its summed w and nf. CPU per period is cpu_s over the
-periods of two runs of each deck, so it contains the models, the operating
-point and the reset, which took 4.4 to 8.5 s in three runs of the bench cut
-after the reset (5.9 to 7.8 s on the schematic). The CPU moved by up to a
-third between the two runs with the load of the machine, while x1 and the
-time points were the same. x1 is compared with the tight run at the end of
-each of the 32 periods.
+The defaults were chosen from the runs below (2026-12-23, tt, 27 C, one thread
+a run and one run at a time, with four to six other simulations on the
+machine's eight cores). They ran on the RC netlist of ``make rc``
+(``join_ohm`` 1000 with the fingers merged at one finger's width, 106
+transistors, no resistors, 869 capacitors). The CPU per period is cpu_s over
+the periods of a run of 32, so it holds the models, the operating point and
+the reset, which took 0.8 to 1.0 s in a run of one period. The extra CPU of a
+period, taken from runs of 1, 32 and 64 periods, is given beside it where it
+was measured. x1 is compared at the end of each period with the tight run,
+which is reltol 1e-5 with a maximum step of 0.1 ns and Gear integration. The
+same run with trapezoidal integration stopped with "Timestep too small" at
+the fall of p1e in period 19, with KLU and with the default solver; over the
+18 periods that it ran it agreed with the Gear run within 3.2 uV, and a run at
+0.2 ns within 5.8 uV over all 32.
 
-.. list-table:: Clocked bench on the merged netlist
+.. list-table:: Clocked bench on the RC netlist
    :header-rows: 1
-   :widths: 22 13 22 23 20
+   :widths: 22 16 18 24 20
 
    * - Settings
      - CPU per period
      - Largest difference of x1
      - Growth of the difference
      - Time points per period, accepted and rejected
-   * - reltol 1e-5, 0.1 ns, KLU (reference)
-     - 1.61 to 2.01 s
+   * - reltol 1e-5, 0.1 ns, Gear, KLU (reference)
+     - 1.48 s
      -
      -
-     - 1413 and 67
-   * - reltol 1e-5, 0.1 ns
-     - 2.39 s, stopped at 30.5 periods (one run)
-     - 0.0007 mV over 30 periods
-     - none
-     - 1412 and 67
+     - 1437 and 86
    * - reltol 1e-4, 0.5 ns
-     - 0.66 to 0.86 s
-     - 0.007 mV
-     - 0.003 mV in the first 8 periods, 0.007 mV in the last 8
-     - 387 and 52
+     - 0.52 s
+     - 0.039 mV
+     - 0.012 mV in the first 8 periods, 0.039 mV in the last 8
+     - 365 and 34
    * - reltol 1e-4, 5 ns (default)
-     - 0.47 to 0.70 s
-     - 0.035 mV
-     - 0.021 mV in the first 8 periods, 0.035 mV in the last 8
-     - 208 and 51
+     - 0.34 s, 0.32 s a period more
+     - 0.049 mV
+     - 0.038 mV in the first 8 periods, 0.049 mV in the last 8
+     - 187 and 36
    * - reltol 1e-3, 5 ns
-     - 0.31 to 0.34 s
-     - 0.230 mV
-     - 6.8 uV a period throughout
-     - 117 and 14
+     - 0.20 s, 0.09 to 0.17 s a period more
+     - 0.087 mV
+     - 0.047 mV in the first 8 periods, 0.087 mV in the last 8
+     - 114 and 12
    * - reltol 1e-3, 5 ns, KLU
-     - 0.30 to 0.31 s
-     - 0.230 mV
-     - 6.8 uV a period throughout
-     - 117 and 14
+     - 0.15 s
+     - 0.087 mV
+     - the same as without KLU
+     - 114 and 12
+   * - reltol 1e-3, 80 ns
+     - 0.20 s
+     - 1.23 mV
+     - 0.77 mV in the first 8 periods
+     - 107 and 12
    * - schematic, reltol 1e-3, 5 ns
-     - 0.26 to 0.27 s
+     - 0.15 s
      - (another circuit)
      -
-     - 119 and 12
+     - 113 and 8
 
-The tight run with ngspice's default solver stopped with "Timestep too small"
-at the fall of p1e in period 31, also with ``itl4=100`` or ``abstol=1e-10``,
-so the reference is the same run with KLU. Over the 30 periods that both
-finished they agree within 0.7 uV. On this netlist the drift is 71.7 uV a
-period in the reference (17.3 uV on the schematic), so the error of 6.8 uV a period at reltol 1e-3 would take a tenth off
-an offset read from the drift. At reltol 1e-4 and 5 ns the error stays under
-0.035 mV for 1.5 to 2 times the CPU, which is why the bench takes these
-defaults. KLU costs the same as the default solver on this small netlist.
-
-On the RC netlist of ``make rc`` (``join_ohm`` 100, fingers not merged) the
-bench costs much more: 60.9 s of CPU for 4 periods at the defaults, 40.7 s for
-4 periods at reltol 1e-3, of which some 11 s are the models and the operating
-point.
+The CPU of the same deck moved by up to half between this round and one made
+under heavier load (0.59 s a period at reltol 1e-4 and 5 ns), while x1 and
+the time points stayed the same, so the CPU figures hold to some 30 %. The
+time points a period agree with those of the review of the cost (1378, 362,
+187, 114 and 107 accepted). On this netlist the drift is 71.8 uV a period in
+the reference (13.3 uV on the schematic). At reltol 1e-4 and 5 ns the
+difference stays under 0.05 mV over 32 periods for about 1.7 times the CPU of
+reltol 1e-3, which is why the bench takes these defaults; it grows with the
+run, so a longer bench must show its own figure against a tight run. KLU
+costs no more than the default solver on this netlist.
 
 Device stress
 ~~~~~~~~~~~~~
@@ -330,9 +330,9 @@ Results
 -------
 
 The figures below come from ``signoff run signoff/dsm.toml`` of 2026-12-23 on
-the reduced RC netlist (build/rc/dsm_frontend.spice), with the kit's
-resistor and capacitor corners, and the predictions from build/size/dsm.tcl
-of the same build.
+the reduced RC netlist at ``join_ohm`` 1000 (build/rc/dsm_frontend.spice),
+with the kit's resistor and capacitor corners, and the predictions from
+build/size/dsm.tcl of the same build.
 
 .. list-table:: Settling error at the largest plate step in 47.25 ns
    :header-rows: 1
@@ -349,37 +349,37 @@ of the same build.
      - 3.94
      - met
    * - tt, 27 C
-     - 0.0056
+     - 0.0066
      - 0.0011
      - 4.11
      - met
    * - tt, 125 C
-     - 0.0056
+     - 0.0055
      - 0.0031
      - 4.55
      - met
    * - ss, -40 C
-     - 0.0553
+     - 0.0549
      - 0.0036
      - 4.57
      - met
    * - ss, 27 C
-     - 0.0040
+     - 0.0031
      - 0.0031
      - 4.53
      - met
    * - ss, 125 C
-     - 0.0543
+     - 0.0544
      - 0.0066
      - 4.91
      - met
    * - ff, -40 C
-     - 0.0059
+     - 0.0068
      - 0.0002
      - 3.53
      - met
    * - ff, 27 C
-     - 0.0068
+     - 0.0047
      - 0.0004
      - 3.81
      - met
@@ -391,9 +391,14 @@ of the same build.
 
 Every point meets the settling row (at most 0.1 %), the worst with 45 % of the
 limit to spare. The prediction misses the bench by more than a factor of 1.6
-at every point but ss, 27 C, so tests/frontend.test lists 5.1 to 5.3 as known
-misses. On the schematic the bench gave 0.0013 % at tt, 27 C, so most of the
-gap is OTA1's wiring. At ss the error is dominated by a common-mode recovery
+at every point but ss, 27 C. tests/frontend.test, which runs the bench with
+the kit's resistors and capacitors at nominal, lists 5.1 (tt, 27 C) and 5.2
+(ss, 125 C) as known misses and 5.4, at ss, -40 C with sign-off's high
+resistors and capacitors, where the bench gives 0.0549 %. At ss, -40 C with
+nominal capacitors the bench gives 0.0035 % against 0.0036 % predicted, which
+test 5.3 holds. On the schematic the bench gives 0.00049 % at tt, 27 C (0.0013 %
+with its transistors at their total width), so most of the gap is OTA1's
+wiring. At ss the error is dominated by a common-mode recovery
 of some 40 ns after the plate step. The CMFB gate carries about 13 pF of the
 folding sources against 0.21 pF of Cc per side, so the continuous part of the
 common-mode loop is slow, and the outputs' common mode drags the differential
@@ -401,13 +406,11 @@ output while it recovers. The sizing's model has no such term.
 
 The reduced netlist was compared once with signoff's full RC netlist of the
 same layout (``signoff extract``, 183,410 resistors) in the settling bench at
-tt, 27 C. With KLU, on the layout of an earlier state of the floorplan, the
-full netlist gave 0.0049 % and the reduced one 0.0014 %, which differ by
-0.0035 %, inside a tenth of the row's limit (0.01 %). The full netlist took
-384 s of analysis CPU against 26 s. KLU later proved unsafe on this cell (see
-the cost below), and with the default solver on the final layout the full
-netlist reached 14 ns of the bench's 491 ns in 38 CPU minutes and was stopped,
-so that comparison stays open (pending row arrtune:extraction:full_frontend).
+tt, 27 C (run of 2026-12-23). With KLU, whose operating point on the full
+netlist agreed with the default solver's within 0.1 uV at every node, the full
+netlist gave 0.00549 % and the reduced one 0.00656 %, which differ by
+0.0011 %, inside a tenth of the row's limit. The RC extraction notes give the
+comparison of every join with Magic's unreduced network at tt and at ss.
 
 .. list-table:: Input noise (noise bench on the RC netlist)
    :header-rows: 1
@@ -420,23 +423,23 @@ so that comparison stays open (pending row arrtune:extraction:full_frontend).
      - Flicker in band, uV
      - input_noise_uv
    * - tt
-     - 147.0
-     - 168.9
-     - 19.8
+     - 146.7
+     - 168.6
+     - 19.7
      - 6.3
-     - 20.8
+     - 20.7
    * - ss
-     - 120.9
-     - 144.8
-     - 16.7
+     - 120.7
+     - 144.6
+     - 16.6
      - 6.2
      - 17.8
    * - ff
-     - 180.9
-     - 201.7
-     - 23.9
+     - 181.7
+     - 201.3
+     - 24.0
      - 6.6
-     - 24.8
+     - 24.9
 
 By hand, 2kT/Cs1 for both sides at 27 C is 2 x 1.380649e-23 x 300.15 /
 265.2 fF, 3.13e-8 V2 or 176.8 uV a sample. The p1 figure at tt is 0.83 of it,
@@ -444,14 +447,14 @@ because the switches' junctions sit across Cs1 and the bench integrates to ten
 times the bandwidth only. The noise notes give the method and the hand check
 of tests/noise.test.
 
-The leak of the held state is 2.26e-4 a period on the schematic at tt, 27 C,
+The leak of the held state is 2.261e-4 a period on the schematic at tt, 27 C,
 against 2.04e-4 from the model's pole with the AC bench's gain and 1.87e-4
 with the sizing's gain (see Leak above).
 
-``arrtune stress`` on the RC netlist found the largest device voltage at
-1.318 V (a bootstrap switch device, gate to drain, at ff, -40 C), under the
-1.32 V limit at all nine points. The margin is a few millivolts at ff, where
-VDD is 1.26 V.
+``arrtune stress`` on the RC netlist at ``join_ohm`` 1000 found the largest
+device voltage at 1.309 V (gate to source, at ff, -40 C), under the 1.32 V
+limit at all nine points (run of 2026-12-23; 1.318 V on the earlier netlist at
+``join_ohm`` 100). The margin is some 10 mV at ff, where VDD is 1.26 V.
 
 The cell is 90.94 um by 279.68 um, 25,434 um2 (signoff's dsm_frontend.area_um2),
 of which dsm_ota1 takes 10,411 um2. The architecture's area budget gives
@@ -460,44 +463,17 @@ specification's 40,000 um2 for dsm_top leaves 14,566 um2 for the second
 integrator, the comparator, the clock generator, the trim arrays and the
 reference ladder.
 
-.. list-table:: Cost of the benches (signoff run, one thread a run)
-   :header-rows: 1
-   :widths: 25 25 25 25
-
-   * - Bench
-     - Cycles a run
-     - Analysis CPU a run
-     - CPU a cycle
-   * - settling, RC netlist
-     - 3.9
-     - 32 to 44 s
-     - 8 to 11 s
-   * - settling, schematic
-     - 3.9
-     - 0.66 s
-     - 0.17 s
-   * - noise, RC netlist
-     - 0
-     - 35 to 44 s
-     - (no transient)
-   * - leak, schematic, before the record was cut to 32 periods a run
-     - 129 (two runs of 64)
-     - 28.6 s
-     - 0.22 s
-
-The analysis CPU in this table is ngspice's analysis time as the benches
-printed it then, which ngspice restarts at every reset. For the settling bench
-it covers the long window alone (2.8 of the 3.9 cycles) and leaves out the
-models and the operating point. The whole run of the settling bench on the
-schematic at tt, 27 C took 7.1 s of CPU (cpu_s, 2026-12-23).
-
-The front-end loop's target is 0.02 s a cycle, so the settling bench misses it
-by some 500 times on the RC netlist and 8 times on the schematic (pending row
-arrtune:extraction:cpu_per_cycle). The fingers of OTA1 set the cost: the RC
-extraction notes show that merging them would bring OTA1 to 0.03 s a cycle,
-but the kit's corner models treat a merged device differently. KLU, which
-halves the analysis time, found an operating point with an inverter's output
-80 mV under VDD on this netlist, so the benches of this cell do without it.
+Every bench prints the CPU of its whole run (cpu_s) and the periods that it
+simulated. In the sign-off run of 2026-12-23 on the RC netlist at
+``join_ohm`` 1000 the settling bench took 2.0 to 3.1 s for its 3.93 periods
+at the nine points, 0.50 to 0.78 s a period, and the noise bench 1.9 to 2.4 s
+at the three corners. On the earlier netlist at ``join_ohm`` 100, with every
+finger apart, the settling bench had taken 8 to 11 s of analysis time a
+period, and 31 s a period of whole-run CPU in a study run of the same day. On
+the schematic it takes 2.4 s, 0.60 s a period. The RC extraction notes give
+the cost of every netlist and of the clocked bench. KLU found an operating
+point with an inverter's output 80 mV under VDD on the netlist at
+``join_ohm`` 100, so the benches of this cell do without it.
 
 Layout
 ------

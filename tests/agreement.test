@@ -79,6 +79,54 @@ test agreement-2.3 {a garbled figure fails} -body {
     arrtune::check::figures "dc_gain_db = failed\ngm_us = 197.1" {dc_gain_db gm_us}
 } -returnCodes error -result {check: the simulation printed no value of dc_gain_db}
 
+# Corner lines of the decks
+test agreement-2.4 {a corner writes the kit's section as includes, resistors and capacitors nominal} -body {
+    set lines [arrtune::check::corner_lines ss -40 1.14]
+    list [regexp -all {\.lib} $lines] \
+        [regexp -all -line {^\.include .*/continuous/parameters_fet_ss\.spice$} $lines] \
+        [regexp -all -line {^\.include .*/continuous/parameters_(res|cap)_nom\.spice$} $lines] \
+        [regexp -all -line {^\.include .*/rescap/res_typical__cap_typical(__lin)?\.spice$} $lines] \
+        [regexp -all -line {^\.param MC_MM_SWITCH=0$} $lines] [lrange [split $lines \n] end-1 end]
+} -result {0 1 2 2 1 {{.temp -40} {.param vdd=1.14}}}
+
+test agreement-2.5 {sign-off's ss corner takes the fets at ss and resistors and capacitors high} -body {
+    set lines [arrtune::check::corner_lines ss -40 1.14 high]
+    list [regexp -all -line {^\.include .*/continuous/parameters_fet_ss\.spice$} $lines] \
+        [regexp -all -line {^\.include .*/continuous/parameters_(res|cap)_high\.spice$} $lines] \
+        [regexp -all -line {^\.include .*/rescap/res_high__cap_high(__lin)?\.spice$} $lines] \
+        [regexp -all {_nom|typical|_low} $lines] [lindex [split $lines \n] end]
+} -result {1 2 2 0 {.param vdd=1.14}}
+
+test agreement-2.6 {sign-off's ff corner takes resistors and capacitors low, and a mismatch section keeps its switch} -body {
+    set lines [arrtune::check::corner_lines ff 125 1.26 low]
+    set mismatch [arrtune::check::corner_lines tt_mm 27 1.2]
+    list [regexp -all -line {^\.include .*/continuous/parameters_fet_ff\.spice$} $lines] \
+        [regexp -all -line {^\.include .*(res|cap)_low.*$} $lines] [regexp -all {_high} $lines] \
+        [regexp -all -line {^\.param MC_MM_SWITCH=1$} $mismatch]
+} -result {1 4 0 1}
+
+test agreement-2.7 {an unknown rescap or section fails} -body {
+    list [catch {arrtune::check::corner_lines ss -40 1.14 medium} message] $message \
+        [catch {arrtune::check::corner_lines nokit 27 1.2} message] $message
+} -match glob -result {1 {check: no kit corner of resistors and capacitors 'medium'} 1 {check: * has no section nokit}}
+
+test agreement-2.8 {a section with a line that is not read, or a missing kit file, fails} -setup {
+    set saved $env(PDK_ROOT)
+    set fake [file join [temporaryDirectory] fakekit]
+    file mkdir [file join $fake sky130A libs.tech combined continuous]
+    set channel [open [file join $fake sky130A libs.tech combined sky130.lib.spice] w]
+    puts $channel ".lib tt\n.param MC_MM_SWITCH=0\n.include continuous/absent.spice\n.endl tt"
+    puts $channel ".lib ss\n.param MC_MM_SWITCH=0\n.option scale=1\n.endl ss"
+    close $channel
+    set env(PDK_ROOT) $fake
+} -body {
+    list [catch {arrtune::check::corner_lines tt 27 1.2} first] [string match {*kit file */absent.spice is missing} $first] \
+        [catch {arrtune::check::corner_lines ss 27 1.2} second] [string match {*section ss has a line that is not read: .option scale=1} $second]
+} -cleanup {
+    set env(PDK_ROOT) $saved
+    file delete -force $fake
+} -result {1 1 1 1}
+
 # Sizing against ngspice on the schematic netlist
 set sizing [arrtune::netlist::read_sizing build/size/dsm.tcl]
 set slowest [dict get $sizing dsm_ota1.slowest]

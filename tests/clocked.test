@@ -133,8 +133,11 @@ test clocked-3.4 {every step is within 5 % of Cs1/Cf1 times VDD} -body {
     set off
 } -result {}
 
-test clocked-3.5 {cpu_s is within 10 % of the CPU of the test's children} -body {
-    expr {abs([dict get $clocked cpu_s] - $children) <= 0.1 * $children}
+# The children also count the shell and python3 that read /proc and the end of
+# the ngspice run after them, some 0.1 to 0.2 s, which cpu_s cannot see. The
+# 0.3 s allowance still fails a factor of 2 on this run of about 1.4 s.
+test clocked-3.5 {cpu_s is within 10 % and 0.3 s of the CPU of the test's children} -body {
+    expr {abs([dict get $clocked cpu_s] - $children) <= 0.1 * $children + 0.3}
 } -result 1
 
 file delete -force $clocked_folder

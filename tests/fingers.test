@@ -18,9 +18,9 @@ proc planted {name} {
 # An error is kept and raised again by every test that asks for the result.
 proc simulate {key script} {
     set started [clock milliseconds]
-    set ::runs($key) [list [catch {uplevel #0 $script} result] $result]
+    set ::fingers_runs($key) [list [catch {uplevel #0 $script} result] $result]
     set wall [expr {([clock milliseconds] - $started) / 1000.0}]
-    if {[lindex $::runs($key) 0] == 0} {
+    if {[lindex $::fingers_runs($key) 0] == 0} {
         progress [format "%s took %.1f s, ngspice analysis %.3g s" $key $wall [dict get $result seconds]]
     } else {
         progress "$key failed after $wall s: $result"
@@ -28,7 +28,7 @@ proc simulate {key script} {
 }
 
 proc run_result {key} {
-    lassign $::runs($key) code result
+    lassign $::fingers_runs($key) code result
     if {$code != 0} {
         error $result
     }
@@ -193,8 +193,8 @@ foreach {section temperature} {ss -40 ff 125} {
     progress "running the current deck at $section, $temperature C"
     simulate ${section}_$temperature [list arrtune::fingers::currents [makeDirectory current_${section}_$temperature] \
         $section $temperature $forms]
-    if {[lindex $runs(${section}_$temperature) 0] == 0} {
-        dict for {name ratios} [dict get [lindex $runs(${section}_$temperature) 1] ratios] {
+    if {[lindex $fingers_runs(${section}_$temperature) 0] == 0} {
+        dict for {name ratios} [dict get [lindex $fingers_runs(${section}_$temperature) 1] ratios] {
             foreach {device count ratio} $ratios {
                 progress [format "%s, %s C, %s %s of %d: ratio - 1 = %+.3g" $section $temperature $name $device $count [expr {$ratio - 1.0}]]
             }
@@ -223,8 +223,8 @@ foreach {section temperature} {ss -40 ff 125} {
 set seed 7
 progress "running $arrtune::fingers::copies copies of $arrtune::fingers::mismatch_count fingers against each form at tt_mm, 27 C, seed $seed"
 simulate mismatch [list arrtune::fingers::mismatch [makeDirectory mismatch] $seed $forms nfet]
-if {[lindex $runs(mismatch) 0] == 0} {
-    dict for {name devices} [dict get [lindex $runs(mismatch) 1] spreads] {
+if {[lindex $fingers_runs(mismatch) 0] == 0} {
+    dict for {name devices} [dict get [lindex $fingers_runs(mismatch) 1] spreads] {
         dict for {device spread} $devices {
             progress [format "%s %s: mean %.4f uA (error %.4f uA), relative sigma %.3f %% (error %.3f %%)" $name $device \
                 [expr {1e6 * [dict get $spread mean]}] [expr {1e6 * [dict get $spread mean_error]}] \

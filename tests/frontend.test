@@ -95,18 +95,22 @@ miss frontend-4.2 {the leak is within 15 % of the model's 1 - pole, which takes 
 } -result 1
 
 # Predicted settling against the settling bench on the RC netlist
-proc settling_against {point} {
+proc settling_against {point {rescap ""}} {
     global sizing extracted work
     lassign [dict get $arrtune::size::points $point] corner temperature vdd
     set bench_pct [dict get [arrtune::check::bench_figures benches/settling.sp $extracted \
-        [file join $work settling_$point] $corner $temperature $vdd error_pct] error_pct]
+        [file join $work settling_$point$rescap] $corner $temperature $vdd error_pct $rescap] error_pct]
     set predicted_pct [dict get $sizing dsm_frontend.check.$point.settle_pct]
-    puts "frontend: settling at $point predicted [format %.4g $predicted_pct] %, simulated [format %.4g $bench_pct] %"
+    puts "frontend: settling at $point [expr {$rescap eq "" ? "" : "with $rescap res and cap "}]predicted\
+        [format %.4g $predicted_pct] %, simulated [format %.4g $bench_pct] %"
     arrtune::check::within_factor $predicted_pct $bench_pct
 }
 
-# The RC netlist settles several times slower than the sizing predicts, from
-# OTA1's own parasitics, so 5.1 and 5.2 are listed misses with 5.3.
+# The RC netlist settles several times slower than the sizing predicts at tt
+# and at ss, 125 C, from OTA1's own parasitics, so 5.1 and 5.2 are listed
+# misses. The sizing takes the capacitors at nominal, and at sign-off's ss
+# corner, where they are high, the bench settles some fifteen times slower
+# than predicted (5.4).
 miss frontend-5.1 {the predicted settling error at tt, 27 C is within a factor of 1.6 of the bench} -body {
     settling_against tt_27
 } -result 1
@@ -115,8 +119,12 @@ miss frontend-5.2 {the predicted settling error at the sizing's slowest point is
     settling_against [dict get $sizing dsm_frontend.slowest]
 } -result 1
 
-miss frontend-5.3 {the predicted settling error at ss, -40 C is within a factor of 1.6 of the bench} -body {
+test frontend-5.3 {the predicted settling error at ss, -40 C is within a factor of 1.6 of the bench} -body {
     settling_against ss_-40
+} -result 1
+
+miss frontend-5.4 {the predicted settling error at ss, -40 C is within a factor of 1.6 of the bench with sign-off's high res and cap} -body {
+    settling_against ss_-40 high
 } -result 1
 
 finish

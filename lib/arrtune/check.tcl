@@ -111,8 +111,79 @@ proc arrtune::check::decision_steps {x1} {
 }
 
 # Give the lines of a deck that set the kit's corner, the temperature and VDD
-proc arrtune::check::corner_lines {section temperature vdd} {
-    return ".lib [arrtune::model_library] $section\n.temp $temperature\n.param vdd=$vdd"
+# The kit's section is written out as its own lines with the include paths
+# made absolute, as sign-off writes its decks: ngspice took 5 to 8 s of CPU to
+# read a section through .lib, against 0.2 s for the same includes. A rescap
+# of high or low takes the kit's resistor and capacitor corner in place of the
+# nominal one, as sign-off's ss and ff corners do.
+proc arrtune::check::corner_lines {section temperature vdd {rescap ""}} {
+    set lines [kit_section $section]
+    if {$rescap ne ""} {
+        if {$rescap ni {high low}} {
+            error "check: no kit corner of resistors and capacitors '$rescap'"
+        }
+        set swapped 0
+        set map [list parameters_res_nom parameters_res_$rescap parameters_cap_nom parameters_cap_$rescap \
+            res_typical__cap_typical res_${rescap}__cap_$rescap]
+        set changed {}
+        foreach line $lines {
+            set new [string map $map $line]
+            if {$new ne $line} {
+                incr swapped
+            }
+            lappend changed $new
+        }
+        if {$swapped != 4} {
+            error "check: the kit's section $section does not have the four nominal resistor and capacitor files"
+        }
+        set lines $changed
+    }
+    foreach line $lines {
+        if {[regexp {^\.include (\S+)$} $line -> path] && ![file readable $path]} {
+            error "check: kit file $path is missing"
+        }
+    }
+    lappend lines ".temp $temperature" ".param vdd=$vdd"
+    return [join $lines \n]
+}
+
+# Read the lines of one section of the kit's combined library
+# Returns the .param and .include lines with absolute include paths. A section
+# that is missing, or a line that is neither, fails.
+proc arrtune::check::kit_section {section} {
+    set library [arrtune::model_library]
+    set channel [open $library]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    set inside 0
+    set found 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp -nocase "^\\.lib\\s+(\\S+)$" $line -> name]} {
+            set inside [expr {$name eq $section}]
+            incr found $inside
+            continue
+        }
+        if {[regexp -nocase {^\.endl} $line]} {
+            set inside 0
+            continue
+        }
+        if {!$inside || $line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[regexp -nocase {^\.include\s+(\S+)$} $line -> path]} {
+            lappend lines ".include [file join [file dirname $library] $path]"
+        } elseif {[regexp -nocase {^\.param\s} $line]} {
+            lappend lines $line
+        } else {
+            error "check: $library: section $section has a line that is not read: $line"
+        }
+    }
+    if {$found != 1 || [llength $lines] == 0} {
+        error "check: $library has no section $section"
+    }
+    return $lines
 }
 
 # Read the kit's models as sign-off does, with ngspice's HSPICE compatibility
@@ -235,7 +306,7 @@ proc arrtune::check::sigma {values} {
 # Write a bench deck around a given netlist of its cell
 # The bench is one of the sign-off decks; it reads {vdd} and the cell by name.
 # Returns the deck's path in folder, which also gets the .spiceinit of sign-off.
-proc arrtune::check::bench_deck {bench netlist folder section temperature vdd} {
+proc arrtune::check::bench_deck {bench netlist folder section temperature vdd {rescap ""}} {
     foreach path [list $bench $netlist] {
         if {![file readable $path]} {
             error "check: $path is missing"
@@ -254,7 +325,7 @@ proc arrtune::check::bench_deck {bench netlist folder section temperature vdd} {
     set deck [file join $folder [file rootname [file tail $bench]].sp]
     set channel [open $deck w]
     puts $channel "* [file tail $bench] on [file tail $netlist] at $section, $temperature C"
-    puts $channel [corner_lines $section $temperature $vdd]
+    puts $channel [corner_lines $section $temperature $vdd $rescap]
     puts $channel ".include [file normalize $netlist]"
     puts $channel $body
     close $channel
@@ -354,8 +425,8 @@ proc arrtune::check::within_factor {predicted simulated {factor 1.6}} {
 }
 
 # Run one bench deck on a netlist at a point and read its figures
-proc arrtune::check::bench_figures {bench netlist folder section temperature vdd names} {
-    set deck [bench_deck $bench $netlist $folder $section $temperature $vdd]
+proc arrtune::check::bench_figures {bench netlist folder section temperature vdd names {rescap ""}} {
+    set deck [bench_deck $bench $netlist $folder $section $temperature $vdd $rescap]
     return [figures [run_deck $deck [lindex $names 0]] $names]
 }
 

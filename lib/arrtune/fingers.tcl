@@ -91,7 +91,7 @@ proc arrtune::fingers::Name {name} {
 # Write the title, model and temperature lines of a deck
 proc arrtune::fingers::Head {channel title section temperature} {
     puts $channel "* $title"
-    puts $channel ".lib [arrtune::model_library] $section\n.temp $temperature"
+    puts $channel [join [lrange [split [arrtune::check::corner_lines $section $temperature 0] \n] 0 end-1] \n]
 }
 
 # Write the control lines that print the drain currents and the analysis time

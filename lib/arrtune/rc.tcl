@@ -43,9 +43,13 @@ namespace eval arrtune::rc {
     variable anchors 4
 
     # Settings of each cell over the defaults
+    # Each join was chosen by the cell's benches against the unreduced network
+    # at tt, 27 C and at the cell's slowest point. At 1000 ohm every resistor of
+    # dsm_ota1 and dsm_frontend is joined. The comparator keeps the defaults:
+    # a join of 300 ohm moved its delay by 3.7 %.
     variable cells {
-        dsm_ota1 {join_ohm 100}
-        dsm_frontend {join_ohm 100}
+        dsm_ota1 {join_ohm 1000}
+        dsm_frontend {join_ohm 1000}
     }
 }
 

@@ -32,6 +32,8 @@ The steps can also be run one at a time:
 
 The number of parallel ngspice runs follows `nproc`, or ARRTUNE_JOBS when you set it. Each run uses one thread and its own folder.
 
+Every transistor of N fingers is written, in the schematic netlists and in the RC netlists, as one instance of the kit's device at one finger's width with `m=N mult=N`, so that it takes the kit's corner shift of a drawn finger and the mismatch of N fingers. The netlist writer refuses a kit transistor with nf above 1 or with m and mult unequal, and it refuses m= on any cell of the project's own, which ngspice can leave unmultiplied. tests/fingers.test holds the form to N separate fingers in current and in mismatch. The project's own decks write the kit's corner section as its include lines, as sign-off does, because ngspice reads a section through `.lib` several seconds slower.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine (read `signoff help`). Its configuration is signoff/dsm.toml, which includes the specification signoff/dsm.limits.toml, an unchanged copy of the locked file. Only a last line of SIGNOFF PASS means that the design is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, where each row that is not built or not met yet stands with its reason.
