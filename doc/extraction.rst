@@ -1,13 +1,15 @@
 RC extraction
 =============
 
-Both sign-off cells, dsm_ota1 and dsm_comparator, are signed off on RC
-netlists that arrtune makes from their layouts (``parasitics = "rc"`` and
+Every sign-off cell, dsm_ota1, dsm_comparator and dsm_frontend, is signed off
+on an RC netlist that arrtune makes from its layout (``parasitics = "rc"`` and
 ``extracted = "build/rc/CELL.spice"`` in the sign-off configuration). This
-page says how the netlists are made, how far they agree with signoff's own
-full RC netlist, and what they cost. Every figure names the run that made it;
-all runs were made on 2026-12-22 on the layouts of the commit that added this
-page, at one thread per ngspice run.
+page says how the netlists are made, how far they agree with Magic's whole
+resistor network and with signoff's own full RC netlist, and what they cost.
+Every figure names the run that made it. The runs of 2026-12-23 were made on
+the layouts of commit 9ee4042, which the change to the device form left
+unchanged (a KLayout XOR of every layer and label of the three streams,
+flattened, found no difference), at one thread per ngspice run.
 
 How the netlist is made
 -----------------------
@@ -28,13 +30,12 @@ The capacitance. Magic's resistance extraction gives each tile of a net a
 capacitance to the substrate only, so a netlist that keeps those tile
 capacitors loses the coupling between nets. On dsm_comparator, Magic's own RC
 netlist with tile capacitors gave a kickback of 3.78 mV at tt, 27 C against
-2.29 mV on signoff's netlist (``signoff sim`` of comparator_kickback with
-``extracted`` set to Magic's file), because signoff takes the capacitance from
-the extraction without resistance. arrtune does the same: each capacitor
-between two nets of cap.spice is split into four equal parts between the four
-nodes of each net that hold the most tile capacitance. All of Magic's wire
-capacitance is kept: 2768.0 fF in dsm_ota1 and 83.1 fF in dsm_comparator, the
-figures that signoff's pex check reports for both its netlist and arrtune's.
+2.29 mV on signoff's netlist, because signoff takes the capacitance from the
+extraction without resistance. arrtune does the same: each capacitor between
+two nets of cap.spice is split into four equal parts between the four nodes of
+each net that hold the most tile capacitance. All of Magic's wire capacitance
+is kept (2768.0 fF in dsm_ota1, 83.1 fF in dsm_comparator and 3998.1 fF in
+dsm_frontend, the figures that signoff's pex check reports).
 
 The reduction keeps every port, every device terminal and every node that
 carries a capacitor as a node of its own, and then:
@@ -46,9 +47,7 @@ carries a capacitor as a node of its own, and then:
   kept nodes falls by at most the sum of the joined resistors on the path
   between them;
 - eliminates every other node with at most 20 resistors, fewest first, by the
-  star-mesh transform, which is exact for a network of resistors: a dangling
-  resistor goes, a chain merges to its sum, a star of three becomes a
-  triangle;
+  star-mesh transform, which is exact for a network of resistors;
 - removes a resistor that an elimination makes or grows when a path of two
   other resistors between its ends is under 1 % of its value;
 - merges the fingers of each transistor that end on the same nodes
@@ -58,34 +57,29 @@ carries a capacitor as a node of its own, and then:
 A network that joins two ports is refused before any join, so two ports are
 never joined, and a port that is joined to other nodes keeps its name. The
 capacitors of joined nodes move onto the node that remains, and capacitors
-that then lie in parallel are merged. At ``join_ohm`` 0 no capacitor moves,
-because every node with a capacitor is kept.
+that then lie in parallel are merged.
 
-Finger merge. Magic writes each finger of a transistor as a device of its own
-with no nf. With ``merge`` on, fingers with the same model, l, width per
-finger and other parameters, and with the same drain, gate, source and bulk
-nodes (drain and source in either order), become one instance. It takes the
-name and orientation of the finger whose name sorts first, and w, nf, ad, as,
-pd and ps are the sums over its fingers. The ad and pd of a finger with drain
-and source swapped count to as and ps. MIM capacitors and every other device
-of other than four pins are left as they are. Fingers of unequal width stay
-apart, because the kit chooses its model bin by the width of one finger. A
-finger with m= or mult=, or with a w, l, nf, ad, as, pd or ps that is not a
-number, stops the reduction, and the merge never writes m= or mult= (section
-Finger merge and the kit's models). Fingers merge only where a join has
-brought their terminals onto shared nodes, so at ``join_ohm`` 0 no finger of
-either cell merges.
+Finger merge. Magic writes each finger of a transistor as a device of its own.
+With ``merge`` on, fingers with the same model, l, width per finger and other
+parameters, and with the same drain, gate, source and bulk nodes (drain and
+source in either order), become one instance in the project's device form
+(section The device form): one finger's width with ``m=N mult=N``, and ad,
+as, pd and ps the mean over its fingers, where a finger with drain and source
+swapped brings its ad to as and its pd to ps. The instance takes the name and
+orientation of the finger whose name sorts first. MIM capacitors and every
+other device of other than four pins are left as they are. Fingers of unequal
+width, length or model stay apart. A finger that already carries m= or mult=,
+or a w, l, nf, ad, as, pd or ps that is not a number, stops the reduction.
+Fingers merge only where a join has brought their terminals onto shared nodes,
+so at ``join_ohm`` 0 no finger merges.
 
 Plain names. The written netlist names Magic's node NET.tN as NET__tN. The
-node of a labelled net (one whose name in the plain extraction does not end
-in #) that holds the most capacitance is written with the net's plain name
-instead, so that a testbench can reach it as xdut.NET (for example
-``.ic v(xdut.cmfb)=0.45``). Ports keep their names. A plain name that another
-node already has stops the writing. Note that neither cell has a labelled net
-that is not a port. The extraction script, layout/extract_rc.tcl, makes every
-label a port of the flattened cell (``port makeall``), and ``arrtune rc``
-refuses an extracted port that the schematic does not have, so a cell with a
-labelled internal net stops there before any plain name is given.
+node of a labelled net that holds the most capacitance is written with the
+net's plain name instead, so that a testbench can reach it as xdut.NET (for
+example ``.ic v(xdut.cmfb)=0.45``). Ports keep their names, and a plain name
+that another node already has stops the writing. dsm_frontend labels its
+inner nets SUMP, SUMN, CMFB, AP, AN, SP, SN, BP, BN, TP, TN, XP and XN, which
+its benches probe.
 
 The settings and their defaults:
 
@@ -110,6 +104,10 @@ The settings and their defaults:
    * - merge
      - on
      - fingers on the same nodes are merged
+   * - keep_nets
+     - none
+     - nets whose resistors are joined only under short_ohm, whatever the
+       join
 
 A cell can have settings of its own over the defaults, in the ``cells``
 variable of lib/arrtune/rc.tcl, which ``arrtune rc`` reads. A cell not listed
@@ -120,304 +118,319 @@ there takes the defaults.
 
    * - Cell
      - Settings
+     - Netlist
      - Reason
    * - dsm_ota1
-     - join_ohm 100
-     - the largest join tried that keeps ota1_ac inside the tolerances at
-       tt, 27 C and at ss, 125 C (section Choosing the join)
+     - join_ohm 1000
+     - 27 transistors, 23 nodes, no resistor, 151 capacitors
+     - every resistor joined keeps ota1_ac inside the tolerances at tt, 27 C
+       and at ss, 125 C (section Choosing the join)
    * - dsm_frontend
-     - join_ohm 100
-     - contains dsm_ota1 flattened. Its own benches have not been compared.
+     - join_ohm 1000, keep_nets INP INN AP AN SP SN VCMI
+     - 202 transistors, 213 MIM units, 243 nodes, 381 resistors, 1178
+       capacitors
+     - keeps the settling and noise benches inside the tolerances at tt,
+       27 C and at ss, -40 C and 125 C; with the sampling path's wiring joined
+       too, the noise bench read 7 % less white noise in p1
    * - dsm_comparator
      - defaults
-     - joins of 300 and 1000 ohm moved the delay by 3.7 % and more, and the
-       bench did not finish at 100 ohm
+     - 35 transistors, 183 nodes, 492 resistors, 410 capacitors
+     - a join of 300 ohm moved the delay at tt, 27 C by 3.7 %
 
-tests/rc.test holds the cases: a chain of three resistors merges to their
-sum, a node with a capacitor or a device terminal is kept, two parallel
-resistors merge to their parallel value, a star of three gives the triangle of
-the hand calculation, the reduced 3 x 3 mesh keeps the resistance between its
-four corners against a second calculation by Gaussian elimination, a resistor
-just under and just over 1 ohm, a shadowed resistor just past and just inside
-the path fraction, a network that joins two ports is refused, a garbled line
-and a missing file fail, and the capacitance is placed on the anchors with the
-most tile capacitance in both orders. For the join, the merge and the names it
-holds: two fingers on the same nodes merge with summed w, nf, ad, as, pd and
-ps, a finger with drain and source swapped merges with its ad counted to as,
-fingers of another l, model, gate node or width and MIM capacitors stay apart,
-three fingers give the same instance in either order, a garbled w and an m=
-fail, ``join_ohm`` just above a resistor joins its kept ends and merges the
-fingers and just below leaves both, no ``join_ohm`` joins two ports, a garbled
-``join_ohm`` fails, the plain name goes to the node with the most capacitance
-in both orders, and a plain name that another node has fails.
+tests/rc.test holds the reduction to its cases: a chain of three resistors
+merges to their sum, a node with a capacitor or a device terminal is kept, two
+parallel resistors merge to their parallel value, a star of three gives the
+triangle of the hand calculation, the reduced 3 x 3 mesh keeps the resistance
+between its four corners against a second calculation by Gaussian
+elimination, a resistor just under and just over 1 ohm, a shadowed resistor
+just past and just inside the path fraction, a network that joins two ports is
+refused, a garbled line and a missing file fail, and the capacitance is placed
+on the anchors with the most tile capacitance in both orders. For the join,
+the merge and the names: two fingers on the same nodes merge to one finger's
+width with m=2 mult=2 and their mean areas, a finger with drain and source
+swapped merges with its ad counted to as, fingers of another l, model, gate
+node or width and MIM capacitors stay apart, three fingers give the same
+instance in either order, a garbled w and an m= fail, ``join_ohm`` just above
+a resistor joins its kept ends and merges the fingers and just below leaves
+both, a net of ``keep_nets`` keeps its resistor under a join that takes the
+others, ``keep_nets`` that names no net changes nothing and a garbled one
+fails, no ``join_ohm`` joins two ports, a garbled ``join_ohm`` fails, and the
+plain name goes to the node with the most capacitance in both orders.
 
-Finger merge and the kit's models
----------------------------------
+The device form
+---------------
 
-The kit's subcircuits sky130_fd_pr__nfet_01v8_lvt and
-sky130_fd_pr__pfet_01v8_lvt take w as the total width and nf as the number of
-fingers and pass both to the BSIM4 device, which works on the width of one
-finger, w/nf. ngspice chooses the model bin by w/nf as well. This holds for
-the continuous models of libs.tech/combined, which arrtune's decks read, and
-for the older models of libs.tech/ngspice. In the continuous models the
-default drain and source squares, 0.14/w, and the sheet resistance,
-361 nf/w + 1489 ohm for the pfet and 89.1 nf/w + 443.5 ohm for the nfet, give
-a merged instance the resistance of its fingers in parallel. In both
-libraries the subcircuit's mult parameter is not passed to the device. It
-enters only the mismatch terms, which are divided by sqrt(l w mult), so mult=
-on an instance would change the mismatch and not the current. m= was not
-tried.
+Every transistor of N fingers, in the schematic and in the RC netlists, is one
+instance of the kit's device at one finger's width with ``m=N mult=N``:
 
-Two things differ between a merged instance and its fingers:
+::
 
-- In the continuous models the threshold carries, at every corner but tt, the
-  corner shift times the factors (0.017 x 7/w + 0.983)(0.0007 x 56/(w l) +
-  0.9993) for the nfet and (0.008 x 7/w + 0.992)(0.0006 x 56/(w l) + 0.9994)
-  for the pfet, in the instance's total w. A merged instance takes the shift
-  of a wide device and its fingers that of a 2 um device. At tt the shift is
-  zero. The schematic writes multi-finger devices with their total w and nf,
-  as the merge does. The models of libs.tech/ngspice have a model set of
-  their own for each corner and no such factors. They were not run.
-- The mismatch of the threshold has a sigma of the kit's figure over
-  sqrt(l w). Each finger draws its own offset, and the mean of N such draws
-  has a sigma of the kit's figure over sqrt(l N w), the same as the single
-  draw of a merged instance of width N w. The two agree to first order.
+   XM1 FN INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.75 m=132 mult=132
 
-The runs below compare single fingers with one merged instance of the same
-total width, each in its own operating point, in one deck per corner (tt, ss,
-ff, sf and fs at 27 C, run of 2026-12-22 in build/cmp/fingers).
+ngspice puts m on the BSIM4 device inside the kit's subcircuit, so the
+instance draws N times one finger's current, and the kit's subcircuit uses
+mult only in its mismatch terms, which it divides by sqrt(l w mult). The
+templates write each such device with ``W=@WF_NAME@ m=@NF_NAME@
+mult=@NF_NAME@``, where the sizing gives WF_NAME as one finger's width beside
+the total W_NAME. The netlist writer refuses a kit transistor with nf above 1,
+with m and mult unequal or given alone, or with a count that is not a whole
+number of one or more, and it refuses m= or mult= on any other instance, such
+as a cell of the project's own or a MIM unit, because ngspice can drop m= on a
+subcircuit without a word. MIM units stay as repeated instances: merging the
+213 units of dsm_frontend into 17 instances changed neither the equations nor
+the CPU.
 
-.. list-table:: Drain current of the merged instance against its fingers
+The earlier form, one instance of the total width with nf, is not the drawn
+circuit at the corners. In the kit's continuous models the threshold carries,
+at every corner but tt, the corner shift times factors in the instance's total
+w, (0.017 x 7/w + 0.983)(0.0007 x 56/(w l) + 0.9993) for the nfet and
+(0.008 x 7/w + 0.992)(0.0006 x 56/(w l) + 0.9994) for the pfet. An instance of
+the total width takes the shift of a wide device and its fingers that of a
+2 um device. With L 0.5 um, VGS 0.6 V and VDS 0.6 V at ss, -40 C (run of
+2026-12-23), the total-width form drew 3.90, 4.04 and 4.41 % more current than
+the m form for 11, 15 and 198 nfet fingers, and 7.49, 7.73 and 8.34 % more for
+the pfet. On dsm_ota1 with every resistor joined, the total-width merge had
+moved ota1_ac by up to 0.209 dB of gain and 1.29 % of unity-gain frequency at
+ss, -40 C against the fingers left apart (run of 2026-12-22).
+
+tests/fingers.test holds the form to the kit (lib/arrtune/fingers.tcl, runs
+of 2026-12-23):
+
+- Current. A single finger of 2 um and instances of 2 um with m=N mult=N for
+  N of 11, 15 and 198, each with its own drain source, at |VGS| 0.6 V and
+  |VDS| 0.6 V with L 0.5 um. Every m instance drew N times the finger's
+  current within 3.2e-12 at ss, -40 C and within 3.2e-13 at ff, 125 C, for
+  both devices, against a limit of 1e-9.
+- Mismatch. 400 copies of four separate fingers of 2 um against 400 copies of
+  one instance with m=4 mult=4, at tt_mm, 27 C with seed 7. For the nfet the
+  fingers gave 20.401 uA with a relative sigma of 4.16 % and the m form
+  20.318 uA and 4.33 %, 1.36 and 0.82 standard errors of the difference
+  apart, against a limit of 3.
+- Planted forms (tests/cases/fingers). With m= dropped the current is 0.09 of
+  N fingers' (0.005 at 198) and the check fails, and so does the mismatch
+  check, 349 standard errors off on the mean. With mult= dropped the current
+  passes and the mismatch check fails, with a relative sigma of 8.15 %, 12.3
+  standard errors off.
+
+A study run of the pfet mismatch, not kept in the test for its cost, gave
+22.183 and 22.139 uA and 3.41 and 3.46 %, 0.82 and 0.30 standard errors apart.
+
+The schematic now takes the same corner shift as the drawn fingers. The
+agreement tests of the sizing against ngspice on the schematic
+(tests/agreement.test) gave, before the change and after it:
+
+.. list-table::
    :header-rows: 1
 
-   * - Device, bias
-     - tt
-     - ss
-     - ff
-     - sf
-     - fs
-   * - pfet, 2 fingers of 2 um, L 0.75 um, VGS -0.55 V, VDS -0.6 V
-     - 0.00 %
-     - +3.13 %
-     - -1.54 %
-     - +6.14 %
-     - -2.09 %
-   * - pfet, 132 fingers of 2 um, L 0.75 um, same bias
-     - 0.00 %
-     - +6.24 %
-     - -3.03 %
-     - +12.42 %
-     - -4.11 %
-   * - pfet, 86 fingers of 2 um, L 1 um, VGS -0.5 V, VDS -0.3 V
-     - 0.00 %
-     - +6.65 %
-     - -3.39 %
-     - +12.57 %
-     - -4.40 %
-   * - nfet, 198 fingers of 2 um, L 2 um, VGS 0.5 V, VDS 0.3 V
-     - 0.00 %
-     - +2.91 %
-     - -2.40 %
-     - -3.27 %
-     - +4.28 %
-   * - nfet, 11 fingers of 2 um, L 1.5 um, VGS 0.6 V, VDS 0.5 V
-     - 0.00 %
-     - +1.90 %
-     - -1.53 %
-     - -2.08 %
-     - +2.83 %
-   * - nfet, 2 fingers of 1.19 um, L 0.5 um, VGS 0.6 V, VDS 0.6 V
-     - 0.00 %
-     - +3.87 %
-     - -2.98 %
-     - -3.96 %
-     - +5.82 %
+   * - Point and figure
+     - Predicted
+     - ngspice, total width with nf
+     - ngspice, m=N mult=N
+   * - tt, 27 C, input pair gm
+     - 325.40 uS
+     - 324.67 uS (0.2 %)
+     - 324.67 uS (0.2 %)
+   * - tt, 27 C, OTA1 gain
+     - 56.49 dB
+     - 55.75 dB (8.9 % in V/V)
+     - 55.75 dB (8.9 %)
+   * - ss, 125 C, input pair gm
+     - 293.80 uS
+     - 296.38 uS (0.9 %)
+     - 293.76 uS (0.0 %)
+   * - ss, 125 C, OTA1 gain
+     - 55.55 dB
+     - 55.05 dB (5.9 %)
+     - 54.94 dB (7.3 %)
 
-At tt the drain current, gm and gds of every case agree to six digits and the
-gate capacitance at 100 MHz to within 2e-5 of its value. The transcapacitance from gate to drain
-at 100 MHz is 0.6 to 1.7 % lower on the merged instance in the three cases
-run, for a reason that was not found.
+The leak of the first integrator on the schematic at tt, 27 C stayed at
+2.261e-4 a period, since the corner shift is zero at tt.
 
-Mismatch. 400 copies of four fingers of 2 um and 400 copies of one merged
-instance, each with its own drain source, at tt_mm, 27 C with seed 7 and one
-operating point (run of 2026-12-22 in build/cmp/fingers), gave a relative
-sigma of the drain current of 5.33 % on the fingers and 5.30 % merged for the
-nfet (L 0.5 um, VGS 0.55 V, VDS 0.6 V), and 3.92 % and 4.10 % for the pfet
-(L 0.75 um, VGS -0.55 V, VDS -0.6 V). The standard error of each figure is
-about 0.19 % and 0.14 %, so both pairs agree within the sampling error.
-
-On dsm_ota1 the merge alone, with every resistor joined (``join_ohm`` 3000
-with merge on and off, so the two netlists differ only in the fingers), moved
-ota1_ac as follows. The tt point is at 1.2 V, the ss and ff points at
-signoff's supply of 1.14 V and 1.26 V.
-
-.. list-table:: ota1_ac, merged against fingers, join_ohm 3000
-   :header-rows: 1
-
-   * - Point
-     - Gain
-     - Unity-gain frequency
-     - Phase margin
-   * - tt, 27 C
-     - +0.002 dB
-     - -0.03 %
-     - +0.02 %
-   * - ss, -40 C
-     - +0.209 dB
-     - +1.29 %
-     - -0.11 %
-   * - ss, 27 C
-     - +0.163 dB
-     - +0.95 %
-     - -0.07 %
-   * - ss, 125 C
-     - +0.114 dB
-     - +0.79 %
-     - -0.07 %
-   * - ff, -40 C
-     - -0.183 dB
-     - -1.18 %
-     - +0.12 %
-   * - ff, 27 C
-     - -0.144 dB
-     - -0.95 %
-     - +0.11 %
-   * - ff, 125 C
-     - -0.082 dB
-     - -0.93 %
-     - +0.10 %
-
-So a merged netlist is not the extracted circuit at the corners: it moves the
-gain past the 0.1 dB tolerance at five of the six points and the unity-gain
-frequency past 1 % at both -40 C points. It behaves there like the schematic,
-which writes the same total widths. Only m= together with mult= on an
-instance of one finger's width would keep both the corner shift and the
-mismatch of the fingers, and the project writes neither.
+LVS (signoff run of 2026-12-23) matches the m form of every cell against its
+layout, since netgen counts m as parallel devices and drops mult, and the
+guard-ring rule takes W times m as the width of a schematic device and refuses
+m and mult unequal (tests/test_guard_ring.py: a 1 um drawn device passes
+against W=0.5 m=2 mult=2 and fails against mult alone). ``arrtune stress``
+on the new RC netlist of dsm_frontend found the largest device voltage at
+1.309 V (ff, -40 C), under its 1.32 V limit.
 
 Choosing the join
 -----------------
 
-ota1_ac on dsm_ota1 at each join with merge on, against Magic's unreduced
-netlist, at tt, 27 C and at ss, 125 C (both at 1.2 V). The tolerances are
-those of tests/extraction.test: 0.1 dB of gain, 1 % of unity-gain frequency
-and of phase margin.
+Each cell's join was chosen by every bench of the cell at tt, 27 C and at its
+slowest point, against Magic's unreduced network with the same capacitors
+(build/rc/CELL/unreduced.spice, every finger apart), with the tolerances of
+tests/extraction.test: 0.1 dB of gain (1.158 % in V/V), 1 % of unity-gain
+frequency and of phase margin, 0.25 mV of offset (the bench's resolution),
+2 % of delay, 5 % of kickback, 0.01 % of settling error (absolute) and 2 % of
+every noise figure. The join of a cell is the largest at which every figure
+stays inside them. The candidates were written by ``arrtune::rc::reduce`` with
+the join given and merge on, and run by ``arrtune::check::bench_deck`` decks
+(runs of 2026-12-23). The ss points at 1.14 V and the ff points at 1.26 V are
+sign-off's supplies. The CPU is that of the whole run as ``/usr/bin/time``
+gave it, with up to ten runs sharing the machine's eight cores.
 
-.. list-table::
+.. list-table:: dsm_ota1, ota1_ac against the unreduced network
    :header-rows: 1
 
    * - join_ohm
-     - Devices
-     - Gain, tt
-     - UGF, tt
-     - PM, tt
-     - Gain, ss 125 C
-     - UGF, ss 125 C
-     - PM, ss 125 C
-   * - 0 (merge on or off)
-     - 1,337
-     - +0.014 dB
-     - +0.21 %
-     - +0.01 %
-     - +0.012 dB
-     - +0.18 %
-     - +0.01 %
-   * - 30
-     - 1,337
-     - +0.008 dB
-     - +0.81 %
-     - +0.10 %
-     - +0.004 dB
-     - +0.69 %
-     - +0.09 %
+     - Transistors, nodes, resistors
+     - tt, 27 C: gain, UGF, PM
+     - ss, 125 C: gain, UGF, PM
+     - CPU a run at tt
+   * - unreduced
+     - 1,337, 76,085, 124,015
+     - 55.778 dB, 33.891 MHz, 57.174 deg
+     - 54.946 dB, 30.368 MHz, 55.921 deg
+     - 196 s
+   * - 0
+     - 1,337, 4,681, 20,349
+     - +0.014 dB, +0.21 %, +0.01 %
+     - +0.012 dB, +0.18 %, +0.01 %
+     - 21 s
    * - 100
-     - 1,337
-     - +0.005 dB
-     - +0.80 %
-     - +0.10 %
-     - +0.004 dB
-     - +0.68 %
-     - +0.09 %
+     - 1,337, 2,362, 2,339
+     - +0.005 dB, +0.80 %, +0.10 %
+     - +0.004 dB, +0.69 %, +0.09 %
+     - 8.0 s
    * - 300
-     - 103
-     - -0.002 dB
-     - +0.75 %
-     - +0.02 %
-     - +0.097 dB
-     - +1.39 % (miss)
-     - +0.08 %
-   * - 1000 and 3000
-     - 27
-     - -0.025 dB
-     - +0.75 %
-     - +0.02 %
-     - +0.107 dB (miss)
-     - +1.47 % (miss)
-     - -0.05 %
-   * - 3000, merge off
-     - 1,337
-     - -0.027 dB
-     - +0.78 %
-     - -0.00 %
-     - -0.015 dB
-     - +0.69 %
-     - +0.02 %
+     - 103, 111, 88
+     - -0.004 dB, +0.78 %, +0.00 %
+     - +0.009 dB, +0.69 %, +0.03 %
+     - 4.1 s
+   * - 1000 (its setting)
+     - 27, 23, 0
+     - -0.027 dB, +0.78 %, -0.00 %
+     - -0.011 dB, +0.69 %, +0.02 %
+     - 3.9 s
 
-The unreduced netlist read 55.778 dB, 33.891 MHz and 57.174 degrees at tt and
-55.692 dB, 30.971 MHz and 55.790 degrees at ss, 125 C. Every join passes at tt.
-At ss, 125 C the joins that merge fingers (300 and above) miss, because the
-merged devices take the corner shift of their total width on top of the 0.7 %
-that the join itself adds to the unity-gain frequency. dsm_ota1 therefore
-takes ``join_ohm`` 100, the largest value tried at which no finger merges.
-The values 1000 and 3000 give the same netlist, in which every resistor is
-joined. Note that every join of 30 ohm or more moves the unity-gain
-frequency at tt by 0.75 to 0.81 %, against 0.21 % at 0, which leaves some
-0.2 % of the 1 % tolerance.
+Every join passes. With the fingers merged in the m form, the netlist with
+every resistor joined gives the same figures as signoff's capacitance-only
+extraction (55.751 dB, 34.154 MHz and 57.173 degrees at tt, 27 C). Note that
+every join of 30 ohm or more moves the unity-gain frequency by 0.69 to
+0.81 %, which leaves some 0.2 % of the 1 % tolerance.
 
-dsm_comparator at tt, 27 C against its unreduced netlist (5.9947 ns,
-2.2916 mV, offset -0.25 mV):
+On dsm_ota1 with every resistor joined, the netlist with its fingers merged
+in the m form gave the same ota1_ac figures as the one with every finger
+apart (``join_ohm`` 3000 with merge on and off, runs of 2026-12-23) to within
+0.0002 dB of gain and 0.001 % of unity-gain frequency and phase margin, at tt,
+27 C and at ss and ff at -40, 27 and 125 C. The total-width merge of the
+earlier notes had moved the gain by up to 0.209 dB and the unity-gain
+frequency by up to 1.29 % at the same points.
 
-.. list-table::
+.. list-table:: dsm_comparator, comparator and comparator_kickback against the unreduced network
    :header-rows: 1
 
    * - join_ohm
-     - Devices
-     - Nodes
-     - Resistors
-     - Offset
-     - Delay
-     - Kickback
-   * - 0, merge on (its setting) or off
-     - 35
-     - 183
-     - 492
-     - -0.25 mV
-     - -0.007 %
-     - +0.013 %
-   * - 100
-     - 35
-     - 97
-     - 88
-     - not finished
-     - not finished
-     - -0.25 %
+     - Transistors, nodes, resistors
+     - tt, 27 C: offset, delay, kickback
+     - ss, -40 C: offset, delay, kickback
+     - CPU of the comparator bench at tt
+   * - unreduced
+     - 35, 2,099, 3,260
+     - -0.25 mV, 5.9947 ns, 2.2916 mV
+     - 0.25 mV, 28.682 ns, 1.9162 mV
+     - 250 s
+   * - 0 (its setting)
+     - 35, 183, 492
+     - 0 mV, -0.01 %, +0.01 %
+     - 0 mV, -0.00 %, -0.02 %
+     - 50 s
    * - 300
-     - 28
-     - 51
-     - 41
-     - -0.25 mV
-     - -3.73 %
-     - -0.31 %
+     - 28, 51, 41
+     - 0 mV, -3.73 % (miss), -0.29 %
+     - 0 mV, -1.36 %, +0.24 %
+     - 16 s
    * - 1000
-     - 28
-     - 18
-     - 0
-     - -0.25 mV
-     - -4.23 %
-     - +0.12 %
+     - 28, 18, 0
+     - 0 mV, -4.23 % (miss), +0.16 %
+     - 0 mV, -1.49 %, +0.13 %
+     - 18 s
 
-At 100 ohm the comparator bench slowed to time steps of about 0.3 ps and was
-stopped after 0.58 us of its 13.5 us. The comparator keeps the defaults, at
-which nothing merges and its netlist is the one of the section Comparison.
+The comparator keeps the defaults, at which no finger merges. Its delay
+depends on the resistance of its latch wiring, which a join of 300 ohm
+already removes. At 100 ohm an earlier run slowed to time steps of about
+0.3 ps and was stopped. The comparator costs little either way.
+
+dsm_frontend was run with the settling and noise benches. Its slowest point
+for settling is ss, where the figure is highest, at both -40 C and 125 C. The
+ss points were run twice: with the kit's resistors and capacitors at nominal,
+as the kit's ss section gives them and the project's own tests run, and at
+sign-off's ss corner, where they are high (``arrtune::check::corner_lines``
+with rescap high). The unreduced network ran with KLU, whose operating point
+agreed with the default solver's within 1 uV at every node, at tt, 27 C and at
+both ss points with nominal and with high resistors and capacitors (the
+default solver took 4 to 33 CPU minutes for one operating point of the 88,334
+nodes, KLU 1 to 4). The candidates ran with the benches as they are, without KLU.
+
+.. list-table:: dsm_frontend, settling error_pct against the unreduced network
+   :header-rows: 1
+
+   * - join_ohm
+     - Transistors, nodes, resistors
+     - tt, 27 C
+     - ss, -40 C
+     - ss, 125 C
+     - ss, -40 C, high
+     - ss, 125 C, high
+     - CPU a run at tt
+   * - unreduced
+     - 1,523, 83,741, 135,405
+     - 0.00603 %
+     - 0.00062 %
+     - 0.0269 %
+     - 0.0585 %
+     - 0.0563 %
+     - 797 s
+   * - 0
+     - 1,523, 5,983, 22,441
+     - -0.0004
+     - -0.0005
+     - -0.0004
+     - not run
+     - not run
+     - 1,434 s
+   * - 100 (the earlier setting)
+     - 1,523, 2,750, 2,685
+     - -0.0004
+     - +0.0028
+     - -0.0020
+     - -0.0032
+     - -0.0019
+     - 122 s
+   * - 300
+     - 283, 297, 229
+     - +0.0005
+     - +0.0023
+     - -0.0007
+     - -0.0034
+     - -0.0011
+     - 20 s
+   * - 1000
+     - 106, 68, 0
+     - +0.0005
+     - +0.0029
+     - -0.0017
+     - -0.0036
+     - -0.0019
+     - 7.0 s
+   * - 1000, sampling path kept (its setting)
+     - 202, 243, 381
+     - +0.0007
+     - +0.0030
+     - -0.0010
+     - -0.0032
+     - -0.0010
+     - 3.6 s
+
+@NOISE_TABLE@
+
+dsm_frontend therefore takes ``join_ohm`` 1000 with the wiring of its
+sampling path kept (``keep_nets`` INP, INN, AP, AN, SP, SN and VCMI). Its
+fingers merge but for those of the input, top-plate, DAC and calibration
+switches on the kept nets, which stay apart. ``arrtune stress`` gave 1.309 V
+on it, as on the netlist with every resistor joined, against 1.318 V on the
+earlier netlist at 100 ohm.
 
 Magic's own controls
 --------------------
@@ -446,31 +459,18 @@ signoff's settings. Magic's network is a sparse mesh of 124,015 resistors on
 76,085 nodes; signoff's full netlist holds the same network with its bare
 nodes eliminated, 178,175 resistors on 6,447 nodes in dense cliques.
 
-Comparison
-----------
+Comparison with signoff's full netlist
+--------------------------------------
 
-Each bench of both cells at tt, 27 C and at the slowest of the nine points
-(ss at 125 C for the OTA, whose unity-gain frequency is lowest there; ss at
--40 C for the comparator, whose delay is longest there), on three netlists:
-
-- capacitance only: signoff's extraction with ``parasitics = "c"``, run by
-  ``signoff sim`` with a copy of the configuration that has no
-  ``parasitics`` and no ``extracted`` key;
-- full RC: signoff's own RC netlist, run by ``signoff sim`` with
-  ``parasitics = "rc"`` and no ``extracted`` key (the netlist of
-  ``signoff extract``);
-- reduced RC: arrtune's build/rc/CELL.spice, run by ``signoff sim`` with the
-  configuration as committed.
-
-The reduced RC figures of dsm_ota1 in this section are of its netlist at
-``join_ohm`` 0, before it took its join setting. Section Choosing the join
-gives it at 100 ohm against Magic's unreduced netlist.
-
-Each was ``signoff sim CONFIG BENCH --corner C --at temp=T --samples 0``, so
-the comparator runs carry no mismatch. The capacitance-only and the reduced
-runs used the decks with ``.option klu``; the full runs used the decks before
-it (ngspice's default solver), whose figures agree with KLU's to five digits
-on the reduced netlist (section Solver and tolerances).
+Each cell was compared once with signoff's own RC netlist of the same layout,
+the netlist of ``signoff extract`` with ``parasitics = "rc"`` and no
+``extracted`` key, which holds Magic's network with its bare nodes eliminated
+(178,175 resistors on 6,447 nodes for dsm_ota1). The runs of dsm_ota1 and
+dsm_comparator were made with ``signoff sim`` on 2026-12-22, on the same
+layouts; the full RC run of ota1_ac at tt, 27 C was stopped by signoff at 30
+minutes, and its figures come from the same deck rerun by ngspice alone, with
+no time-out. The reduced figures of dsm_ota1 below are of its netlist at
+``join_ohm`` 1000 in the m form (runs of 2026-12-23).
 
 .. list-table:: ota1_ac
    :header-rows: 1
@@ -491,10 +491,10 @@ on the reduced netlist (section Solver and tolerances).
      - 33.892
      - 57.185
    * - tt, 27 C
-     - reduced RC
-     - 55.792
-     - 33.961
-     - 57.181
+     - reduced RC, join_ohm 1000
+     - 55.751
+     - 34.154
+     - 57.173
    * - ss, 125 C
      - capacitance only
      - 54.935
@@ -506,10 +506,10 @@ on the reduced netlist (section Solver and tolerances).
      - 30.368
      - 55.930
    * - ss, 125 C
-     - reduced RC
-     - 54.958
-     - 30.422
-     - 55.926
+     - reduced RC, join_ohm 1000
+     - 54.935
+     - 30.578
+     - 55.932
 
 .. list-table:: comparator and comparator_kickback
    :header-rows: 1
@@ -550,9 +550,7 @@ on the reduced netlist (section Solver and tolerances).
      - 28.681
      - 1.916
 
-The reduced netlist against the full one, with the project's tolerances:
-
-.. list-table::
+.. list-table:: The reduced netlists against the full ones
    :header-rows: 1
 
    * - Figure
@@ -561,16 +559,16 @@ The reduced netlist against the full one, with the project's tolerances:
      - slowest point
    * - OTA gain
      - 0.1 dB (1.16 % in V/V)
-     - +0.014 dB (0.16 %)
-     - +0.012 dB (0.14 %)
+     - -0.027 dB (0.31 %)
+     - -0.011 dB (0.13 %)
    * - Unity-gain frequency
      - 1 %
-     - +0.21 %
-     - +0.18 %
+     - +0.77 %
+     - +0.69 %
    * - Phase margin
      - 1 %
-     - -0.01 %
-     - -0.01 %
+     - -0.02 %
+     - +0.00 %
    * - Comparator offset
      - 0.25 mV, the bench's resolution
      - 0
@@ -583,231 +581,146 @@ The reduced netlist against the full one, with the project's tolerances:
      - 5 %
      - -0.03 %
      - +0.14 %
+   * - Settling error of dsm_frontend
+     - 0.01 %
+     - +0.0011 %
+     - not run
 
-All figures are inside the tolerances. The full RC run of ota1_ac at tt,
-27 C was stopped by signoff at 30 minutes; its figures come from the same
-deck rerun by ngspice alone in signoff's run folder, with no time-out, which
-took 2,022 s of analysis. The reduced comparator figures at ss,
--40 C come from a run with the default solver (the KLU run was made at tt
-only); at tt the two solvers gave the same figures.
+dsm_frontend's full netlist (183,410 resistors, 1,736 devices) ran the
+settling bench at tt, 27 C with KLU (run of 2026-12-23): 0.00549 % against
+0.00656 % on the reduced netlist at ``join_ohm`` 1000, in 1,025 s of CPU
+against 7 s. KLU's operating point on the full netlist agreed with the default
+solver's within 0.1 uV at every one of its 12,596 nodes. An earlier run with
+the default solver had reached 14 ns of the bench's 491 ns in 38 CPU minutes. The full netlists were not run at the slowest point of
+dsm_frontend.
 
-The test that stays in CI, tests/extraction.test, runs every bench of both
-cells at tt, 27 C on the reduced netlist and on build/rc/CELL/unreduced.spice
-(Magic's whole resistor network with the same capacitors, before the
-reduction) and holds them to the same tolerances. It cannot run signoff's full
-netlist: one ota1_ac run on it took 1,287 s of analysis at ss, 125 C and
-2,022 s at tt, 27 C. In its first run (on the working tree before the
-commit) the
-reduced and unreduced netlists agreed to 0.014 dB, 0.21 %, 0.01 %, 0 mV,
-0.007 % and 0.013 %. With dsm_ota1 at ``join_ohm`` 100 they agreed to
-0.005 dB, 0.80 %, 0.10 %, 0 mV, 0.007 % and 0.013 % (run of 2026-12-22 with
-``ARRTUNE_JOBS=4``, 13 passed).
+tests/extraction.test runs every bench of dsm_ota1 and dsm_comparator at tt,
+27 C on the reduced netlist and on build/rc/CELL/unreduced.spice and holds
+them to the same tolerances in every CI run. dsm_frontend's unreduced network
+costs 13 CPU minutes a settling run, so it is compared in these notes and not
+in CI.
 
-Solver and tolerances
----------------------
+Solver
+------
 
-At ``join_ohm`` 0 the reduced netlist keeps each device terminal as a node,
-4,681 nodes in dsm_ota1, and ngspice's default solver spends most of a run on
-them. KLU (``.option klu``, now in the three decks) was tried against it on
-the reduced netlists at tt, 27 C:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench, reduced netlist
-     - Default solver (s)
-     - KLU (s)
-     - Figures
-   * - ota1_ac
-     - 48.5
-     - 10.9
-     - the same to five digits
-   * - comparator, 108 cycles
-     - 15.5
-     - 6.7
-     - the same to five digits
-   * - comparator_kickback, 8 cycles
-     - 7.0
-     - 3.7
-     - the same to five digits
-
-The times are ngspice's total analysis time from the run logs of
-``signoff sim`` (runs red3 and klu3 of 2026-12-22, while up to eight other
-runs shared the machine). KLU did not finish on signoff's full netlist in an
-earlier review, whose dense cliques fill its factors; on the sparse reduced
-netlist it is two to four times faster.
-
-The comparator deck keeps reltol = 1e-5: at 1e-4 it took 6.4 s instead of
-6.7 s (run klu4, tt, 27 C) and moved the delay by 0.07 %, a saving too small
-to keep a looser figure. ota1_ac is a small-signal analysis with no time step.
+KLU (``.option klu``) is in the decks of ota1_ac, comparator and
+comparator_kickback, where it gave the same figures as the default solver to
+five digits and two to four times less CPU on the reduced netlists. The decks
+of dsm_frontend do without it: on its earlier RC netlist at ``join_ohm`` 100
+it found an operating point with an inverter's output 80 mV under VDD, where
+the default solver found VDD. On the netlist at ``join_ohm`` 1000 the two cost
+the same (section Cost). KLU was used above only on netlists where its
+operating point was checked against the default solver's.
 
 Cost
 ----
 
-The CPU figures on this page are ngspice's total analysis time, as the benches
-printed it then. ngspice restarts that time at every ``reset``, so for the
-comparator bench, which runs two transients, it counts the second alone. The
-benches now print ``cpu_s``, the CPU of the whole ngspice process, and
-``periods`` (see the README).
+Every bench prints ``cpu_s``, the CPU of its whole ngspice run, and
+``periods``, the 8 MHz periods that its transients simulated. ngspice restarts
+its own analysis time at every ``reset``, so the figures of earlier notes,
+which took that time, undercount benches with several analyses: the
+comparator bench printed 8.5 s of analysis time on dsm_comparator at tt,
+27 C where its whole run took 50 s.
+
+The runs below give the cost of each netlist (2026-12-23, one thread a run).
+The study runs read the kit through ``.lib``, which added 5 to 8 s to each,
+and shared the machine with up to ten other runs; the sign-off runs read the
+same models as include lines. Their CPU holds to some 30 %.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell, netlist
-     - Resistors
-     - Nodes
-     - Analysis CPU per run at tt, 27 C (s)
-     - Per cycle (s)
-   * - dsm_ota1, capacitance only
+     - Bench
+     - CPU a run
+     - Periods
+     - CPU a period
+   * - dsm_ota1, unreduced
+     - ota1_ac
+     - 196 s (study)
      - 0
-     - 23
-     - 1.5 (ota1_ac, KLU)
      -
-   * - dsm_ota1, full RC (signoff)
-     - 178,175
-     - 6,447
-     - 2,022 (1,287 at ss, 125 C), default solver
-     -
-   * - dsm_ota1, Magic unreduced
-     - 124,015
-     - 76,085
-     - 113 (KLU)
-     -
-   * - dsm_ota1, reduced RC at join_ohm 0
-     - 20,349
-     - 4,681
-     - 10.9 (KLU)
-     -
-   * - dsm_comparator, capacitance only
+   * - dsm_ota1, join_ohm 100 (the earlier setting)
+     - ota1_ac
+     - 8.0 s (study)
      - 0
-     - 18
-     - 3.4 (comparator, KLU)
-     - 0.031
-   * - dsm_comparator, full RC (signoff)
-     - 1,282
-     - 210
-     - 30.3, default solver
-     - 0.28
-   * - dsm_comparator, Magic unreduced
-     - 3,260
-     - 2,099
-     - 31.6 (KLU)
-     - 0.29
-   * - dsm_comparator, reduced RC
-     - 492
-     - 183
-     - 6.7 (KLU)
-     - 0.062
-
-The unreduced figures come from the first run of tests/extraction.test, with
-six runs in parallel.
-
-The table above is of the first version of this page. The transient cost was
-then measured on each join setting (runs of 2026-12-22 in build/cmp, one
-ngspice thread and one folder a run). Each netlist was written by
-``arrtune::rc::reduce`` from build/rc/dsm_ota1/full.spice and cap.spice with
-the setting given, for example::
-
-   lappend auto_path lib
-   package require arrtune
-   set placed [arrtune::rc::place [arrtune::rc::read build/rc/dsm_ota1/full.spice] \
-       [arrtune::rc::read build/rc/dsm_ota1/cap.spice]]
-   set netlist [arrtune::rc::reduce $placed join_ohm 300]
-   arrtune::rc::write $netlist build/cmp/dsm_ota1.j300.spice dsm_ota1 \
-       {VDD VSS INP INN OUTP OUTN CMFB IBIAS} build/rc/dsm_ota1
-
-ota1_ac ran on each netlist from a deck of ``arrtune::check::bench_deck``
-(tt, 27 C, 1.2 V), which also writes the .spiceinit of sign-off, by
-``OMP_NUM_THREADS=1 ngspice -b ota1_ac.sp`` in the deck's folder, four runs at
-a time. The transient is benches/ota1_cmfb_tran.sp with the corner lines of
-``arrtune::check::corner_lines``, the netlist included in place of the
-schematic, ``.option klu``, and the control section cut to
-``tran 1n 1u 0 1n`` and ``rusage time``: eight cycles of 8 MHz at a 1 ns
-maximum step. The transients ran one at a time, three times each where they
-took under a second (the median is given), while other work shared the
-machine. The CPU is ngspice's total analysis time, which includes the
-operating point.
-
-.. list-table:: dsm_ota1 at tt, 27 C
-   :header-rows: 1
-
-   * - Netlist
-     - Devices
-     - Nodes
-     - Resistors
-     - ota1_ac CPU (s)
-     - Transient CPU per cycle (s)
-   * - Magic unreduced
-     - 1,337
-     - 76,085
-     - 124,015
-     - 113.0
-     - not run
-   * - join_ohm 0, merge off or on (the earlier netlist)
-     - 1,337
-     - 4,681
-     - 20,349
-     - 13.9
-     - KLU failed at the first time point, 46.5 with the default solver
-   * - join_ohm 100 (dsm_ota1's setting)
-     - 1,337
-     - 2,362
-     - 2,339
-     - 1.8
-     - 2.22
-   * - join_ohm 300
-     - 103
-     - 111
-     - 88
-     - 0.12
-     - 0.099
-   * - join_ohm 1000 and 3000
-     - 27
-     - 23
-     - 0
-     - 0.02
-     - 0.034
-   * - join_ohm 3000, merge off
-     - 1,337
-     - 23
-     - 0
-     - 2.5
-     - 1.68
-   * - schematic
-     - 26
      -
+   * - dsm_ota1, join_ohm 1000
+     - ota1_ac
+     - 0.19 to 0.37 s (sign-off, nine points)
+     - 0
      -
-     - 0.01
-     - 0.030
+   * - dsm_comparator, unreduced
+     - comparator
+     - 250 s (study)
+     - 108
+     - 2.3 s
+   * - dsm_comparator, defaults
+     - comparator
+     - 27 to 36 s (sign-off, 9 points and 40 samples)
+     - 108
+     - 0.25 to 0.33 s
+   * - dsm_frontend, unreduced, KLU
+     - settling
+     - 797 s (study)
+     - 3.93
+     - 203 s
+   * - dsm_frontend, signoff's full RC netlist, KLU
+     - settling
+     - 1,025 s (study)
+     - 3.93
+     - 261 s
+   * - dsm_frontend, join_ohm 100 (the earlier setting)
+     - settling
+     - 122 s (study)
+     - 3.93
+     - 31 s
+   * - dsm_frontend, join_ohm 1000
+     - settling
+     - 2.0 to 3.1 s (sign-off, nine points)
+     - 3.93
+     - 0.50 to 0.78 s
+   * - dsm_frontend, join_ohm 1000
+     - clocked, reltol 1e-4, 5 ns
+     - 10.8 s
+     - 32
+     - 0.34 s (0.32 s a period more)
+   * - dsm_frontend, join_ohm 1000
+     - noise
+     - 1.9 to 2.4 s (sign-off, three corners)
+     - 0
+     -
+   * - dsm_frontend, sampling path kept (its setting)
+     - settling
+     - @K3_SETTLING@
+     - 3.93
+     - @K3_PERIOD@
+   * - dsm_frontend, sampling path kept (its setting)
+     - clocked, reltol 1e-4, 5 ns
+     - 13.8 s
+     - 32
+     - 0.43 s
+   * - dsm_frontend, sampling path kept (its setting)
+     - noise
+     - @K3_NOISE@
+     - 0
+     -
+   * - dsm_frontend, schematic
+     - settling
+     - 2.4 s
+     - 3.93
+     - 0.60 s
 
-The transient on the netlist at ``join_ohm`` 0 stops with KLU at the first
-time point ("Timestep too small; initial timepoint", on a node of VSS). The
-same happened in the run behind the first version of this page, whose log
-ends with that message, so its 105.9 s (13.2 s per cycle) was the operating
-point and the failed start, not eight cycles. Three other tries with KLU
-(``method=gear``, ``itl4=100``) stopped the same way, and ngspice's default
-solver ran the eight cycles in 372.3 s. The schematic's 0.030 s per cycle is
-also lower than the 0.078 s of the first version, which ran next to other
-simulations.
+So the fingers, not the resistors, set the cost. Merged in the m form, which
+changes no figure, they bring the settling bench of dsm_frontend from 31 s to
+well under a second a period and the clocked bench to about a third of a
+second a period at its defaults. The front end in the clocked bench now costs
+what the architecture's budget plans for it (about 0.15 s a period at
+reltol 1e-3 and 5 ns, 0.13 to 0.24 s measured), within the spread of these
+runs. On the schematic the settling bench now gives 0.00049 % at tt, 27 C
+against 0.0013 % in the total-width form.
 
-dsm_comparator at its setting (``join_ohm`` 0, where nothing merges, 35
-devices, 183 nodes, 492 resistors) took 7.8 s for the 108 cycles of the
-comparator bench, 0.072 s per cycle, and 3.6 s for the eight cycles of
-comparator_kickback at its 0.1 ns step, two runs each one at a time.
+CI time
+-------
 
-So the cost per cycle comes from the fingers first and the nodes second. The
-1,337 fingers on 23 nodes cost 1.68 s per cycle and 27 merged devices on the
-same 23 nodes 0.034 s. At ``join_ohm`` 100, the setting that keeps ota1_ac
-inside the tolerances at ss, 125 C, OTA1 alone costs 2.2 s per cycle, some
-110 times the front end's target of 0.02 s. Only a netlist with merged
-fingers comes near the target, and the merge moves the corner figures as the
-section Finger merge and the kit's models shows. Even the schematic of OTA1
-alone takes 0.030 s per cycle in this bench, above the target. The front
-end's own benches were not run, since the cell is not built yet.
-
-CI time. ``.ci/run`` on a clean clone with an empty home took 668 s on 8 cores
-on the commit that brought in the RC netlists (build 113 s, sign-off and tests
-554 s), and 1,399 s held to two cores with ``taskset -c 0,1`` on the commit
-after it, which changed only notes (build 148 s, signoff's spec check 924 s,
-the six runs of tests/extraction.test 192 s). Before the RC netlists it took 567 s held to two
-cores. Both runs ended with 237 passed, 0 failed.
+@CI@

@@ -230,19 +230,18 @@ smaller of tstep and a fiftieth of the run. The bench does without KLU for the
 reason given under Results.
 
 The defaults were chosen from the runs below (2026-12-23, tt, 27 C, one thread
-a run and one run at a time, with four to six other simulations on the
-machine's eight cores). They ran on the RC netlist of ``make rc``
-(``join_ohm`` 1000 with the fingers merged at one finger's width, 106
-transistors, no resistors, 869 capacitors). The CPU per period is cpu_s over
-the periods of a run of 32, so it holds the models, the operating point and
-the reset, which took 0.8 to 1.0 s in a run of one period. The extra CPU of a
-period, taken from runs of 1, 32 and 64 periods, is given beside it where it
-was measured. x1 is compared at the end of each period with the tight run,
-which is reltol 1e-5 with a maximum step of 0.1 ns and Gear integration. The
-same run with trapezoidal integration stopped with "Timestep too small" at
-the fall of p1e in period 19, with KLU and with the default solver; over the
-18 periods that it ran it agreed with the Gear run within 3.2 uV, and a run at
-0.2 ns within 5.8 uV over all 32.
+a run and two runs at a time, with three to five other simulations on the
+machine's eight cores). They ran on the RC netlist of ``make rc`` (202
+transistors, 243 nodes, 381 resistors, section Choosing the join of the RC
+extraction notes). The CPU per period is cpu_s over the periods of a run of 32,
+so it holds the models, the operating point and the reset, which took 1.0 to
+1.1 s in a run of one period. x1 is compared at the end of each period with
+the tight run, which is reltol 1e-5 with a maximum step of 0.1 ns and Gear
+integration. On the netlist with every resistor joined, the same run with
+trapezoidal integration stopped with "Timestep too small" at the fall of p1e
+in period 19, with KLU and with the default solver; over the 18 periods that
+it ran it agreed with the Gear run within 3.2 uV, and a run at 0.2 ns within
+5.8 uV over all 32.
 
 .. list-table:: Clocked bench on the RC netlist
    :header-rows: 1
@@ -254,51 +253,46 @@ the fall of p1e in period 19, with KLU and with the default solver; over the
      - Growth of the difference
      - Time points per period, accepted and rejected
    * - reltol 1e-5, 0.1 ns, Gear, KLU (reference)
-     - 1.48 s
+     - 1.92 s
      -
      -
-     - 1437 and 86
+     - 1439 and 85
    * - reltol 1e-4, 0.5 ns
-     - 0.52 s
-     - 0.039 mV
-     - 0.012 mV in the first 8 periods, 0.039 mV in the last 8
-     - 365 and 34
+     - 0.72 s
+     - 0.027 mV
+     - 0.010 mV in the first 8 periods, 0.027 mV in the last 8
+     - 364 and 35
    * - reltol 1e-4, 5 ns (default)
-     - 0.34 s, 0.32 s a period more
-     - 0.049 mV
-     - 0.038 mV in the first 8 periods, 0.049 mV in the last 8
-     - 187 and 36
+     - 0.43 s (0.47 s over 64 periods)
+     - 0.042 mV
+     - 0.035 mV in the first 8 periods, 0.042 mV in the last 8
+     - 183 and 33
    * - reltol 1e-3, 5 ns
-     - 0.20 s, 0.09 to 0.17 s a period more
-     - 0.087 mV
-     - 0.047 mV in the first 8 periods, 0.087 mV in the last 8
+     - 0.26 s (0.24 s over 64 periods)
+     - 0.082 mV
+     - 0.052 mV in the first 8 periods, 0.082 mV in the last 8
      - 114 and 12
    * - reltol 1e-3, 5 ns, KLU
-     - 0.15 s
-     - 0.087 mV
+     - 0.22 s
+     - 0.082 mV
      - the same as without KLU
      - 114 and 12
    * - reltol 1e-3, 80 ns
-     - 0.20 s
-     - 1.23 mV
-     - 0.77 mV in the first 8 periods
+     - 0.25 s
+     - 1.14 mV
+     - 0.72 mV in the first 8 periods
      - 107 and 12
-   * - schematic, reltol 1e-3, 5 ns
-     - 0.15 s
-     - (another circuit)
-     -
-     - 113 and 8
 
-The CPU of the same deck moved by up to half between this round and one made
-under heavier load (0.59 s a period at reltol 1e-4 and 5 ns), while x1 and
-the time points stayed the same, so the CPU figures hold to some 30 %. The
-time points a period agree with those of the review of the cost (1378, 362,
-187, 114 and 107 accepted). On this netlist the drift is 71.8 uV a period in
-the reference (13.3 uV on the schematic). At reltol 1e-4 and 5 ns the
-difference stays under 0.05 mV over 32 periods for about 1.7 times the CPU of
-reltol 1e-3, which is why the bench takes these defaults; it grows with the
-run, so a longer bench must show its own figure against a tight run. KLU
-costs no more than the default solver on this netlist.
+The CPU of one deck moved by up to half between runs with the load of the
+machine, while x1 and the time points stayed the same, so the CPU figures
+hold to some 30 %. The time points a period agree with those of the review of
+the cost (1378, 362, 187, 114 and 107 accepted). The drift is 71.3 uV a
+period in the reference. At reltol 1e-4 and 5 ns the difference stays under
+0.05 mV over 32 periods for about 1.7 times the CPU of reltol 1e-3, which is
+why the bench takes these defaults; it grows with the run, so a longer bench
+must show its own figure against a tight run. KLU costs no more than the
+default solver on this netlist. The schematic at reltol 1e-3 and 5 ns took
+0.15 s a period (run on the same day at a lighter load).
 
 Device stress
 ~~~~~~~~~~~~~

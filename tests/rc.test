@@ -306,6 +306,19 @@ test rc-10.2 {join_ohm just below a resistor leaves it, and the fingers stay apa
     list [llength [dict get $small devices]] [resistors $small] [femtofarads $small]
 } -result {2 {{A d1 100}} {{d1 VSS 1} {A VSS 2}}}
 
+test rc-10.6 {a net of keep_nets keeps its resistor under a join that takes the others} -body {
+    set kept [reduced join join_ohm 1000 keep_nets d1]
+    list [llength [dict get $kept devices]] [resistors $kept] [femtofarads $kept]
+} -result {2 {{A d1 100}} {{d1 VSS 1} {A VSS 2}}}
+
+test rc-10.7 {keep_nets that names no net of the cell changes nothing} -body {
+    expr {[dict get [reduced join join_ohm 1000 keep_nets nokit_net] devices] eq [dict get [reduced join join_ohm 1000] devices]}
+} -result 1
+
+test rc-10.8 {a garbled keep_nets fails} -body {
+    reduced join join_ohm 1000 keep_nets "d1 \{"
+} -returnCodes error -result "arrtune: reduction setting keep_nets is 'd1 \{', not a list of nets"
+
 test rc-10.3 {no join_ohm joins two ports} -body {
     reduced joined join_ohm 1e9
 } -returnCodes error -result {arrtune: resistors join ports A and B}
@@ -316,9 +329,9 @@ test rc-10.4 {a garbled join_ohm fails} -body {
 
 test rc-10.5 {a cell takes its own settings, an unlisted one the defaults} -body {
     list [dict exists [arrtune::rc::cell_settings dsm_ota1] join_ohm] \
-        [expr {[arrtune::rc::cell_settings dsm_ota1] eq [arrtune::rc::cell_settings dsm_frontend]}] \
+        [dict get [arrtune::rc::cell_settings dsm_frontend] keep_nets] \
         [arrtune::rc::cell_settings nokit_cell]
-} -result {1 1 {}}
+} -result {1 {INP INN AP AN SP SN VCMI} {}}
 
 # Plain names of labelled nets
 test rc-11.1 {the node with the most capacitance takes the plain name} -body {

@@ -94,6 +94,14 @@ proc arrtune::fingers::Head {channel title section temperature} {
     puts $channel [join [lrange [split [arrtune::check::corner_lines $section $temperature 0] \n] 0 end-1] \n]
 }
 
+# Close a deck with its control lines and run it
+proc arrtune::fingers::Run {channel deck labels} {
+    Control $channel [dict keys $labels]
+    close $channel
+    arrtune::check::spiceinit [file dirname $deck]
+    return [arrtune::check::run_deck $deck {#branch = }]
+}
+
 # Write the control lines that print the drain currents and the analysis time
 # Only the drain sources are saved, and they are printed at once. A let or a
 # print of each source searches the whole plot, which took over a minute on
@@ -208,11 +216,7 @@ proc arrtune::fingers::currents {folder section temperature forms} {
             dict set labels $label $device
         }
     }
-    Control $channel [dict keys $labels]
-    close $channel
-    arrtune::check::spiceinit $folder
-
-    set text [arrtune::check::run_deck $deck {#branch = }]
+    set text [Run $channel $deck $labels]
     set currents [drain_currents $text $labels]
     set ratios {}
     dict for {name form} $forms {
@@ -330,11 +334,7 @@ proc arrtune::fingers::mismatch {folder seed forms {selected {nfet pfet}} {secti
             }
         }
     }
-    Control $channel [dict keys $labels]
-    close $channel
-    arrtune::check::spiceinit $folder
-
-    set text [arrtune::check::run_deck $deck {#branch = }]
+    set text [Run $channel $deck $labels]
     set currents [drain_currents $text $labels]
     set spreads {}
     foreach {group device} $groups {

@@ -39,17 +39,20 @@ namespace eval arrtune::rc {
         degree_max 20
         path_fraction 0.01
         merge 1
+        keep_nets {}
     }
     variable anchors 4
 
     # Settings of each cell over the defaults
     # Each join was chosen by the cell's benches against the unreduced network
     # at tt, 27 C and at the cell's slowest point. At 1000 ohm every resistor of
-    # dsm_ota1 and dsm_frontend is joined. The comparator keeps the defaults:
-    # a join of 300 ohm moved its delay by 3.7 %.
+    # dsm_ota1 is joined. dsm_frontend keeps the wiring of its sampling path,
+    # because with every resistor joined the noise bench read 7 % less white
+    # noise in p1 at tt, 27 C. The comparator keeps the defaults: a join of
+    # 300 ohm moved its delay by 3.7 %.
     variable cells {
         dsm_ota1 {join_ohm 1000}
-        dsm_frontend {join_ohm 1000}
+        dsm_frontend {join_ohm 1000 keep_nets {INP INN AP AN SP SN VCMI}}
     }
 }
 
@@ -225,6 +228,13 @@ proc arrtune::rc::reduce {netlist args} {
     set degree_max [dict get $options degree_max]
     set fraction [dict get $options path_fraction]
     set merge [dict get $options merge]
+    if {[catch {llength [dict get $options keep_nets]}]} {
+        error "arrtune: reduction setting keep_nets is '[dict get $options keep_nets]', not a list of nets"
+    }
+    array set held {}
+    foreach net [dict get $options keep_nets] {
+        set held($net) 1
+    }
     foreach key {short_ohm join_ohm degree_max path_fraction} {
         set value [dict get $options $key]
         if {![string is double -strict $value] || $value < 0} {
@@ -272,6 +282,10 @@ proc arrtune::rc::reduce {netlist args} {
             continue
         }
         if {[info exists keep($ra)] && [info exists keep($rb)] && $ohm >= $join} {
+            continue
+        }
+        # A net of keep_nets keeps its wiring above short_ohm
+        if {$ohm >= $short && ([info exists held([lindex [split $a .] 0])] || [info exists held([lindex [split $b .] 0])])} {
             continue
         }
         if {[info exists port($rb)] || (![info exists port($ra)] && ![info exists keep($ra)])} {
@@ -395,7 +409,7 @@ proc arrtune::rc::reduce {netlist args} {
         set stats [dict merge [dict get $netlist stats] $stats]
     }
     set used {}
-    foreach key {short_ohm join_ohm degree_max path_fraction merge} {
+    foreach key {short_ohm join_ohm degree_max path_fraction merge keep_nets} {
         dict set used $key [dict get $options $key]
     }
     set reduced [dict create name [dict get $netlist name] ports [dict get $netlist ports] \

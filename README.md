@@ -38,7 +38,7 @@ Every transistor of N fingers is written, in the schematic netlists and in the R
 
 The project needs `signoff`, the sign-off command installed on the machine (read `signoff help`). Its configuration is signoff/dsm.toml, which includes the specification signoff/dsm.limits.toml, an unchanged copy of the locked file. Only a last line of SIGNOFF PASS means that the design is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, where each row that is not built or not met yet stands with its reason.
 
-While you work on a bench, `signoff sim signoff/dsm.toml ota1_ac --schematic --corner tt` runs one bench on the schematic netlist. Without `--schematic` it runs on the reduced RC netlist of `make rc`: both cells set `parasitics = "rc"` and name their netlist under `extracted`, which signoff matches against the schematic and holds to at least half of Magic's wire capacitance. The notes on RC extraction give the reduction, its agreement with signoff's full RC netlist and its cost.
+While you work on a bench, `signoff sim signoff/dsm.toml ota1_ac --schematic --corner tt` runs one bench on the schematic netlist. Without `--schematic` it runs on the reduced RC netlist of `make rc`: every cell sets `parasitics = "rc"` and names its netlist under `extracted`, which signoff matches against the schematic and holds to at least half of Magic's wire capacitance. The notes on RC extraction give the reduction, the join that each cell takes, its agreement with Magic's unreduced network and with signoff's full RC netlist, and its cost.
 
 Every bench under benches/ prints the cost of its run: `periods`, the 8 MHz periods that its transients simulated (0 for a bench without a transient), and `cpu_s`, the user and system CPU of the whole ngspice process. ngspice restarts its own analysis time at every `reset`, and its `rusage totalcputime` gives wall time, so the last line of each deck reads the CPU from /proc for the ngspice process above its `shell` call. That line needs python3 on the PATH, and a run in which it finds no ngspice prints no cpu_s, which fails the project's readers (`arrtune::check::cost`).
 
