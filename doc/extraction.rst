@@ -423,7 +423,123 @@ nodes, KLU 1 to 4). The candidates ran with the benches as they are, without KLU
      - -0.0010
      - 3.6 s
 
-@NOISE_TABLE@
+The noise bench could not run on the unreduced network: ngspice-45 has no
+``.noise`` analysis with KLU, and the default solver, which took 4 to 33
+minutes for one operating point of its 88,334 nodes, would need hours for the
+bench's five sweeps. The AC parts of the bench did run there with KLU, and
+for the noise figures the reference is the netlist at ``join_ohm`` 0, which
+keeps every resistor and differs from the unreduced network only by exact
+eliminations, parallel merges, joins under 1 ohm and resistors shadowed below
+1 %. Its AC figures agree with the unreduced network's within 0.1 %.
+
+.. list-table:: dsm_frontend, noise bench at tt, 27 C, against join_ohm 0
+   :header-rows: 1
+
+   * - join_ohm
+     - input_noise_uv
+     - white_p1_uv
+     - white_p2_uv
+     - flicker_uv
+     - p1 bandwidth against the unreduced network
+     - CPU a run
+   * - unreduced, KLU
+     - (no .noise)
+     -
+     -
+     -
+     - 447.2 MHz
+     - 1,454 s
+   * - 0 (reference)
+     - 21.470
+     - 157.75
+     - 170.37
+     - 6.3048
+     - +0.07 %
+     - 1,165 s
+   * - 100
+     - -3.28 % (miss)
+     - -6.83 % (miss)
+     - -0.89 %
+     - -0.01 %
+     - +17.0 %
+     - 97 s
+   * - 300
+     - -3.43 % (miss)
+     - -7.01 % (miss)
+     - -1.04 %
+     - -0.06 %
+     - +18.8 %
+     - 12 s
+   * - 1000
+     - -3.45 % (miss)
+     - -7.03 % (miss)
+     - -1.07 %
+     - -0.08 %
+     - +18.9 %
+     - 7.4 s
+   * - 1000, sampling path kept (its setting)
+     - -0.36 %
+     - -0.00 %
+     - -0.73 %
+     - -0.08 %
+     - +0.16 %
+     - 3.4 s
+
+.. list-table:: dsm_frontend, noise bench at ss, -40 C with high resistors and capacitors, against join_ohm 0
+   :header-rows: 1
+
+   * - join_ohm
+     - input_noise_uv
+     - white_p1_uv
+     - white_p2_uv
+     - flicker_uv
+     - p1 bandwidth against the unreduced network
+   * - unreduced, KLU
+     - (no .noise)
+     -
+     -
+     -
+     - 367.9 MHz
+   * - 0 (reference)
+     - 18.323
+     - 129.32
+     - 145.88
+     - 6.2309
+     - not run
+   * - 100
+     - -2.88 % (miss)
+     - -6.52 % (miss)
+     - -0.77 %
+     - -0.01 %
+     - +15.7 %
+   * - 300
+     - -2.99 % (miss)
+     - -6.69 % (miss)
+     - -0.86 %
+     - -0.05 %
+     - +17.3 %
+   * - 1000
+     - -3.01 % (miss)
+     - -6.70 % (miss)
+     - -0.89 %
+     - -0.07 %
+     - +17.3 %
+   * - 1000, sampling path kept (its setting)
+     - -0.31 %
+     - -0.01 %
+     - -0.60 %
+     - -0.07 %
+     - +0.14 %
+
+Every join of 100 ohm or more lost some 17 % of the resistance in series
+with Cs1 in p1, which is in the plate wiring between the input switches and
+the arrays, and with it 7 % of the white noise held in p1 and 3 % of the
+input noise, while the settling figures, set in p2, stayed inside their
+tolerance. The earlier setting of 100 ohm had the same fault. Keeping the
+wiring of the nets of the sampling path (INP, INN, AP, AN, SP, SN and VCMI)
+under the join brings every noise figure within 0.8 % of the reference and
+the p1 bandwidth within 0.2 % of the unreduced network, for 3.4 s a run.
+
 
 dsm_frontend therefore takes ``join_ohm`` 1000 with the wiring of its
 sampling path kept (``keep_nets`` INP, INN, AP, AN, SP, SN and VCMI). Its
@@ -692,9 +808,9 @@ same models as include lines. Their CPU holds to some 30 %.
      -
    * - dsm_frontend, sampling path kept (its setting)
      - settling
-     - @K3_SETTLING@
+     - 3.4 to 4.1 s (sign-off in CI, nine points)
      - 3.93
-     - @K3_PERIOD@
+     - 0.87 to 1.03 s
    * - dsm_frontend, sampling path kept (its setting)
      - clocked, reltol 1e-4, 5 ns
      - 13.8 s
@@ -702,7 +818,7 @@ same models as include lines. Their CPU holds to some 30 %.
      - 0.43 s
    * - dsm_frontend, sampling path kept (its setting)
      - noise
-     - @K3_NOISE@
+     - 2.8 to 3.7 s (sign-off in CI, three corners)
      - 0
      -
    * - dsm_frontend, schematic
@@ -723,4 +839,10 @@ against 0.0013 % in the total-width form.
 CI time
 -------
 
-@CI@
+``.ci/run`` on a clean clone of commit 161ce55 with an empty home and a copy
+of the shared folder beside it (2026-12-23) took 1,208 s held to two cores
+(``taskset -c 0,1``), of which the build took 135 s and the sign-off and the
+tests 1,072 s, and 784 s held to six cores (``taskset -c 2-7``, at the same
+time). Both ended with 435 passed, 0 failed and 6 known misses that still
+fail. On the commit before the RC netlists took their new joins, the run held
+to two cores had taken 2,157 s.

@@ -324,7 +324,8 @@ Results
 -------
 
 The figures below come from ``signoff run signoff/dsm.toml`` of 2026-12-23 on
-the reduced RC netlist at ``join_ohm`` 1000 (build/rc/dsm_frontend.spice),
+the reduced RC netlist at ``join_ohm`` 1000 with the sampling path's wiring
+kept (build/rc/dsm_frontend.spice),
 with the kit's resistor and capacitor corners, and the predictions from
 build/size/dsm.tcl of the same build.
 
@@ -338,58 +339,58 @@ build/size/dsm.tcl of the same build.
      - Predicted tau, ns
      - Row
    * - tt, -40 C
-     - 0.0072
+     - 0.0067
      - 0.0007
      - 3.94
      - met
    * - tt, 27 C
-     - 0.0066
+     - 0.0067
      - 0.0011
      - 4.11
      - met
    * - tt, 125 C
-     - 0.0055
+     - 0.0029
      - 0.0031
      - 4.55
      - met
    * - ss, -40 C
-     - 0.0549
+     - 0.0554
      - 0.0036
      - 4.57
      - met
    * - ss, 27 C
-     - 0.0031
+     - 0.0007
      - 0.0031
      - 4.53
      - met
    * - ss, 125 C
-     - 0.0544
+     - 0.0553
      - 0.0066
      - 4.91
      - met
    * - ff, -40 C
-     - 0.0068
+     - 0.0080
      - 0.0002
      - 3.53
      - met
    * - ff, 27 C
-     - 0.0047
+     - 0.0065
      - 0.0004
      - 3.81
      - met
    * - ff, 125 C
-     - 0.0054
+     - 0.0062
      - 0.0013
      - 4.20
      - met
 
 Every point meets the settling row (at most 0.1 %), the worst with 45 % of the
 limit to spare. The prediction misses the bench by more than a factor of 1.6
-at every point but ss, 27 C. tests/frontend.test, which runs the bench with
+at every point but tt, 125 C. tests/frontend.test, which runs the bench with
 the kit's resistors and capacitors at nominal, lists 5.1 (tt, 27 C) and 5.2
 (ss, 125 C) as known misses and 5.4, at ss, -40 C with sign-off's high
-resistors and capacitors, where the bench gives 0.0549 %. At ss, -40 C with
-nominal capacitors the bench gives 0.0035 % against 0.0036 % predicted, which
+resistors and capacitors, where the bench gives 0.0554 %. At ss, -40 C with
+nominal capacitors the bench gives 0.0036 % against 0.0036 % predicted, which
 test 5.3 holds. On the schematic the bench gives 0.00049 % at tt, 27 C (0.0013 %
 with its transistors at their total width), so most of the gap is OTA1's
 wiring. At ss the error is dominated by a common-mode recovery
@@ -402,8 +403,8 @@ The reduced netlist was compared once with signoff's full RC netlist of the
 same layout (``signoff extract``, 183,410 resistors) in the settling bench at
 tt, 27 C (run of 2026-12-23). With KLU, whose operating point on the full
 netlist agreed with the default solver's within 0.1 uV at every node, the full
-netlist gave 0.00549 % and the reduced one 0.00656 %, which differ by
-0.0011 %, inside a tenth of the row's limit. The RC extraction notes give the
+netlist gave 0.00549 % and the reduced one 0.00669 %, which differ by
+0.0012 %, inside a tenth of the row's limit. The RC extraction notes give the
 comparison of every join with Magic's unreduced network at tt and at ss.
 
 .. list-table:: Input noise (noise bench on the RC netlist)
@@ -417,38 +418,39 @@ comparison of every join with Magic's unreduced network at tt and at ss.
      - Flicker in band, uV
      - input_noise_uv
    * - tt
-     - 146.7
-     - 168.6
-     - 19.7
+     - 157.7
+     - 169.1
+     - 20.4
      - 6.3
-     - 20.7
+     - 21.4
    * - ss
-     - 120.7
-     - 144.6
-     - 16.6
+     - 129.3
+     - 145.0
+     - 17.2
      - 6.2
-     - 17.8
+     - 18.3
    * - ff
-     - 181.7
-     - 201.3
-     - 24.0
+     - 191.7
+     - 202.0
+     - 24.6
      - 6.6
-     - 24.9
+     - 25.5
 
 By hand, 2kT/Cs1 for both sides at 27 C is 2 x 1.380649e-23 x 300.15 /
-265.2 fF, 3.13e-8 V2 or 176.8 uV a sample. The p1 figure at tt is 0.83 of it,
+265.2 fF, 3.13e-8 V2 or 176.8 uV a sample. The p1 figure at tt is 0.89 of it,
 because the switches' junctions sit across Cs1 and the bench integrates to ten
-times the bandwidth only. The noise notes give the method and the hand check
+times the bandwidth only. On the earlier netlist at ``join_ohm`` 100, which
+joined the plate wiring, it was 0.83 of it (146.7 uV). The noise notes give the method and the hand check
 of tests/noise.test.
 
 The leak of the held state is 2.261e-4 a period on the schematic at tt, 27 C,
 against 2.04e-4 from the model's pole with the AC bench's gain and 1.87e-4
 with the sizing's gain (see Leak above).
 
-``arrtune stress`` on the RC netlist at ``join_ohm`` 1000 found the largest
-device voltage at 1.309 V (gate to source, at ff, -40 C), under the 1.32 V
-limit at all nine points (run of 2026-12-23; 1.318 V on the earlier netlist at
-``join_ohm`` 100). The margin is some 10 mV at ff, where VDD is 1.26 V.
+``arrtune stress`` on the RC netlist found the largest device voltage at
+1.309 V (gate to source, at ff, -40 C), under the 1.32 V limit at all nine
+points (run of 2026-12-23; 1.318 V on the earlier netlist at ``join_ohm``
+100). The margin is some 10 mV at ff, where VDD is 1.26 V.
 
 The cell is 90.94 um by 279.68 um, 25,434 um2 (signoff's dsm_frontend.area_um2),
 of which dsm_ota1 takes 10,411 um2. The architecture's area budget gives
@@ -458,10 +460,10 @@ integrator, the comparator, the clock generator, the trim arrays and the
 reference ladder.
 
 Every bench prints the CPU of its whole run (cpu_s) and the periods that it
-simulated. In the sign-off run of 2026-12-23 on the RC netlist at
-``join_ohm`` 1000 the settling bench took 2.0 to 3.1 s for its 3.93 periods
-at the nine points, 0.50 to 0.78 s a period, and the noise bench 1.9 to 2.4 s
-at the three corners. On the earlier netlist at ``join_ohm`` 100, with every
+simulated. In the sign-off run of CI on six cores (2026-12-23, six runs at a
+time) the settling bench on the RC netlist took 3.4 to 4.1 s for its 3.93
+periods at the nine points, 0.87 to 1.03 s a period, and the noise bench 2.8
+to 3.7 s at the three corners. On the earlier netlist at ``join_ohm`` 100, with every
 finger apart, the settling bench had taken 8 to 11 s of analysis time a
 period, and 31 s a period of whole-run CPU in a study run of the same day. On
 the schematic it takes 2.4 s, 0.60 s a period. The RC extraction notes give
