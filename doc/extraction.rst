@@ -843,6 +843,7 @@ CI time
 of the shared folder beside it (2026-12-23) took 1,208 s held to two cores
 (``taskset -c 0,1``), of which the build took 135 s and the sign-off and the
 tests 1,072 s, and 784 s held to six cores (``taskset -c 2-7``, at the same
-time). Both ended with 435 passed, 0 failed and 6 known misses that still
-fail. On the commit before the RC netlists took their new joins, the run held
-to two cores had taken 2,157 s.
+time). On all eight cores, on commit 207935f, which changed only these notes,
+it took 721 s (build 109 s, sign-off and tests 611 s). Every run ended with
+435 passed, 0 failed and 6 known misses that still fail. Before this work
+(commit 45bd8bc), the run held to two cores had taken 2,157 s.
