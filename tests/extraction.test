@@ -11,6 +11,13 @@ test extraction-1.2 {a gain just under 0.1 dB apart, lower, is no miss} -body {
     arrtune::check::extraction_misses {dc_gain_db 55.0} {dc_gain_db 54.901}
 } -result {}
 
+# The bound is 1.158 % in V/V either way, which on the low side is 0.1012 dB
+test extraction-1.12 {a gain just past and just inside the bound on the low side, inside on the high side} -body {
+    list [llength [arrtune::check::extraction_misses {dc_gain_db 55.0} {dc_gain_db 54.898}]] \
+        [llength [arrtune::check::extraction_misses {dc_gain_db 55.0} {dc_gain_db 54.899}]] \
+        [llength [arrtune::check::extraction_misses {dc_gain_db 55.0} {dc_gain_db 55.099}]]
+} -result {1 0 0}
+
 test extraction-1.3 {unity-gain frequency just over 1 % apart in both directions} -body {
     list [llength [arrtune::check::extraction_misses {ugf_mhz 30} {ugf_mhz 30.31}]] \
         [llength [arrtune::check::extraction_misses {ugf_mhz 30} {ugf_mhz 29.69}]] \

@@ -35,6 +35,15 @@ test offset-2.2 {a found sigma just inside 25 % agrees, just outside does not, o
         [arrtune::check::agrees 1.04 1.40 0.25] [arrtune::check::agrees 1.76 1.40 0.25]
 } -result {1 1 0 0}
 
+# Found sigma against the sizing's bound
+test offset-2.3 {a sigma just past the bound fails and one just inside passes} -body {
+    list [arrtune::check::at_most 1.71 1.7] [arrtune::check::at_most 1.69 1.7]
+} -result {0 1}
+
+test offset-2.4 {a garbled sigma or bound fails} -body {
+    list [catch {arrtune::check::at_most 1.2x 1.7}] [catch {arrtune::check::at_most 1.2 {}}]
+} -result {1 1}
+
 # Monte Carlo of the schematic OTA at tt, 27 C
 # The kit draws threshold mismatch only. 200 copies in one deck keep the
 # estimate within about 5 % (one sigma) of the true spread.
@@ -58,8 +67,10 @@ test offset-3.2 {the offset sigma found is within 25 % of the sizing's predictio
     arrtune::check::agrees $found $predicted 0.25
 } -result 1
 
-test offset-3.3 {the predicted offset sigma stays within the sizing's bound} -body {
-    expr {$predicted <= [dict get $arrtune::size::plan offset_sigma_max_mv]}
+test offset-3.3 {the offset sigma found stays within the sizing's bound} -body {
+    set bound [dict get $arrtune::size::plan offset_sigma_max_mv]
+    progress [format "offset sigma found %.3f mV against the bound of %.2f mV" $found $bound]
+    arrtune::check::at_most $found $bound
 } -result 1
 
 finish

@@ -4,10 +4,13 @@ source [file join [file dirname [info script]] setup.tcl]
 
 set stress [file join $cases stress]
 
+# Judge the tables at the output step of the settling bench
+set step 1e-10
+
 # Check one case of the single switch, its bulk on ground
-proc single {waveform} {
+proc single {waveform stop} {
     arrtune::stress::check [file join $::stress one.spice] one xdut {d g s 0} \
-        [file join $::stress $waveform]
+        [file join $::stress $waveform] $stop $::step
 }
 
 # Keep the fields of a result that the tests compare
@@ -19,43 +22,43 @@ proc summary {result} {
 
 # Limit on each terminal pair
 test stress-1.1 {gate to source at 1.33 V is over the limit} -body {
-    summary [single gs_133.txt]
+    summary [single gs_133.txt 3e-9]
 } -result {xdut.xm1 gs 1.3300 1.500 1}
 
 test stress-1.2 {gate to source at 1.31 V passes} -body {
-    summary [single gs_131.txt]
+    summary [single gs_131.txt 3e-9]
 } -result {xdut.xm1 gs 1.3100 1.500 0}
 
 test stress-1.3 {gate to drain at 1.33 V is over the limit} -body {
-    summary [single gd_133.txt]
+    summary [single gd_133.txt 3e-9]
 } -result {xdut.xm1 gd 1.3300 2.500 1}
 
 test stress-1.4 {gate to drain at 1.31 V passes} -body {
-    summary [single gd_131.txt]
+    summary [single gd_131.txt 3e-9]
 } -result {xdut.xm1 gd 1.3100 2.500 0}
 
 test stress-1.5 {drain to source at 1.33 V is over the limit} -body {
-    summary [single ds_133.txt]
+    summary [single ds_133.txt 2e-9]
 } -result {xdut.xm1 ds 1.3300 2.000 1}
 
 test stress-1.6 {drain to source at 1.31 V passes} -body {
-    summary [single ds_131.txt]
+    summary [single ds_131.txt 2e-9]
 } -result {xdut.xm1 ds 1.3100 2.000 0}
 
 test stress-1.7 {a negative voltage counts by its magnitude} -body {
-    summary [single negative.txt]
+    summary [single negative.txt 3e-9]
 } -result {xdut.xm1 ds 1.3500 2.000 1}
 
 test stress-1.8 {a limit given by the caller replaces 1.32 V} -body {
     set result [arrtune::stress::check [file join $stress one.spice] one xdut {d g s 0} \
-        [file join $stress gs_131.txt] 1.30]
+        [file join $stress gs_131.txt] 3e-9 $step 1.30]
     list [dict get $result limit] [llength [dict get $result over]]
 } -result {1.3 1}
 
 # Worst of two devices
 proc pair {waveform} {
     set result [arrtune::stress::check [file join $::stress two.spice] two xdut {d1 d2 g 0} \
-        [file join $::stress $waveform]]
+        [file join $::stress $waveform] 2e-9 $::step]
     list [summary $result] [lmap entry [dict get $result over] {
         format "%s %.2f" [dict get $entry device] [dict get $entry volts]
     }]
@@ -85,7 +88,7 @@ test stress-3.2 {the vectors are every device terminal but ground} -body {
 
 test stress-3.3 {a device on internal nodes is judged from columns named without v()} -body {
     summary [arrtune::stress::check $hierarchy frontend xdut {vdd gnd inp outp clk} \
-        [file join $stress hierarchy.txt]]
+        [file join $stress hierarchy.txt] 4e-9 $step]
 } -result {xdut.xsw.xcore.xm1 ds 1.4000 3.000 1}
 
 test stress-3.4 {an unknown subcircuit fails} -body {
@@ -110,33 +113,33 @@ test stress-3.8 {a missing netlist fails} -body {
 
 # Waveform input
 test stress-4.1 {a missing waveform fails} -body {
-    single nothere.txt
+    single nothere.txt 2e-9
 } -returnCodes error -match glob -result {stress: waveform *nothere.txt is missing}
 
 test stress-4.2 {an empty waveform fails} -body {
-    single empty.txt
+    single empty.txt 2e-9
 } -returnCodes error -match glob -result {stress: *empty.txt:1: empty, no header line}
 
 test stress-4.3 {a row with a field missing fails} -body {
-    single short_row.txt
+    single short_row.txt 2e-9
 } -returnCodes error -match glob -result {stress: *short_row.txt:3: 3 fields, the header names 4}
 
 test stress-4.4 {a field that is not a number fails} -body {
-    single word.txt
+    single word.txt 2e-9
 } -returnCodes error -match glob -result {stress: *word.txt:4: 'nan' is not a number}
 
 test stress-4.5 {a node that the waveform lacks fails} -body {
-    single no_gate.txt
+    single no_gate.txt 2e-9
 } -returnCodes error -match glob -result {stress: *no_gate.txt:1: no column of node g}
 
 test stress-4.6 {a table written without wr_singlescale fails} -body {
-    single two_scales.txt
+    single two_scales.txt 1e-9
 } -returnCodes error -match glob -result {stress: *two_scales.txt:1: column time appears twice*}
 
 test stress-4.7 {a header with no rows fails} -setup {
     set path [makeFile " time            v(d)            v(g)            v(s)" header_only.txt]
 } -body {
-    arrtune::stress::check [file join $stress one.spice] one xdut {d g s 0} $path
+    arrtune::stress::check [file join $stress one.spice] one xdut {d g s 0} $path 2e-9 $step
 } -cleanup {
     removeFile header_only.txt
 } -returnCodes error -match glob -result {stress: *header_only.txt:2: no rows after the header}
@@ -144,14 +147,14 @@ test stress-4.7 {a header with no rows fails} -setup {
 # Report
 test stress-5.1 {the report lists every device over the limit and fails} -body {
     arrtune::stress::report [arrtune::stress::check [file join $stress two.spice] two xdut \
-        {d1 d2 g 0} [file join $stress two_second.txt]]
+        {d1 d2 g 0} [file join $stress two_second.txt] 2e-9 $step]
 } -returnCodes error -output {arrtune: stress: over 1.32 V: xdut.xm2 ds 1.4000 V at 2.000 ns
 arrtune: stress: over 1.32 V: xdut.xm1 ds 1.3500 V at 1.000 ns
 arrtune: stress: worst of 2 devices: xdut.xm2 ds 1.4000 V at 2.000 ns
 } -result {stress: 2 device(s) over 1.32 V, worst xdut.xm2 ds 1.4000 V at 2.000 ns}
 
 test stress-5.2 {the report of a passing record names the worst device} -body {
-    arrtune::stress::report [single ds_131.txt]
+    arrtune::stress::report [single ds_131.txt 2e-9]
 } -output {arrtune: stress: worst of 1 devices: xdut.xm1 ds 1.3100 V at 2.000 ns
 } -result {}
 
@@ -163,8 +166,7 @@ set netlist [file join $stress held.spice]
 set ports {d g 0 0}
 set waveform [file join $folder held.txt]
 set deck [file join $folder held.sp]
-set channel [open $deck w]
-puts $channel [join [list \
+set held_text [join [list \
     "* stress check against ngspice" \
     ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" \
     ".temp 27" \
@@ -181,6 +183,8 @@ puts $channel [join [list \
     "quit" \
     ".endc" \
     ".end"] \n]
+set channel [open $deck w]
+puts $channel $held_text
 close $channel
 arrtune::check::spiceinit $folder
 
@@ -191,12 +195,104 @@ if {[catch {exec sh -c "cd '$folder' && OMP_NUM_THREADS=1 ngspice -b held.sp" 2>
 }
 
 test stress-6.1 {a drain pulse of 1.4 V in ngspice comes back within 1 mV} -body {
-    set result [arrtune::stress::check $netlist held xdut $ports $waveform]
+    lassign [arrtune::stress::window $held_text $deck] held_stop held_step
+    set result [arrtune::stress::check $netlist held xdut $ports $waveform $held_stop $held_step]
     set volts [dict get $result volts]
     set time [expr {1e9 * [dict get $result time]}]
     list [dict get $result device] [dict get $result pair] [expr {abs($volts - 1.4) < 1e-3}] \
         [expr {$time >= 1.5 && $time <= 4.5}] [llength [dict get $result over]]
 } -result {xdut.xm1 ds 1 1 1}
+
+# Tables cut short
+# Write the header and the first rows of a committed table, leaving out a column if one is named
+proc cut_table {source name rows {column ""}} {
+    set channel [open [file join $::stress $source]]
+    set lines [lrange [split [string trimright [read $channel] \n] \n] 0 $rows]
+    close $channel
+    if {$column ne ""} {
+        set index [lsearch -exact [lindex $lines 0] $column]
+        if {$index < 0} {
+            error "cut_table: $source has no column $column"
+        }
+        set lines [lmap line $lines {join [lreplace $line $index $index] "  "}]
+    }
+    makeFile [join $lines \n] $name
+}
+
+test stress-7.1 {a table cut after its first row fails} -setup {
+    set path [cut_table gs_131.txt first_row.txt 1]
+} -body {
+    single $path 3e-9
+} -cleanup {
+    removeFile first_row.txt
+} -returnCodes error -match glob -result {stress: *first_row.txt:2: the table ends at 0.000 ns, more than a step of 0.100 ns short of the stop time 3.000 ns}
+
+test stress-7.2 {a table cut at half the window fails} -setup {
+    set path [cut_table hierarchy.txt half.txt 3]
+} -body {
+    arrtune::stress::check $hierarchy frontend xdut {vdd gnd inp outp clk} $path 4e-9 $step
+} -cleanup {
+    removeFile half.txt
+} -returnCodes error -match glob -result {stress: *half.txt:4: the table ends at 2.000 ns, more than a step of 0.100 ns short of the stop time 4.000 ns}
+
+test stress-7.3 {a table that lacks the column of an inner node fails} -setup {
+    set path [cut_table hierarchy.txt no_mid.txt 5 xdut.xsw.mid]
+} -body {
+    arrtune::stress::check $hierarchy frontend xdut {vdd gnd inp outp clk} $path 4e-9 $step
+} -cleanup {
+    removeFile no_mid.txt
+} -returnCodes error -match glob -result {stress: *no_mid.txt:1: no column of node xdut.xsw.mid}
+
+test stress-7.4 {a table that ends inside one step of the stop time passes, one past it fails} -body {
+    set inside [summary [single gs_131.txt 3.09e-9]]
+    set code [catch {single gs_131.txt 3.11e-9} message]
+    list $inside $code [string match {*gs_131.txt:4: the table ends at 3.000 ns, more than a step of 0.100 ns short of the stop time 3.110 ns} $message]
+} -result {{xdut.xm1 gs 1.3100 1.500 0} 1 1}
+
+test stress-7.5 {a garbled number in a row fails} -setup {
+    set channel [open [file join $stress gs_131.txt]]
+    set text [read $channel]
+    close $channel
+    set path [makeFile [string trimright [string map {6.55000000e-01 6.55.00000e-01} $text] \n] garbled_number.txt]
+} -body {
+    single $path 3e-9
+} -cleanup {
+    removeFile garbled_number.txt
+} -returnCodes error -match glob -result {stress: *garbled_number.txt:3: '6.55.00000e-01' is not a number}
+
+test stress-7.6 {a stop time or step that is not a positive time fails} -body {
+    list [catch {single gs_131.txt 3n} first] $first [catch {single gs_131.txt 0} second] $second \
+        [catch {arrtune::stress::check [file join $stress one.spice] one xdut {d g s 0} \
+            [file join $stress gs_131.txt] 3e-9 -1e-10} third] $third
+} -result {1 {stress: stop time '3n' is not a positive time} 1 {stress: stop time '0' is not a positive time} 1 {stress: output step '-1e-10' is not a positive time}}
+
+# Window of the deck
+test stress-8.1 {the short window of the settling bench ends at 144.25 ns at a step of 0.1 ns} -body {
+    set channel [open benches/settling.sp]
+    set text [read $channel]
+    close $channel
+    set text [string range $text 0 [string first "\n* long window" $text]]
+    arrtune::stress::window $text benches/settling.sp
+} -match close -result {1.4425e-07 1e-10}
+
+test stress-8.2 {the whole settling bench has two tran lines and fails} -body {
+    set channel [open benches/settling.sp]
+    set text [read $channel]
+    close $channel
+    arrtune::stress::window $text benches/settling.sp
+} -returnCodes error -result {stress: benches/settling.sp has 2 tran lines in the window that is run, one is needed}
+
+test stress-8.3 {a deck with no tran line fails} -body {
+    arrtune::stress::window "* no transient\n.control\nop\n.endc" deck.sp
+} -returnCodes error -result {stress: deck.sp has 0 tran lines in the window that is run, one is needed}
+
+test stress-8.4 {a tran line that does not read fails} -body {
+    arrtune::stress::window ".control\ntran 0.1n {stop}\n.endc" deck.sp
+} -returnCodes error -result {stress: deck.sp: 'tran 0.1n {stop}' does not read: arrtune: '{stop}' is not a number}
+
+test stress-8.5 {a .tran line in the netlist reads as well} -body {
+    arrtune::stress::window "* deck\n.tran 50p 6n\n" deck.sp
+} -match close -result {6e-09 5e-11}
 
 removeDirectory stress $scratch
 finish

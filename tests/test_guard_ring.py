@@ -53,6 +53,7 @@ GOOD = [
     ("good_hierarchy", 1, 1),
     ("good_boost", 1, 2),
     ("good_dummy", 2, 1),
+    ("good_ring_in_ring", 1, 1),
 ]
 
 
@@ -83,6 +84,9 @@ PLANTED = [
                     "only dummy gates in this ring"),
     ("extraction_error", "FAIL device extraction: sky130_fd_pr__nfet_01v8_lvt: "
                          "Expected two polygons"),
+    ("ring_in_ring_wrong_net", "FAIL NMOS gates at (0.575, 0.000)-(0.925, 1.000) um: "
+                               "ring tied to OUT instead of VSS "
+                               "(ring at (-1.100, -1.300)-(2.600, 2.750) um)"),
 ]
 
 
@@ -94,6 +98,14 @@ def test_planted_case_fails(case, message, tmp_path):
     assert len(faults) == 1, output
     assert faults[0].startswith(f"guard_ring: gr_{case}: {message}"), output
     assert output.strip().splitlines()[-1].endswith("devices checked, 1 fault")
+
+
+# Take the inner of two p+ rings, VSS inside OUT here and OUT inside VSS among the planted cases
+def test_inner_ring_of_two_decides(tmp_path):
+    status, output = run_case("good_ring_in_ring", tmp_path)
+    assert status == 0, output
+    assert ("guard_ring: gr_good_ring_in_ring: ok NMOS gates at (0.575, 0.000)-(0.925, 1.000) um "
+            "in closed p+ ring at (-1.100, -1.300)-(2.600, 2.750) um tied to VSS") in output
 
 
 def test_schematic_bulk_gives_expected_net(tmp_path):

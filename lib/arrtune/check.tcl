@@ -435,3 +435,135 @@ proc arrtune::check::model_leak {sizing gain_db} {
     set pole [arrtune::model::pole $gain_db [dict get $sizing dsm.cs1_f] 0.0 [dict get $sizing dsm.cf1_f]]
     return [expr {1.0 - $pole}]
 }
+
+# Hold a figure to a bound from above or from below
+proc arrtune::check::at_most {figure bound} {
+    Numbers $figure $bound
+    return [expr {$figure <= $bound}]
+}
+
+proc arrtune::check::at_least {figure bound} {
+    Numbers $figure $bound
+    return [expr {$figure >= $bound}]
+}
+
+# Fail on any value that is not a finite number
+proc arrtune::check::Numbers {args} {
+    foreach value $args {
+        if {![Finite $value]} {
+            error "check: '$value' is not a number"
+        }
+    }
+}
+
+# Give the least of a list of figures
+proc arrtune::check::least {values} {
+    if {[llength $values] == 0} {
+        error "check: no figure to take the least of"
+    }
+    Numbers {*}$values
+    return [tcl::mathfunc::min {*}$values]
+}
+
+# Find the fingers of the switch between an input pin of dsm_frontend and its plate
+# An RC netlist splits a net into subnodes named NET__t1, NET__n2 and so on,
+# which count as the net. Returns one {drain gate source} a finger.
+proc arrtune::check::input_switch {netlist input plate} {
+    set read [arrtune::stress::read_netlist $netlist]
+    if {![dict exists $read cells dsm_frontend]} {
+        error "check: $netlist holds no dsm_frontend"
+    }
+    set wanted [lsort [list [string tolower $input] [string tolower $plate]]]
+    set fingers {}
+    foreach entry [dict get $read cells dsm_frontend lines] {
+        set words [lindex $entry 1]
+        if {[string tolower [lindex $words end]] ne "sky130_fd_pr__nfet_01v8_lvt"} {
+            continue
+        }
+        if {[llength $words] != 6} {
+            error "check: $netlist:[lindex $entry 0]: transistor without four nodes: [lindex $words 0]"
+        }
+        lassign [lmap word [lrange $words 1 3] {string tolower $word}] drain gate source
+        set nets [lmap node [list $drain $source] {regsub {__[tn][0-9]+$} $node {}}]
+        if {[lsort $nets] eq $wanted} {
+            lappend fingers [list $drain $gate $source]
+        }
+    }
+    if {[llength $fingers] == 0} {
+        error "check: $netlist has no NMOS between $input and $plate in dsm_frontend"
+    }
+    return $fingers
+}
+
+# Measure the least gate drive of the bootstrapped input switches in the settling bench
+# The deck is the bench's first, short window, whose p1 samples INP = VDD/4
+# and INN = 3 VDD/4. Every finger's gate is held against both channel
+# terminals, so a plate that has not yet followed its input counts as well.
+# The window is the second half of p1 up to the fall of p1e (43.5 to 72.5 ns
+# in the bench), after the gate has reached its boosted level.
+# Returns a dict of the least drive of INP and INN in V, with cpu_s.
+proc arrtune::check::gate_drive {netlist folder section temperature vdd {rescap ""} {bench benches/settling.sp} {from 43.5n} {to 72.5n}} {
+    set deck [bench_deck $bench $netlist $folder $section $temperature $vdd $rescap]
+    set channel [open $deck r]
+    set text [read $channel]
+    close $channel
+
+    # Keep the short window and the CPU report
+    set cut [string first "\n* long window" $text]
+    if {$cut < 0} {
+        error "check: $bench has no long window to cut"
+    }
+    if {![regexp -line {^shell python3 .*$} $text cpu_line]} {
+        error "check: $bench has no CPU report"
+    }
+
+    # Name the cell's ports as the bench wires them
+    if {![regexp -line -nocase {^XDUT\s+(.*\S)\s+dsm_frontend\s*$} $text -> pins]} {
+        error "check: $bench places no dsm_frontend as XDUT"
+    }
+    set ports [dict get [arrtune::stress::read_netlist $netlist] cells dsm_frontend ports]
+    if {[llength $pins] != [llength $ports]} {
+        error "check: $bench wires [llength $pins] pins of dsm_frontend, which has [llength $ports]"
+    }
+    set map {}
+    foreach port $ports pin $pins {
+        dict set map $port [string tolower $pin]
+    }
+
+    # Measure each gate against each channel terminal
+    set lines {}
+    set names {}
+    set count 0
+    foreach {input plate} {INP AP INN AN} {
+        set pairs {}
+        foreach finger [input_switch $netlist $input $plate] {
+            lassign $finger drain gate source
+            foreach terminal [list $drain $source] {
+                lappend pairs [lmap node [list $gate $terminal] {
+                    expr {[dict exists $map $node] ? [dict get $map $node] : "xdut.$node"}
+                }]
+            }
+        }
+        foreach pair [lsort -unique $pairs] {
+            incr count
+            lassign $pair gate terminal
+            lappend lines "let drive_$count = v($gate) - v($terminal)" \
+                "meas tran least_$count min drive_$count from=$from to=$to"
+            dict lappend names $input least_$count
+        }
+    }
+    lappend lines "print [join [concat {*}[dict values $names]]]" $cpu_line
+
+    set channel [open $deck w]
+    puts $channel [string range $text 0 $cut]
+    puts $channel [join $lines \n]
+    puts $channel ".endc\n.end"
+    close $channel
+
+    set found [figures [run_deck $deck least_1] [list {*}[concat {*}[dict values $names]] cpu_s]]
+    set result [dict create cpu_s [dict get $found cpu_s]]
+    dict for {input list} $names {
+        dict set result $input [least [lmap name $list {dict get $found $name}]]
+    }
+    return $result
+}

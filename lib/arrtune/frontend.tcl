@@ -193,6 +193,7 @@ proc arrtune::size::frontend {capacitors ota_sizes} {
             foreach key {dac sum sample cal series} {
                 dict set figures ${key}_ohm [dict get $ohms $key]
             }
+            dict set figures load_f $load
             dict set results $name $figures
             if {[dict get $figures settle_pct] > [dict get $plan settle_target_pct]} {
                 lappend missed $name
@@ -238,7 +239,7 @@ proc arrtune::size::frontend_entries {sizes results slow} {
     lappend lines [list set sizing(dsm_frontend.slowest) $slow]
     lappend lines [list set sizing(dsm_frontend.parameters) $parameters]
     dict for {name figures} $results {
-        foreach figure {settle_pct slew_ns tau_ns series_ohm dac_ohm sum_ohm sample_ohm cal_ohm} {
+        foreach figure {settle_pct slew_ns tau_ns series_ohm dac_ohm sum_ohm sample_ohm cal_ohm load_f} {
             lappend lines [list set sizing(dsm_frontend.check.$name.$figure) \
                 [format %.4g [dict get $figures $figure]]]
         }

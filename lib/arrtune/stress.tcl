@@ -264,8 +264,14 @@ proc arrtune::stress::Header {path channel} {
 # Find the largest voltage between each pair of nodes over a wrdata table
 # Returns one {volts time} a pair, in the order of the pairs, which are
 # lists {node node} with ground as 0. The table is read a row at a time, so a
-# long transient never sits in memory.
-proc arrtune::stress::peaks {path pairs} {
+# long transient never sits in memory. The last row must reach the stop time
+# of the transient to within one output step.
+proc arrtune::stress::peaks {path pairs stop step} {
+    foreach {name value} [list "stop time" $stop "output step" $step] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "stress: $name '$value' is not a positive time"
+        }
+    }
     if {![file readable $path]} {
         error "stress: waveform $path is missing"
     }
@@ -329,6 +335,13 @@ proc arrtune::stress::peaks {path pairs} {
     if {$rows == 0} {
         error "stress: $path:2: no rows after the header"
     }
+
+    # Refuse a table cut short of the window's end
+    if {$time < $stop - $step} {
+        set text "the table ends at %.3f ns, more than a step of %.3f ns short of the stop time %.3f ns"
+        error [format "stress: %s:%d: $text" $path $number \
+            [expr {1e9 * $time}] [expr {1e9 * $step}] [expr {1e9 * $stop}]]
+    }
     return [lmap volts $peaks time $times {list [expr {double($volts)}] [expr {double($time)}]}]
 }
 
@@ -346,10 +359,11 @@ proc arrtune::stress::Garble {line} {
 }
 
 # Find the worst voltage across every device of a cell over a transient
+# The transient ran to stop at an output step of step, both in seconds.
 # Returns a dict of the worst device, its terminal pair, time and volts, the
 # limit, the number of devices, and under "over" every device above the
 # limit, worst first.
-proc arrtune::stress::check {netlist cell instance nodes waveform {limit 1.32}} {
+proc arrtune::stress::check {netlist cell instance nodes waveform stop step {limit 1.32}} {
     variable pairs
     if {![string is double -strict $limit] || $limit <= 0} {
         error "stress: limit '$limit' is not a positive voltage"
@@ -369,7 +383,7 @@ proc arrtune::stress::check {netlist cell instance nodes waveform {limit 1.32}} 
             }
         }
     }
-    set peaks [peaks $waveform $list]
+    set peaks [peaks $waveform $list $stop $step]
 
     # Take the worst pair of each device, gs before gd before ds on a tie
     set results {}
@@ -418,6 +432,29 @@ proc arrtune::stress::report {result} {
     }
 }
 
+# Read the output step and stop time of the one transient of a deck
+# Returns {stop step} in seconds.
+proc arrtune::stress::window {text source} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.?tran\s+(\S+)\s+(\S+)} $line -> step stop]} {
+            lappend found [list [string trim $line] $step $stop]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "stress: $source has [llength $found] tran lines in the window that is run, one is needed"
+    }
+    lassign [lindex $found 0] line step stop
+    if {[catch {list [arrtune::rc::number $stop] [arrtune::rc::number $step]} values]} {
+        error "stress: $source: '$line' does not read: $values"
+    }
+    lassign $values stop step
+    if {$stop <= 0 || $step <= 0} {
+        error "stress: $source: '$line' needs a positive step and stop time"
+    }
+    return [list $stop $step]
+}
+
 # Format one device result
 proc arrtune::stress::Line {entry} {
     format "%s %s %.4f V at %.3f ns" [dict get $entry device] [dict get $entry pair] \
@@ -443,7 +480,9 @@ proc arrtune::stress::run {netlist folder {bench benches/settling.sp} {limit 1.3
         if {$cut < 0} {
             error "stress: $bench has no long window to cut"
         }
-        set text "[string range $text 0 $cut]set wr_vecnames\nset wr_singlescale\nwrdata stress.txt [join $vectors]\nrusage time\n.endc\n.end\n"
+        set text [string range $text 0 $cut]
+        lassign [window $text $bench] stop step
+        set text "${text}set wr_vecnames\nset wr_singlescale\nwrdata stress.txt [join $vectors]\nrusage time\n.endc\n.end\n"
         set channel [open $deck w]
         puts -nonewline $channel $text
         close $channel
@@ -456,7 +495,8 @@ proc arrtune::stress::run {netlist folder {bench benches/settling.sp} {limit 1.3
     set worst {}
     set failed {}
     dict for {name point} $arrtune::size::points {
-        set result [check $netlist dsm_frontend xdut $nodes [file join $folder $name stress.txt] $limit]
+        set result [check $netlist dsm_frontend xdut $nodes [file join $folder $name stress.txt] \
+            $stop $step $limit]
         arrtune::say [format "stress: %-7s worst %s %s %.3f V at %.2f ns, %d over %.2f V" $name \
             [dict get $result device] [dict get $result pair] [dict get $result volts] \
             [expr {[dict get $result time] * 1e9}] [llength [dict get $result over]] $limit]

@@ -1,0 +1,10 @@
+* settling bench without its CPU report, for tests/frontend.test
+VSUP VDD 0 {vdd}
+XDUT VDD VSS INP INN P1 P1B P1E P1EB P2 P2B P2E P2EB VCM VCMI IBIAS CAL D DB OUTP OUTN dsm_frontend
+.control
+tran 0.1n 144.25n 0 0.5n
+
+* long window
+tran 0.1n 347n 0 0.5n
+.endc
+.end

@@ -24,7 +24,7 @@ The steps can also be run one at a time:
 | `bin/arrtune tables` | build/tables/*.tab for both lvt devices at tt, ss and ff and at -40, 27 and 125 C |
 | `bin/arrtune size` | build/size/dsm.tcl, the sizes and the predicted figures at the nine process and temperature points |
 | `bin/arrtune netlist` | build/netlist/*.spice, filled from templates/*.spice.in, and build/benches/*.sp, filled from benches/*.sp.in |
-| `bin/arrtune model ?point?` | the discrete-time model of the loop at a point of the sizing (tt_27 by default, `slowest` for the slowest), with SQNR, SNDR, SFDR and the integrator swings, build/model/bitstream.txt, and the swing of both integrators against their OTA's range at the nine points, each point where x1 uses more than 85 % of it named as a miss |
+| `bin/arrtune model ?point?` | the discrete-time model of the loop at a point of the sizing (tt_27 by default, `slowest` for the slowest), with SQNR, SNDR, SFDR and the integrator swings, build/model/bitstream.txt, and the swing of both integrators against their OTA's range at the nine points; it fails, naming the point and the integrator, where x1 or x2 uses more than 85 % of that range |
 | `make layout` | build/layout/*.gds from layout/*.tcl |
 | `make rc` | build/rc/CELL.spice for dsm_ota1, dsm_comparator and dsm_frontend, the reduced RC netlists that sign-off simulates: layout/extract_rc.tcl extracts each layout in Magic with and without resistance (build/rc/CELL/full.spice and cap.spice), and `bin/arrtune rc CELL` joins and reduces them, writing the unreduced network too (build/rc/CELL/unreduced.spice) |
 | `bin/arrtune noise ?NETLIST?` (`make noise`) | build/noise/tt.tcl, ss.tcl and ff.tcl: the noise bench of dsm_frontend run on its RC netlist at the three corners, with the input-referred white noise per sample and the flicker coefficient that the modulator bench applies as trnoise sources |
@@ -63,4 +63,4 @@ arrtune uses tclsh 8.6 with tcltest, ngspice, Magic, netgen and KLayout with the
 | layout/ | Magic Tcl layout generators |
 | signoff/ | the sign-off configuration, the specification and the pending list |
 | tests/ | tcltest files, tests/cases for the project's own inputs, tests/fixtures for files from elsewhere, tests/faults for planted faults |
-| doc/ | the OTA, comparator, first integrator, noise and RC extraction notes and the design review table |
+| doc/ | the notes on the loop model, the OTA, the comparator, the first integrator, noise and RC extraction, and the design review table |
