@@ -41,11 +41,11 @@ then tries tail and latch sizes, smallest first, and takes the first that
 decides 1 mV within 20 ns at the slowest of the nine process and temperature
 points in its own delay model. When no size meets that aim, it takes the first
 size within the 40 ns limit of the delay row and says so in its log. This is
-the case today: every size in the search needs at least 22.3 ns at ss, 1.14 V,
--40 C, so the sizing uses a tail of one 2 um finger and the smallest latch.
-PMOS devices use L = 0.5 um to limit leakage at ff, 125 C. The kickback bench
-takes the source resistance and capacitance of the second integrator from the
-sizing.
+the case in the CI run of commit e4bb791: every size in the search needs at
+least 22.3 ns at ss, 1.14 V, -40 C, so the sizing uses a tail of one 2 um
+finger and the smallest latch. PMOS devices use L = 0.5 um to limit leakage
+at ff, 125 C. The kickback bench takes the source resistance and capacitance
+of the second integrator from the sizing.
 
 Delay model
 -----------
@@ -77,8 +77,9 @@ the run below holds 5 to 10 fF of wiring on each internal net, and the wiring
 more than doubles the delay of the schematic.
 
 The predicted delays below are from ``arrtune size``, and the extracted delays
-from ``signoff run signoff/dsm.toml --only drc,lvs,pex,spec``, both run on the
-commit that brought in this model.
+from ``signoff run signoff/dsm.toml --only drc,lvs,pex,spec``, both run on
+commit 6ff62e6, which brought in this model. The CI run of commit e4bb791
+predicts the same delays.
 
 .. list-table::
    :header-rows: 1
@@ -116,10 +117,11 @@ commit that brought in this model.
      - 3.54
 
 The model reads 17 % low at ss, -40 C and within 8 % at the other points.
-Without its wiring the model gives 10.8 ns at ss, -40 C and 3.1 ns at tt, 27 C,
-where ``signoff sim signoff/dsm.toml comparator --schematic`` on the same
-sizes gives 11.0 and 3.0 ns. The test suite holds the model to those two
-schematic figures within 25 %.
+On the same commit, without its wiring, the model gave 10.8 ns at ss, -40 C
+and 3.1 ns at tt, 27 C, where
+``signoff sim signoff/dsm.toml comparator --schematic`` on the same sizes gave
+11.0 and 3.0 ns. The test suite holds the model to those two schematic
+figures within 25 %.
 
 Benches
 -------
@@ -139,12 +141,12 @@ six decisions.
 Results
 -------
 
-From ``signoff run signoff/dsm.toml`` on the RC-extracted netlist (wire
-capacitance and resistance, the reduced netlist of the notes on RC
-extraction), run on the commit that brought in the RC netlists. All three are
-stretch rows. The delay table above is from the earlier run on wire
-capacitance alone; on the RC netlist the delay is 5.99 ns at tt, 27 C and
-28.68 ns at ss, -40 C.
+From ``signoff run signoff/dsm.toml`` in the CI run of commit e4bb791, on the
+RC-extracted netlist (wire capacitance and resistance, the reduced netlist of
+the notes on RC extraction). The run on commit 8dacace, which brought in the
+RC netlists, gave the same figures. All three are stretch rows. The delay
+table above is from the earlier run on wire capacitance alone; on the RC
+netlist the delay is 5.99 ns at tt, 27 C and 28.68 ns at ss, -40 C.
 
 .. list-table::
    :header-rows: 1

@@ -106,11 +106,12 @@ so that you know which part has to close the finding.
        which the SC CMFB is clocked ("arrtune architecture", OTAs).
      - The ota1_ac testbench closes the loop with an ideal source, and the
        ota1_gain row is signed off at tt, ss and ff at -40, 27 and 125 C. The
-       transient ota1_cmfb_tran clocks a classic SC CMFB at tt, 27 C, which
-       sets the CMFB gate within 0.02 mV of the ideal loop. Its open-loop gain
-       reads 7.4 dB lower because the switched capacitors load the outputs in
-       that testbench ("OTA cell dsm_ota1", Clocked CMFB against the AC
-       testbench). ota2_ac is not built yet.
+       transient ota1_cmfb_tran clocks a classic SC CMFB at tt, 27 C. On the
+       first OTA1 (commit 2cc813d) it set the CMFB gate within 0.02 mV of the
+       ideal loop, and its open-loop gain read 7.4 dB lower because the
+       switched capacitors load the outputs in that testbench ("OTA cell
+       dsm_ota1", Clocked CMFB against the AC testbench). ota2_ac is not
+       built yet.
    * - DR8
      - A static .noise run integrated to 31.25 kHz misses kT/C, which is
        aliased wideband noise, and the folding of OTA thermal noise, about
@@ -123,7 +124,8 @@ so that you know which part has to close the finding.
        and benches).
      - The input_noise row on the RC-extracted dsm_frontend, and
        tests/noise.test, which holds the sampled white part of p1 to 2kT/Cs1
-       by hand.
+       by hand within 15 % in uV rms. The same comparison in V2 is a known
+       miss (0.806 of the hand figure in the CI run of commit e4bb791).
    * - DR9
      - Switches sized for 8 time constants on their own left 13.8 kOhm in
        series with Cs1. With OTA1 the slowest time constant was 9.1 ns and
@@ -154,7 +156,8 @@ Second review of the plan and review of the next work
 A second reading of the plan found DR11 to DR13, and the review of the next
 four pieces of work found DR14 to DR16, with four short ngspice checks. Each
 case held for the plan. The Status column says where the project stands on it
-today. A case that is not built yet has its own row in signoff/pending, which
+today. Its figures are from the CI run of commit e4bb791 unless another run is
+named. A case that is not built yet has its own row in signoff/pending, which
 CI prints.
 
 .. list-table::
@@ -209,7 +212,8 @@ CI prints.
      - Fixed in the Tcl FFT and in tools/fft_numpy.py. tests/fft.test reads a
        record with tones at bins 1, 2 and 4 at 65.38 dB, as the hand
        calculation gives, where the old count read 81.76 dB (fft-4.1 and
-       fft-4.2). The model's SNDR at tt, 27 C fell from 83.56 to 81.83 dB.
+       fft-4.2). With that change (commit 6e6a4fd), the model's SNDR at
+       tt, 27 C fell from 83.56 to 81.83 dB.
    * - DR14
      - A 60-sample mismatch run of the first OTA1 gave an offset sigma of
        4.05 mV, against the 1.7 mV that DR11 allows, and the plan resized
@@ -220,7 +224,8 @@ CI prints.
      - Fixed. The input pair, folding sources and loads are sized from shares
        of the offset budget (1.1, 0.75 and 0.7 mV). tests/offset.test holds
        the sigma of 200 mismatch copies within 25 % of the prediction.
-       OTA1 grew from 3514 to 10428 um2 and its tail from 28 to 36 uA.
+       OTA1 grew from 3514 um2 and a 28 uA tail before commit 46ea18b to
+       10428 um2 and a 36 uA tail.
    * - DR15
      - The budget miscounted the trim faults, which reran the 40-sample
        calibration, and the trim sizing's Monte Carlo, and took per-cycle
@@ -275,7 +280,8 @@ which found DR17 to DR25. Each case held for the plan.
    * - DR18
      - The kit's continuous models scale each corner's threshold shift by the
        instance's total w, so a transistor written at its total width with nf
-       drew 3 to 7 % more current at ss, -40 C than its drawn fingers, while
+       drew 3.9 to 8.3 % more current at ss, -40 C than its drawn fingers
+       (run of 2026-12-23 in the notes on RC extraction), while
        leaving the fingers apart cost 14.8 s of CPU a period.
      - high
      - Every transistor of N fingers is one instance at one finger's width
@@ -305,8 +311,9 @@ which found DR17 to DR25. Each case held for the plan.
        tests/clocked.test holds cpu_s within 10 % of the CPU that the test
        reads from /proc.
    * - DR21
-     - dsm_frontend takes 25,434 um2, and with budgets for the rest dsm_top
-       comes to about 38,800 um2 against the 40,000 um2 row.
+     - dsm_frontend takes 25,434 um2 (as in the CI run of commit e4bb791),
+       and with budgets for the rest dsm_top comes to about 38,800 um2
+       against the 40,000 um2 row.
      - high
      - The sizing forecasts dsm_top's area, and OTA1's area is studied
        against its offset split.

@@ -29,13 +29,15 @@ How the netlist is made
 The capacitance. Magic's resistance extraction gives each tile of a net a
 capacitance to the substrate only, so a netlist that keeps those tile
 capacitors loses the coupling between nets. On dsm_comparator, Magic's own RC
-netlist with tile capacitors gave a kickback of 3.78 mV at tt, 27 C against
-2.29 mV on signoff's netlist, because signoff takes the capacitance from the
-extraction without resistance. arrtune does the same: each capacitor between
-two nets of cap.spice is split into four equal parts between the four nodes of
-each net that hold the most tile capacitance. All of Magic's wire capacitance
-is kept (2768.0 fF in dsm_ota1, 83.1 fF in dsm_comparator and 3998.1 fF in
-dsm_frontend, the figures that signoff's pex check reports).
+netlist with tile capacitors gave a kickback of 3.78 mV at tt, 27 C (commit
+8dacace) against 2.29 mV on signoff's netlist (also in the CI run of commit
+e4bb791), because signoff takes the capacitance from the extraction without
+resistance. arrtune does the same: each capacitor between two nets of
+cap.spice is split into four equal parts between the four nodes of each net
+that hold the most tile capacitance. All of Magic's wire capacitance is kept
+(2768.0 fF in dsm_ota1, 83.1 fF in dsm_comparator and 3998.1 fF in
+dsm_frontend, the figures that signoff's pex check reports and that
+``arrtune rc`` printed in the CI run of commit e4bb791).
 
 The reduction keeps every port, every device terminal and every node that
 carries a capacitor as a node of its own, and then:
@@ -137,6 +139,10 @@ there takes the defaults.
      - 35 transistors, 183 nodes, 492 resistors, 410 capacitors
      - a join of 300 ohm moved the delay at tt, 27 C by 3.7 %
 
+The counts of nodes, resistors and devices are those that ``arrtune rc``
+printed in the CI run of commit e4bb791, which counts the transistors and MIM
+units of dsm_frontend together (415).
+
 tests/rc.test holds the reduction to its cases: a chain of three resistors
 merges to their sum, a node with a capacitor or a device terminal is kept, two
 parallel resistors merge to their parallel value, a star of three gives the
@@ -194,11 +200,12 @@ moved ota1_ac by up to 0.209 dB of gain and 1.29 % of unity-gain frequency at
 ss, -40 C against the fingers left apart (run of 2026-12-22).
 
 tests/fingers.test holds the form to the kit (lib/arrtune/fingers.tcl, runs
-of 2026-12-23):
+of 2026-12-23). The CI run of commit e4bb791 printed the same figures:
 
 - Current. A single finger of 2 um and instances of 2 um with m=N mult=N for
-  N of 11, 15 and 198, each with its own drain source, at |VGS| 0.6 V and
-  |VDS| 0.6 V with L 0.5 um. Every m instance drew N times the finger's
+  N of 11, 15 and 198, each with its own drain source, at a gate-source
+  voltage of 0.6 V and a drain-source voltage of 0.6 V with L 0.5 um. Every m
+  instance drew N times the finger's
   current within 3.2e-12 at ss, -40 C and within 3.2e-13 at ff, 125 C, for
   both devices, against a limit of 1e-9.
 - Mismatch. 400 copies of four separate fingers of 2 um against 400 copies of
@@ -217,7 +224,8 @@ A study run of the pfet mismatch, not kept in the test for its cost, gave
 
 The schematic now takes the same corner shift as the drawn fingers. The
 agreement tests of the sizing against ngspice on the schematic
-(tests/agreement.test) gave, before the change and after it:
+(tests/agreement.test) gave, before the change and after it (the figures
+after it are also those of the CI run of commit e4bb791):
 
 .. list-table::
    :header-rows: 1
@@ -244,7 +252,7 @@ agreement tests of the sizing against ngspice on the schematic
      - 54.94 dB (7.3 %)
 
 The leak of the first integrator on the schematic at tt, 27 C stayed at
-2.261e-4 a period, since the corner shift is zero at tt.
+2.261e-4 a period (as in the CI run), since the corner shift is zero at tt.
 
 LVS (signoff run of 2026-12-23) matches the m form of every cell against its
 layout, since netgen counts m as parallel devices and drops mult, and the
@@ -260,7 +268,8 @@ Choosing the join
 Each cell's join was chosen by every bench of the cell at tt, 27 C and at its
 slowest point, against Magic's unreduced network with the same capacitors
 (build/rc/CELL/unreduced.spice, every finger apart), with the tolerances of
-tests/extraction.test: 0.1 dB of gain (1.158 % in V/V), 1 % of unity-gain
+tests/extraction.test: 0.1 dB of gain (1.158 % in V/V either way, which is
+0.1012 dB below the full netlist's gain), 1 % of unity-gain
 frequency and of phase margin, 0.25 mV of offset (the bench's resolution),
 2 % of delay, 5 % of kickback, 0.01 % of settling error (absolute) and 2 % of
 every noise figure. The join of a cell is the largest at which every figure
@@ -306,7 +315,10 @@ gave it, with up to ten runs sharing the machine's eight cores.
 
 Every join passes. With the fingers merged in the m form, the netlist with
 every resistor joined gives the same figures as signoff's capacitance-only
-extraction (55.751 dB, 34.154 MHz and 57.173 degrees at tt, 27 C). Note that
+extraction (55.751 dB, 34.154 MHz and 57.173 degrees at tt, 27 C).
+tests/extraction.test in the CI run of commit e4bb791 printed the same
+figures at tt, 27 C for the unreduced network and for ``join_ohm`` 1000, and
+for the comparator's unreduced network and its setting. Note that
 every join of 30 ohm or more moves the unity-gain frequency by 0.69 to
 0.81 %, which leaves some 0.2 % of the 1 % tolerance.
 
@@ -541,19 +553,19 @@ under the join brings every noise figure within 0.8 % of the reference and
 the p1 bandwidth within 0.2 % of the unreduced network, for 3.4 s a run.
 
 
-dsm_frontend therefore takes ``join_ohm`` 1000 with the wiring of its
-sampling path kept (``keep_nets`` INP, INN, AP, AN, SP, SN and VCMI). Its
-fingers merge but for those of the input, top-plate, DAC and calibration
-switches on the kept nets, which stay apart. ``arrtune stress`` gave 1.309 V
-on it, as on the netlist with every resistor joined, against 1.318 V on the
-earlier netlist at 100 ohm.
+dsm_frontend therefore takes ``join_ohm`` 1000 with the wiring of its sampling
+path kept (``keep_nets`` INP, INN, AP, AN, SP, SN and VCMI). Its fingers merge
+but for those of the input, top-plate, DAC and calibration switches on the
+kept nets, which stay apart. ``arrtune stress`` gave 1.309 V on it (also in
+the CI run of commit e4bb791), as on the netlist with every resistor joined,
+against 1.318 V on the earlier netlist at 100 ohm.
 
 Magic's own controls
 --------------------
 
-Before the reduction was written, Magic's controls of the resistance
-extraction were tried on dsm_ota1 (one Magic run each of the flattened
-layout, counted in Magic's netlist before any processing):
+Before the reduction was written (commit 8dacace), Magic's controls of the
+resistance extraction were tried on dsm_ota1 (one Magic run each of the
+flattened layout, counted in Magic's netlist before any processing):
 
 .. list-table::
    :header-rows: 1
@@ -569,11 +581,12 @@ layout, counted in Magic's netlist before any processing):
    * - simplify on, tolerance 1, threshold 10
      - 92,798
 
-Neither control brings the network near the few thousand nodes that the
-device terminals need, so the reduction does the work and Magic runs with
-signoff's settings. Magic's network is a sparse mesh of 124,015 resistors on
-76,085 nodes; signoff's full netlist holds the same network with its bare
-nodes eliminated, 178,175 resistors on 6,447 nodes in dense cliques.
+Neither control brings the network near the few thousand nodes that the device
+terminals need, so the reduction does the work and Magic runs with signoff's
+settings. Magic's network is a sparse mesh of 124,015 resistors on 76,085
+nodes (as in the CI run of commit e4bb791); signoff's full netlist holds the
+same network with its bare nodes eliminated, 178,175 resistors on 6,447 nodes
+in dense cliques.
 
 Comparison with signoff's full netlist
 --------------------------------------
@@ -586,7 +599,9 @@ dsm_comparator were made with ``signoff sim`` on 2026-12-22, on the same
 layouts; the full RC run of ota1_ac at tt, 27 C was stopped by signoff at 30
 minutes, and its figures come from the same deck rerun by ngspice alone, with
 no time-out. The reduced figures of dsm_ota1 below are of its netlist at
-``join_ohm`` 1000 in the m form (runs of 2026-12-23).
+``join_ohm`` 1000 in the m form (runs of 2026-12-23). The CI run of commit
+e4bb791 gave the same reduced figures of dsm_ota1, and the same reduced delays
+and kickbacks of dsm_comparator.
 
 .. list-table:: ota1_ac
    :header-rows: 1
@@ -808,7 +823,7 @@ same models as include lines. Their CPU holds to some 30 %.
      -
    * - dsm_frontend, sampling path kept (its setting)
      - settling
-     - 3.4 to 4.1 s (sign-off in CI, nine points)
+     - 3.4 to 4.1 s (sign-off in CI of commit 161ce55, nine points)
      - 3.93
      - 0.87 to 1.03 s
    * - dsm_frontend, sampling path kept (its setting)
@@ -818,7 +833,7 @@ same models as include lines. Their CPU holds to some 30 %.
      - 0.43 s
    * - dsm_frontend, sampling path kept (its setting)
      - noise
-     - 2.8 to 3.7 s (sign-off in CI, three corners)
+     - 2.8 to 3.7 s (sign-off in CI of commit 161ce55, three corners)
      - 0
      -
    * - dsm_frontend, schematic
@@ -846,4 +861,6 @@ tests 1,072 s, and 784 s held to six cores (``taskset -c 2-7``, at the same
 time). On all eight cores, on commit 207935f, which changed only these notes,
 it took 721 s (build 109 s, sign-off and tests 611 s). Every run ended with
 435 passed, 0 failed and 6 known misses that still fail. Before this work
-(commit 45bd8bc), the run held to two cores had taken 2,157 s.
+(commit 45bd8bc), the run held to two cores had taken 2,157 s. On a clean
+clone of commit e4bb791, on eight cores, it took 696 s (build 108 s, sign-off
+and tests 587 s) and ended with the same counts.

@@ -97,7 +97,7 @@ mid-rail.
 Every transistor is an nfet_01v8_lvt or a pfet_01v8_lvt with L of at least
 0.35 um. Logic PMOS devices, the DAC PMOS and the bootstrap's charging PMOS
 have L = 0.5 um, because an off pfet_01v8_lvt at L = 0.35 um leaks 0.41 uA
-per um at ff, 125 C.
+per um at ff, 125 C ("Design review of the plan", DR6).
 
 Sizing
 ------
@@ -179,12 +179,13 @@ Leak
 
 With CAL high the input plates sample VCM, and D alternates every period, so
 the integrator adds plus and minus a1 in turn and its held state decays only
-through OTA1's finite gain. The bench starts from a held state of +0.2 V and of
--0.2 V and takes the difference of the two runs, in which offsets and charge
-injection cancel, over 24 periods. On the schematic at tt, 27 C it measured
-2.26e-4 a period. The model's pole, 1 - Cs1/(A Cf1), gives 2.04e-4 with the
-AC bench's gain of 55.75 dB (11 % low) and 1.87e-4 with the sizing's
-predicted 56.49 dB (17 % low).
+through OTA1's finite gain. The bench starts from a held state of +0.2 V and
+of -0.2 V and takes the difference of the two runs, in which offsets and
+charge injection cancel, over 24 periods. In the CI run of commit e4bb791 it
+measured 2.26e-4 a period on the schematic at tt, 27 C. The model's pole,
+1 - Cs1/(A Cf1), gives 2.04e-4 with the AC bench's gain of 55.75 dB, which the
+measured leak exceeds by 11 %, and 1.87e-4 with the sizing's predicted
+56.49 dB, which it exceeds by 21 %.
 
 Clocked
 ~~~~~~~
@@ -302,10 +303,15 @@ points, writes every terminal of every transistor of the cell with wrdata, and
 fails when any device sees more than 1.32 V between gate and source, gate and
 drain or drain and source. Three parts of the circuit exist for this check:
 the sequenced bootstrap discharge, the pass-gate drive of the DAC and
-bootstrap gates, and the capacitors on the input plates and on X. Without them
-the bootstrap's gate discharge device saw 1.55 V, the calibration short
-between the two input plates 1.50 V, and the inner nodes of the NAND and NOR
-stacks and the input plates overshot the rails by 0.1 to 0.24 V at ff.
+bootstrap gates, and the capacitors on the input plates and on X. Before
+commit 4807726 brought them in, the bootstrap's gate discharge device saw
+1.55 V, the calibration short between the two input plates 1.50 V, and the
+inner nodes of the NAND and NOR stacks and the input plates overshot the rails
+by 0.1 to 0.24 V at ff.
+
+The check also fails when a waveform table ends more than one output step
+(0.1 ns) before the stop time of the short window's tran line (144.25 ns), or
+when it lacks the column of a node that a device needs.
 
 Fault
 ~~~~~
@@ -323,11 +329,12 @@ another floorplan.
 Results
 -------
 
-The figures below come from ``signoff run signoff/dsm.toml`` of 2026-12-23 on
-the reduced RC netlist at ``join_ohm`` 1000 with the sampling path's wiring
-kept (build/rc/dsm_frontend.spice),
-with the kit's resistor and capacitor corners, and the predictions from
-build/size/dsm.tcl of the same build.
+The figures below come from the CI run of commit e4bb791, unless another run
+is named. Its ``signoff run signoff/dsm.toml`` ran the benches on the reduced
+RC netlist at ``join_ohm`` 1000 with the sampling path's wiring kept
+(build/rc/dsm_frontend.spice), with the kit's resistor and capacitor corners,
+and wrote the figure of every point to build/signoff/dsm/spec/values.csv.
+The predictions are from build/size/dsm.tcl of the same build.
 
 .. list-table:: Settling error at the largest plate step in 47.25 ns
    :header-rows: 1
@@ -391,21 +398,52 @@ the kit's resistors and capacitors at nominal, lists 5.1 (tt, 27 C) and 5.2
 (ss, 125 C) as known misses and 5.4, at ss, -40 C with sign-off's high
 resistors and capacitors, where the bench gives 0.0554 %. At ss, -40 C with
 nominal capacitors the bench gives 0.0036 % against 0.0036 % predicted, which
-test 5.3 holds. On the schematic the bench gives 0.00049 % at tt, 27 C (0.0013 %
-with its transistors at their total width), so most of the gap is OTA1's
-wiring. At ss the error is dominated by a common-mode recovery
-of some 40 ns after the plate step. The CMFB gate carries about 13 pF of the
-folding sources against 0.21 pF of Cc per side, so the continuous part of the
-common-mode loop is slow, and the outputs' common mode drags the differential
-output while it recovers. The sizing's model has no such term.
+test 5.3 holds. On the schematic the bench gave 0.00049 % at tt, 27 C
+(0.0013 % with its transistors at their total width) in the study runs of
+2026-12-23, so most of the gap is OTA1's wiring. At ss the error is dominated
+by a common-mode recovery of some 40 ns after the plate step. The CMFB gate
+carries about 13 pF of the folding sources against 0.21 pF of Cc per side, so
+the continuous part of the common-mode loop is slow, and the outputs' common
+mode drags the differential output while it recovers. The sizing's model has
+no such term.
+
+tests/frontend.test runs the settling bench on the RC netlist at the nine
+points with sign-off's resistor and capacitor corners and holds each figure to
+the sizing's aim of 0.05 %. The points at ss, -40 C (0.0554 %) and ss, 125 C
+(0.0553 %) miss the aim and are listed as known misses (frontend-2.1, CI run
+of commit edaadd8). Both
+meet the sign-off row of 0.1 %. Note that ss, 27 C settles to 0.0007 % between
+them, so the common-mode recovery does not follow temperature in order.
+
+The gate of each bootstrapped input switch is measured in the settling bench's
+first p1, from its midpoint to the fall of p1e, against both channel terminals
+of every finger, with INP at VDD/4 and INN at 3 VDD/4 (frontend-2.2). On the
+RC netlist the INN switch stays under the sizing's 85 % of VDD at every point,
+from 0.765 VDD (0.964 V) at ff, 125 C to 0.844 VDD at ss, -40 C, and the INP
+switch misses at ff, 125 C (0.846 VDD). All nine points are listed as known
+misses. On the schematic both switches reach 0.90 VDD at tt, 27 C, so the loss
+comes from the layout. The top plates of the two bootstrap capacitors couple by
+13.8 fF and their bottom plates by 12.6 fF, and removing those two capacitors
+from a copy of the RC netlist at tt, 27 C raised the INN gate from 0.984 to
+1.002 V only, so the coupling explains part of the loss. These figures are
+from the CI run of commit edaadd8, except the run without the coupling, which
+was a study run on a copy of the same RC netlist.
+
+The same test file holds the DAC switch resistance from the gm/ID tables to a
+one-device ngspice deck within 5 % at ss, 125 C, with VGS = 1.14 V and
+VSB = 0.1 V between table nodes (frontend-3.1 and 3.2). In the CI run of
+commit edaadd8 the tables give
+381.96 ohm for the NMOS against 382.28 ohm in ngspice and 1278.07 ohm for the
+PMOS against 1273.85 ohm.
 
 The reduced netlist was compared once with signoff's full RC netlist of the
 same layout (``signoff extract``, 183,410 resistors) in the settling bench at
 tt, 27 C (run of 2026-12-23). With KLU, whose operating point on the full
 netlist agreed with the default solver's within 0.1 uV at every node, the full
-netlist gave 0.00549 % and the reduced one 0.00669 %, which differ by
-0.0012 %, inside a tenth of the row's limit. The RC extraction notes give the
-comparison of every join with Magic's unreduced network at tt and at ss.
+netlist gave 0.00549 % and the reduced one 0.00669 % (as in the CI run), which
+differ by 0.0012 %, inside a tenth of the row's limit. The RC extraction notes
+give the comparison of every join with Magic's unreduced network at tt and at
+ss.
 
 .. list-table:: Input noise (noise bench on the RC netlist)
    :header-rows: 1
@@ -449,27 +487,28 @@ with the sizing's gain (see Leak above).
 
 ``arrtune stress`` on the RC netlist found the largest device voltage at
 1.309 V (gate to source, at ff, -40 C), under the 1.32 V limit at all nine
-points (run of 2026-12-23; 1.318 V on the earlier netlist at ``join_ohm``
-100). The margin is some 10 mV at ff, where VDD is 1.26 V.
+points (1.318 V on the earlier netlist at ``join_ohm`` 100, in a run of
+2026-12-23). The margin is some 10 mV at ff, where VDD is 1.26 V.
 
-The cell is 90.94 um by 279.68 um, 25,434 um2 (signoff's dsm_frontend.area_um2),
-of which dsm_ota1 takes 10,411 um2. The architecture's area budget gives
-24,300 um2 to the whole modulator, so this cell alone is over it, and the
-specification's 40,000 um2 for dsm_top leaves 14,566 um2 for the second
-integrator, the comparator, the clock generator, the trim arrays and the
-reference ladder.
+The cell is 90.94 um by 279.68 um (commit ee50cd7), 25,434 um2 (signoff's
+dsm_frontend.area_um2), of which dsm_ota1 takes 10,411 um2. The architecture's
+area budget gives 24,300 um2 to the whole modulator, so this cell alone is
+over it, and the specification's 40,000 um2 for dsm_top leaves 14,566 um2 for
+the second integrator, the comparator, the clock generator, the trim arrays
+and the reference ladder.
 
 Every bench prints the CPU of its whole run (cpu_s) and the periods that it
-simulated. In the sign-off run of CI on six cores (2026-12-23, six runs at a
-time) the settling bench on the RC netlist took 3.4 to 4.1 s for its 3.93
-periods at the nine points, 0.87 to 1.03 s a period, and the noise bench 2.8
-to 3.7 s at the three corners. On the earlier netlist at ``join_ohm`` 100, with every
-finger apart, the settling bench had taken 8 to 11 s of analysis time a
-period, and 31 s a period of whole-run CPU in a study run of the same day. On
-the schematic it takes 2.4 s, 0.60 s a period. The RC extraction notes give
-the cost of every netlist and of the clocked bench. KLU found an operating
-point with an inverter's output 80 mV under VDD on the netlist at
-``join_ohm`` 100, so the benches of this cell do without it.
+simulated. In the sign-off of the CI run of commit 161ce55 on six cores
+(2026-12-23, six runs at a time) the settling bench on the RC netlist took 3.4
+to 4.1 s for its 3.93 periods at the nine points, 0.87 to 1.03 s a period, and
+the noise bench 2.8 to 3.7 s at the three corners. On the earlier netlist at
+``join_ohm`` 100, with every finger apart, the settling bench had taken 8 to
+11 s of analysis time a period, and 31 s a period of whole-run CPU in a study
+run of the same day. On the schematic it took 2.4 s, 0.60 s a period, in the
+study runs of that day. The RC extraction notes give the cost of every netlist
+and of the clocked bench. KLU found an operating point with an inverter's
+output 80 mV under VDD on the netlist at ``join_ohm`` 100, so the benches of
+this cell do without it.
 
 Layout
 ------
@@ -545,8 +584,8 @@ unit taps its bottom plate down to a metal2 track of its net under the column.
 A dummy has its top plate shorted to its bottom plate, which is on VSS or on
 the strip of its column. The top plate of each unit is contacted by a metal4
 pad of 1.2 um in its middle. A pad over the whole plate would add 2.2 fF per
-unit in Magic's extraction, which counts metal4 over metal3 as wiring
-capacitance even where the MIM plate lies between them.
+unit in Magic's extraction (commit 07266d8), which counts metal4 over metal3
+as wiring capacitance even where the MIM plate lies between them.
 
 The inner part of the main array is 11 columns by 11 rows. The P-side Cf1
 columns lie at offsets -3, -2, +1 and +4 from the axis and the N-side columns
@@ -701,11 +740,11 @@ than next to clocks:
 The input plates thus lie between the VSS track of the inputs row and VDD.
 DNA, DNB, QNA and QNB are held by devices of 1 um. Before the tiers were
 added, DNA ran beside the P2B track across the pmos row, and
-``bin/arrtune stress`` on that layout found 1.321 V between the gate and the
-output of XGNA1 at ff, 125 C at the rise of p2, over the limit of 1.32 V. On
-the schematic the same check finds at most 1.315 V, on XGPA2 at ff, -40 C.
-The tiers of the inputs, pmos and logic rows make the switch rows 2.1 um
-higher.
+``bin/arrtune stress`` on that layout (before commit 7801cf3) found 1.321 V
+between the gate and the output of XGNA1 at ff, 125 C at the rise of p2, over
+the limit of 1.32 V. On the schematic the same check finds at most 1.315 V, on
+XGPA2 at ff, -40 C. The tiers of the inputs, pmos and logic rows make the
+switch rows 2.1 um higher.
 
 Guard rings and wells
 ~~~~~~~~~~~~~~~~~~~~~
@@ -716,6 +755,9 @@ so XBP3 and XBP5 sit in an n-well of their own with their ring on TP, left of
 the bootstrap array, and XBN3 and XBN5 in another on TN, right of it. Each
 well is a one-row block whose trunks run down into the channel under the
 bootstrap array.
+
+When several closed rings of the right kind enclose a device, the guard-ring
+rule checks the net of the innermost one.
 
 Pins and inner nets
 ~~~~~~~~~~~~~~~~~~~
@@ -748,10 +790,13 @@ extraction of the flattened cell. The drawn layers of the OTA are unchanged.
 Area
 ~~~~
 
-From ``make build/layout/dsm_frontend.gds`` on the commit that brought in
-this section. Magic gives the cell as 90.95 um by 279.69 um, and
-``signoff run`` gives dsm_frontend.area_um2 = 25,434. The width is set by
-dsm_ota1.
+In the CI run of commit e4bb791, ``make build/layout/dsm_frontend.gds`` gives
+the cell as 90.95 um by 279.69 um, and ``signoff run`` gives
+dsm_frontend.area_um2 = 25,434. The width is set by dsm_ota1. The sizes of
+the arrays, the switch rows and the channels below, and the area of dsm_ota1
+(signoff's dsm_ota1.area_um2), are from the same run. The CI run prints
+neither the outline of dsm_ota1 nor the size of the wells, which are from the
+builds that brought in this table (commits d77661c to 3abf58f).
 
 .. list-table::
    :header-rows: 1
@@ -770,8 +815,8 @@ dsm_ota1.
      - 7,432
      - 29 %
    * - Switch rows
-     - 75.83 by 29.35
-     - 2,226
+     - 75.29 by 29.35
+     - 2,210
      - 9 %
    * - Bootstrap array, 11 by 4 units
      - 70.28 by 28.31
@@ -787,7 +832,7 @@ dsm_ota1.
      - 7 %
    * - Space beside the arrays and rows
      -
-     - 1,660
+     - 1,676
      - 7 %
 
 A unit with its spacing takes 44 um2 for 25 um2 of plate, so the main array
@@ -815,8 +860,10 @@ bench. Its entry for dsm_frontend is:
    ports = "VDD VSS INP INN P1 P1B P1E P1EB P2 P2B P2E P2EB VCM VCMI IBIAS CAL D DB OUTP OUTN"
    parasitics = "rc"
 
-The results below are from a clean build on the commit that brought in this
-section.
+The counts, the wiring capacitance, the guard-ring result and the largest
+device voltage below are from the CI run of commit e4bb791. The DRC and LVS
+result, the inner nets kept and the run times of the earlier netlist are from
+the clean builds that brought in this section (commits 7af8c7c and 3abf58f).
 
 .. list-table::
    :header-rows: 1
@@ -831,11 +878,14 @@ section.
      - 97 NMOS and 85 PMOS devices in closed rings, 0 faults, the bootstrap
        PMOS rings on TP and TN.
    * - ``make build/rc/dsm_frontend.spice``
-     - 135,405 resistors on 83,741 nodes reduced to 2,683 on 2,748, with
-       3,999 fF of wiring capacitance and the 13 inner nets above kept by
-       name, in 37 s.
+     - 135,405 resistors on 83,741 nodes reduced to 381 on 243, with
+       3,998 fF of wiring capacitance and the 13 inner nets above kept by
+       name. The reduction took 3.4 s (37 s for the whole target on commit
+       3abf58f, at ``join_ohm`` 100).
    * - ``bin/arrtune stress build/rc/dsm_frontend.spice``
-     - Largest device voltage 1.311 V, gate to drain of XGPA1 at ff,
-       -40 C, and none over 1.32 V at the nine points, in 2 min 22 s.
+     - Largest device voltage 1.309 V, gate to source of xdut.x1678 of the
+       RC netlist at ff, -40 C, and none over 1.32 V at the nine points
+       (2 min 22 s on commit 3abf58f).
    * - ``make noise``
-     - The noise bench runs at the three corners on the RC netlist, in 73 s.
+     - The noise bench runs at the three corners on the RC netlist, in 3.9 s
+       (73 s on commit 3abf58f).

@@ -73,6 +73,7 @@ source through an inductor of 1e13 H, as the settling bench closes the OTA's
 loops through resistors. An inductor is noiseless, a short at the operating
 point and 6e13 ohm at 1 Hz.
 
+The trials below were made while the bench was written (commit 6afed6c).
 Resistors with ``noisy=0`` were tried first. ngspice-45 honours that
 parameter: in a ``.noise`` run of a 1 kOhm resistor on 1 pF, the total was 0 V
 with it and 64.3 uV rms without it. The resistors failed for a different
@@ -80,8 +81,8 @@ reason. In the bench with resistors in place of the inductors (tt, 27 C, gmin
 lowered to 1e-15 S), 1e12 ohm left the summing nodes 30 mV below VCMI in p2,
 from leakage and gmin across the resistor, and 1e13 ohm left them at 0.48 V
 instead of 0.30 V. The in-band figure was 23.88 and 24.37 uV, 2 % apart.
-The boosted gates leak 0.8 uA at ff, 125 C, so a resistor of any useful
-size there loses the boost.
+The boosted gates leak 0.8 uA at ff, 125 C (commit 0bae988), so a resistor
+of any useful size there loses the boost.
 
 The CMFB source is clamped to the rails. Without the clamp, ngspice found a
 latched operating point at ff, 125 C, with the CMFB gate at 2.5 V and the open
@@ -119,7 +120,8 @@ The bench also prints ``cycles = 0`` and its CPU time.
 Results
 -------
 
-These figures come from ``bin/arrtune noise build/netlist/dsm_frontend.spice``
+These figures come from the CI run of commit e4bb791, where tests/noise.test
+runs the bench as ``bin/arrtune noise build/netlist/dsm_frontend.spice`` does,
 on the schematic. arrtune loads the kit's process section alone, so its ss
 and ff runs use nominal resistors and capacitors.
 
@@ -135,54 +137,59 @@ and ff runs use nominal resistors and capacitors.
      - flicker_k (V2)
      - input_noise_uv
    * - tt, 1.2 V, 27 C
-     - 157.0
-     - 208.8
-     - 23.1
+     - 153.6
+     - 207.9
+     - 22.8
      - 6.3
      - 2.64e-12
-     - 23.9
+     - 23.7
    * - ss, 1.14 V, -40 C
-     - 137.2
-     - 185.7
-     - 20.4
+     - 134.8
+     - 183.7
+     - 20.1
      - 6.2
-     - 2.73e-12
-     - 21.3
+     - 2.74e-12
+     - 21.1
    * - ff, 1.26 V, 125 C
-     - 181.9
-     - 240.2
-     - 26.6
+     - 176.7
+     - 239.2
+     - 26.3
      - 6.6
-     - 2.71e-12
-     - 27.4
+     - 2.70e-12
+     - 27.1
+
+The run prints white_inband_uv at tt only. The ss and ff entries of that
+column are worked from the printed white figures with the formula above.
 
 ``signoff sim`` of the bench on the schematic, with the cell and the bench
 listed in a sign-off configuration, applies the high and low capacitor
-corners at ss and ff. It gave 20.2 uV at ss and 29.0 uV at ff
-(white_p1_uv 128.0 and 195.5). In the arrtune runs, white_p2_out_uv was
-2154, 1898 and 2498 uV at tt, ss and ff. Added in its place, it would put the
-in-band total at 191 uV at tt.
+corners at ss and ff. On commit 6afed6c, which brought in the bench, it gave
+20.2 uV at ss and 29.0 uV at ff (white_p1_uv 128.0 and 195.5). In the arrtune
+runs of that commit, white_p2_out_uv was 2154, 1898 and 2498 uV at tt, ss and
+ff. Added in its place, it would put the in-band total at 191 uV at tt.
 
 The noise budget of the plan ("arrtune architecture", Budgets) allows 26 uV of kT/C for both
 phases, 25 uV of OTA thermal noise and 40 uV of flicker noise, 60 uV with
-27 uV of quantisation noise. At ff, 125 C the white part is 26.6 uV, against
+27 uV of quantisation noise. At ff, 125 C the white part is 26.3 uV, against
 36 uV for the kT/C and OTA thermal budgets together. The flicker noise is
 6.6 uV, because OTA1's input pair is sized large for its offset. With the
-quantisation noise the total is 38.5 uV.
+quantisation noise the total is 38.3 uV.
 
 The white parts against kT/C
 ----------------------------
 
 At tt, 27 C, 2kT/Cs1 for both sides of 265.2 fF is 3.125e-8 V2 (176.8 uV rms).
 A one-pole network integrated to ten times its bandwidth keeps 93.65 % of it,
-171.1 uV. The bench gives 157.0 uV, 0.917 of that in uV and 0.842 in V2.
-The rest is the junction capacitance of the switches on the two plates,
-which adds to Cs1 in series and lowers the held noise. The bench's p1 noise
-run with its stop moved to 10 THz gives 164.2 uV, which is 2kT/C for 307 fF.
+171.1 uV. In the CI run of commit e4bb791 the bench gives 153.6 uV
+(2.358e-8 V2), 0.898 of that in uV and 0.806 in V2. The rest is the junction
+capacitance of the switches on the two plates, which adds to Cs1 in series
+and lowers the held noise. A run of the bench with its p1 stop moved to
+10 THz on the same schematic netlist gives 163.14 uV, which is 2kT/C for
+311 fF.
 
-The two white parts together, 6.82e-8 V2, are 1.09 times 4kT/Cs1. The p2
-part holds the OTA's noise as well as that of its switches, which outweighs
-the junction capacitance that lowers the p1 part.
+The two white parts together, 6.682e-8 V2 in the CI run, are 1.069 times
+4kT/Cs1. The p2 part holds the OTA's noise as well as that of its switches,
+which outweighs the junction capacitance that lowers the p1 part.
 
 Running the bench
 -----------------
@@ -191,8 +198,9 @@ Running the bench
 the specification, as given in signoff/dsm.limits.toml. The default netlist is
 the RC netlist, build/rc/dsm_frontend.spice. Each corner runs in its own
 folder under build/noise/run with one ngspice thread, up to ``ARRTUNE_JOBS``
-(or ``nproc``) at a time. A run takes about 5 s of CPU, most of it loading the
-models twice, because the deck resets the circuit between the phases.
+(or ``nproc``) at a time. A run took about 5 s of CPU on commit 6afed6c, most
+of it loading the models twice, because the deck resets the circuit between
+the phases.
 
 Each corner writes build/noise/CORNER.tcl for the modulator bench, which sets
 its trnoise sources from it. ``arrtune::noise::read_figures`` reads such a
@@ -224,8 +232,10 @@ The bench probes these inner nets of dsm_frontend, so an extracted netlist
 must keep their names: AP, AN, SP, SN, SUMP, SUMN, CMFB, BP, BN, TP and TN.
 
 tests/noise.test runs the bench at the three corners on the schematic and
-once more at tt with 1e14 H in the DC paths, where every in-band figure agreed
-with the 1e13 H run to six digits. It holds white_p1_uv at tt within 15 % of
-the hand figure of 171.1 uV. The same comparison in V2 misses by 15.8 % and is
-kept as a known miss. It also holds the corner reader and the file reader to
-their cases, each with a case just past every check.
+once more at tt with 1e14 H in the DC paths. It holds white_p1_uv at tt within
+15 % of the hand figure of 171.1 uV (noise-4.2). The same comparison in V2 is
+kept as a known miss (noise-4.3). In the CI run of commit e4bb791 every
+in-band figure of the 1e14 H run agreed with the 1e13 H run to six digits,
+and white_p1_uv was 0.898 of the hand figure in uV and 0.806 in V2, a miss by
+19.4 %. The test also holds the corner reader and the file reader to their
+cases, each with a case just past every check.

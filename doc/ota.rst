@@ -93,10 +93,10 @@ sets the folding node's pole. The phase margin is predicted from that pole,
 with each drain taken as its capacitance from the tables plus a junction per
 um of finger width from the kit's model cards.
 
-The sizing of this version gives a 36 uA tail, an input pair of 264 um by
-0.75 um, folding sources of 396 um by 2 um and loads of 270 um by 1.5 um. The
-layout is 91.1 um by 114.5 um (10428 um2). Its predicted figures at the nine
-points, from ``arrtune size``:
+In the CI run of commit e4bb791 the sizing gives a 36 uA tail, an input pair
+of 264 um by 0.75 um, folding sources of 396 um by 2 um and loads of
+270 um by 1.5 um, and the layout is 91.1 um by 114.5 um (10428 um2). The
+predicted figures of ``arrtune size`` at the nine points in that run:
 
 .. list-table::
    :header-rows: 1
@@ -147,7 +147,7 @@ points, from ``arrtune size``:
    * - ss, 125 C
      - 39.2
      - 294
-     - 55.6
+     - 55.5
      - 66.9
      - 0.0271
      - 1.42
@@ -169,15 +169,15 @@ points, from ``arrtune size``:
      - 47.4
      - 344
      - 56.1
-     - 67.0
+     - 66.9
      - 0.0091
      - 1.40
 
 The phase margin here is that of the integration phase, with Cs1, Cf1, the
 OTA's input capacitance and a load of 0.62 pF. The settling error is the
 sizing's estimate of slewing followed by a single-pole exponential. The
-settling row itself is held on the extracted front end, which is not built
-yet.
+settling row itself is held on the RC netlist of dsm_frontend, whose figures
+are given in the notes on the first integrator.
 
 The OTA draws its tail, twice its branch current and 10 uA of bias, about
 86 uA at tt, 27 C. That is over the 65 uA that "arrtune architecture" budgets
@@ -189,7 +189,8 @@ Predicted against simulated figures
 
 tests/agreement.test runs the AC testbench on the schematic netlist at tt,
 27 C and at the slowest point (ss, 125 C) and holds the predicted gm and gain
-to ngspice within 15 %, with gain judged in V/V. On this version:
+to ngspice within 15 %, with gain judged in V/V. In the CI run of commit
+e4bb791:
 
 .. list-table::
    :header-rows: 1
@@ -206,33 +207,35 @@ to ngspice within 15 %, with gain judged in V/V. On this version:
      - 56.49 / 55.75 dB
      - 8.9 %
    * - ss, 125 C
-     - 293.8 / 296.4 uS
-     - 0.9 %
-     - 55.55 / 55.05 dB
-     - 5.9 %
+     - 293.8 / 293.8 uS
+     - 0.0 %
+     - 55.55 / 54.94 dB
+     - 7.3 %
 
-The first sizing predicted the gain 20 % low in V/V at tt, 27 C and 17 % low
-at ss, 125 C. Two causes were found by comparing each device's operating point
-with ngspice. The NMOS cascode bias, a stack of six devices, had been taken as
-one device of six times the length, which leaves out the body effect of the
-upper devices, so the folding node sat 25 mV low in the prediction and the
-source's conductance was overstated by 45 %. The PMOS load was a single 17.7 um
-finger, in another width bin of the models than the tables' 2 um finger, and
-carried 39 % less current per um at the same bias. Both are mended: the stacks
-are solved device by device at their own VSB, and every finger is 2 um wide.
+The first sizing, before commit 46ea18b, predicted the gain 20 % low in V/V at
+tt, 27 C and 17 % low at ss, 125 C. Two causes were found by comparing each
+device's operating point with ngspice. The NMOS cascode bias, a stack of six
+devices, had been taken as one device of six times the length, which leaves
+out the body effect of the upper devices, so the folding node sat 25 mV low in
+the prediction and the source's conductance was overstated by 45 %. The PMOS
+load was a single 17.7 um finger, in another width bin of the models than the
+tables' 2 um finger, and carried 39 % less current per um at the same bias.
+Both are mended: the stacks are solved device by device at their own VSB, and
+every finger is 2 um wide.
 
-``signoff sim signoff/dsm.toml ota1_ac --schematic --corner tt`` reads 65.3
-degrees of phase margin at 27 C into 1.1 pF with unity feedback, where the
-sizing's folding-node pole gives 64.0 degrees for the same load. The extracted
-cell has less, as the next section shows.
+``signoff sim signoff/dsm.toml ota1_ac --schematic --corner tt`` read 65.3
+degrees of phase margin at 27 C into 1.1 pF with unity feedback on commit
+46ea18b, where the sizing's folding-node pole gave 64.0 degrees for the same
+load. The extracted cell has less, as the next section shows.
 
 Extracted figures
 -----------------
 
-``signoff run signoff/dsm.toml`` on the commit that brought in the RC netlists
-held ota1_gain (at least 45 dB) on the RC-extracted dsm_ota1 (wire
-capacitance and wire resistance, the reduced netlist of the notes on RC
-extraction) with the AC testbench below:
+``signoff run signoff/dsm.toml`` in the CI run of commit e4bb791 held
+ota1_gain (at least 45 dB) on the RC-extracted dsm_ota1 (wire capacitance and
+wire resistance, the reduced netlist of the notes on RC extraction) with the
+AC testbench below. The figures are from that run's sign-off logs
+(build/signoff/dsm/spec/ota1_ac):
 
 .. list-table::
    :header-rows: 1
@@ -243,20 +246,21 @@ extraction) with the AC testbench below:
      - 27 C
      - 125 C
    * - tt
-     - 54.94 dB, 33.9 MHz, 58.1 deg
-     - 55.79 dB, 34.0 MHz, 57.2 deg
-     - 55.56 dB, 33.0 MHz, 55.9 deg
+     - 54.89 dB, 34.1 MHz, 58.0 deg
+     - 55.75 dB, 34.2 MHz, 57.2 deg
+     - 55.53 dB, 33.1 MHz, 55.9 deg
    * - ss
-     - 54.13 dB, 30.0 MHz, 58.9 deg
-     - 55.17 dB, 31.1 MHz, 57.4 deg
-     - 54.96 dB, 30.4 MHz, 55.9 deg
+     - 54.08 dB, 30.2 MHz, 58.9 deg
+     - 55.13 dB, 31.2 MHz, 57.4 deg
+     - 54.94 dB, 30.6 MHz, 55.9 deg
    * - ff
-     - 55.61 dB, 37.6 MHz, 57.7 deg
-     - 56.31 dB, 36.8 MHz, 57.2 deg
-     - 55.85 dB, 36.2 MHz, 56.0 deg
+     - 55.56 dB, 37.8 MHz, 57.6 deg
+     - 56.28 dB, 37.1 MHz, 57.1 deg
+     - 55.83 dB, 36.4 MHz, 56.0 deg
 
-The figures on wire capacitance alone, from the run before, differed by at
-most 0.05 dB, 0.3 MHz and 0.1 degree.
+The figures of the first RC netlist, from the sign-off on commit 8dacace that
+brought in the RC netlists, differed from these by at most 0.05 dB, 0.3 MHz
+and 0.1 degree.
 
 Each entry gives the DC gain, the unity-gain frequency and the phase margin
 into 1.1 pF with unity feedback. The phase margin is 6 to 9 degrees below the
@@ -273,18 +277,19 @@ Offset
 tests/offset.test puts 200 copies of the AC testbench, each with its own
 mismatch draw, into one ngspice deck at tt, 27 C with the kit's tt_mm models
 and a fixed seed, and reads the input-referred offset of each copy with the
-output fed back to the input at DC. On this version the sigma is 1.233 mV
-against the 1.438 mV that the sizing predicts, 14 % less. The test holds the
-two within 25 %.
+output fed back to the input at DC. In the CI run of commit e4bb791 the sigma
+is 1.233 mV against the 1.438 mV that the sizing predicts, 14 % less. The test
+holds the two within 25 %, and the sigma found to the sizing's bound of
+1.7 mV.
 
 The prediction is high because the kit's threshold shift reaches the gate of a
-pfet_01v8_lvt at less than its full value. In a diode at constant current the
-VSG of a 264 um by 0.75 um device moved by 0.89 times its threshold shift, and
-that of a single 2 um finger in strong inversion by 0.72 times, while the
-nfet_01v8_lvt moved one for one. The drawn shifts themselves had the kit's
-sigma (0.78 mV against 0.77 mV for the pair device, over 150 draws). The sizing
-keeps the kit's coefficient, which leaves its offset estimate on the safe side
-for the trim.
+pfet_01v8_lvt at less than its full value. In a diode at constant current
+(study runs of commit 46ea18b) the VSG of a 264 um by 0.75 um device moved by
+0.89 times its threshold shift, and that of a single 2 um finger in strong
+inversion by 0.72 times, while the nfet_01v8_lvt moved one for one. The drawn
+shifts themselves had the kit's sigma (0.78 mV against 0.77 mV for the pair
+device, over 150 draws). The sizing keeps the kit's coefficient, which leaves
+its offset estimate on the safe side for the trim.
 
 AC testbench
 ------------
@@ -344,8 +349,10 @@ the project with::
    ngspice -b ../main/benches/ota1_cmfb_tran.sp
 
 Both runs below are at tt, 27 C and VDD = 1.2 V on the schematic netlist of
-this version (36 uA tail). The AC figures come from
-``signoff sim signoff/dsm.toml ota1_ac --schematic --corner tt``.
+commit 46ea18b (36 uA tail). The AC figures come from
+``signoff sim signoff/dsm.toml ota1_ac --schematic --corner tt``. The CI run of
+commit e4bb791 reads the same 55.75 dB on the schematic in
+tests/agreement.test.
 
 .. list-table::
    :header-rows: 1
@@ -380,8 +387,8 @@ transient, so the load accounts for most of the difference.
 In the integrator the OTA works in closed loop and settles within each phase,
 so the CMFB capacitors act there as a load that settles rather than as a
 resistance, and the static gain that sets the leak of the integrator is the one
-that ota1_ac reads. This was not simulated. The settling row on the extracted
-dsm_frontend, not built yet, will include the SC CMFB as drawn. When you size the
+that ota1_ac reads. This was not simulated. The settling row on the RC netlist
+of dsm_frontend includes the SC CMFB as drawn. When you size the
 Cs of the integrator's CMFB, keep in mind that any open-loop reading of the gain
 with the CMFB in place includes its 1/(fs Cs) load.
 
