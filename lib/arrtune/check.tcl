@@ -495,6 +495,16 @@ proc arrtune::check::input_switch {netlist input plate} {
     return $fingers
 }
 
+# Cut a settling deck after its short window
+# The prefix names the caller in the error.
+proc arrtune::check::short_window {text bench prefix} {
+    set cut [string first "\n* long window" $text]
+    if {$cut < 0} {
+        error "$prefix: $bench has no long window to cut"
+    }
+    return [string range $text 0 $cut]
+}
+
 # Measure the least gate drive of the bootstrapped input switches in the settling bench
 # The deck is the bench's first, short window, whose p1 samples INP = VDD/4
 # and INN = 3 VDD/4. Every finger's gate is held against both channel
@@ -509,10 +519,7 @@ proc arrtune::check::gate_drive {netlist folder section temperature vdd {rescap 
     close $channel
 
     # Keep the short window and the CPU report
-    set cut [string first "\n* long window" $text]
-    if {$cut < 0} {
-        error "check: $bench has no long window to cut"
-    }
+    set short [short_window $text $bench check]
     if {![regexp -line {^shell python3 .*$} $text cpu_line]} {
         error "check: $bench has no CPU report"
     }
@@ -555,7 +562,7 @@ proc arrtune::check::gate_drive {netlist folder section temperature vdd {rescap 
     lappend lines "print [join [concat {*}[dict values $names]]]" $cpu_line
 
     set channel [open $deck w]
-    puts $channel [string range $text 0 $cut]
+    puts $channel $short
     puts $channel [join $lines \n]
     puts $channel ".endc\n.end"
     close $channel

@@ -476,11 +476,7 @@ proc arrtune::stress::run {netlist folder {bench benches/settling.sp} {limit 1.3
         set channel [open $deck r]
         set text [read $channel]
         close $channel
-        set cut [string first "\n* long window" $text]
-        if {$cut < 0} {
-            error "stress: $bench has no long window to cut"
-        }
-        set text [string range $text 0 $cut]
+        set text [arrtune::check::short_window $text $bench stress]
         lassign [window $text $bench] stop step
         set text "${text}set wr_vecnames\nset wr_singlescale\nwrdata stress.txt [join $vectors]\nrusage time\n.endc\n.end\n"
         set channel [open $deck w]
