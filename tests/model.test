@@ -137,10 +137,10 @@ test model-1.7 {a garbled or missing swing use fails} -body {
 proc share_sizing {name shares} {
     global sizing_file
     set quiet [arrtune::model::swing_uses $sizing_file {tt_27 ss_125}]
+    set values [arrtune::netlist::read_sizing $sizing_file]
     set replacements {}
     foreach {point share} $shares {
         set vdd [lindex [dict get $arrtune::size::points $point] 2]
-        set values [arrtune::netlist::read_sizing $sizing_file]
         set loop [arrtune::model::parameters $values $point]
         set peak [expr {[dict get $quiet $point x1] * [dict get $loop limit1]}]
         set half [expr {$peak / $share * $vdd / 2.0}]

@@ -413,10 +413,8 @@ proc arrtune::check::Finite {text} {
 # A settling error is an exponential of the time constant, so it is judged as
 # a ratio: within 1.6 either way, which a factor of 2 fails.
 proc arrtune::check::within_factor {predicted simulated {factor 1.6}} {
+    Numbers $predicted $simulated
     foreach value [list $predicted $simulated] {
-        if {![Finite $value]} {
-            error "check: '$value' is not a number"
-        }
         if {$value <= 0.0} {
             error "check: a ratio needs two positive figures, got $predicted and $simulated"
         }
