@@ -22,7 +22,12 @@ Pins
    * - INP, INN
      - input
      - Differential input, common mode VDD/2. Full scale is plus and minus VDD
-       differential.
+       differential, but the modulator is specified for inputs up to -6 dBFS
+       (0.6 V differential peak at 1.2 V). The settling row's largest plate
+       step (0.9 V per side, section "Settling" below) and the swing of x1
+       ("Loop model", section "Swing of the integrators") are taken there. A
+       full-scale input against the DAC steps a plate by 1.2 V per side. No
+       bench here runs that step, so above -6 dBFS no row is held.
    * - P1, P1B, P1E, P1EB
      - input
      - Phase 1, its early version and their complements. Input switches and the
@@ -35,7 +40,8 @@ Pins
        must fall at least 1 ns before P2. P2EB is not used inside the cell.
    * - VCM, VCMI
      - input
-     - VDD/2, the output common mode, and VDD/4, the OTA's input common mode.
+     - VDD/2, the reference of the output common mode, and VDD/4, the OTA's
+       input common mode.
    * - IBIAS
      - input
      - 2 uA sunk into the cell. Its voltage is also the CMFB's refresh level.
@@ -51,8 +57,14 @@ Pins
        to VSS in p2.
    * - OUTP, OUTN
      - output
-     - x1, the integrator output, common mode VCM. OUTP - OUTN follows
-       INP - INN.
+     - x1, the integrator output. OUTP - OUTN follows INP - INN. The SC CMFB
+       holds the common mode near VCM but not at it. A classic SC CMFB of the
+       same kind left it 19 mV above VDD/2 on the OTA alone, in the run of "OTA
+       cell dsm_ota1", section "Clocked CMFB against the AC testbench"
+       (schematic of commit 46ea18b, tt, 27 C). No bench here measures the
+       cell's running common mode: each clocked bench starts from an operating
+       point in which the bench holds the common mode at VDD/2, and runs for at
+       most 4.05 us (32.4 periods) from it.
 
 Circuit
 -------
